@@ -1,0 +1,394 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "measure.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import measure  # noqa: E402
+
+UA = 1e-6
+
+
+def write(path, rows):
+    rows = np.atleast_2d(np.asarray(rows, dtype=float))
+    lines = (" " + "  ".join(f"{value: .8e}" for value in row) + " \n" for row in rows)
+    path.write_text("".join(lines))
+    return path
+
+
+def parse(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def run_main(capsys, *args):
+    code = measure.main([str(arg) for arg in args])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def run_cli(*args, signoff_dir=None):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+# static transfer
+
+def ideal_grid(feeds=(5e-6, 10e-6, 20e-6, 40e-6)):
+    rows = []
+    for iff in feeds:
+        for iac in np.linspace(0, 0.8, 5) * iff:
+            for icomp in np.linspace(0, 20e-6, 5):
+                rows.append((iac, iff, icomp, iac * icomp / iff))
+    return np.array(rows)
+
+
+def test_grid_slope_error(tmp_path, capsys):
+    grid = ideal_grid()
+    grid[:, 3] *= 1.05
+    write(tmp_path / "dc_grid.txt", grid)
+
+    code, out, err = run_main(capsys, "grid", "--dir", tmp_path)
+    figures = parse(out)
+    assert code == 0, err
+    assert figures["transfer_error_ua"] == pytest.approx(0.8, rel=1e-5)
+    assert figures["transfer_error_wide_ua"] == pytest.approx(0.8, rel=1e-5)
+    assert figures["worst_icomp_ua"] == pytest.approx(20)
+    assert figures["worst_iac_ua"] == pytest.approx(0.8 * figures["worst_iff_ua"])
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_grid_worst_point_and_edges(worst_first):
+    base = [
+        (4e-6, 10e-6, 10e-6, -0.2e-6),
+        (8e-6, 9.9e-6, 20e-6, 0.45e-6),
+        (2e-6, 5e-6, 5e-6, 0.5e-6),
+        (3e-6, 4.9e-6, 5e-6, 1.0e-6),
+        (30e-6, 40e-6 * (1 + 1e-10), 20e-6, 0.25e-6),
+        (30e-6, 41e-6, 20e-6, 5e-6),
+    ]
+    worst = (8e-6, 20e-6, 15e-6, 0.3e-6)
+    rows = [worst] + base if worst_first else base + [worst]
+    iac, iff, icomp, delta = np.array(rows).T
+
+    figures = measure.transfer_error(iac, iff, icomp, iac * icomp / iff + delta)
+    assert figures["transfer_error_ua"] == pytest.approx(0.3, rel=1e-9)
+    assert figures["transfer_error_wide_ua"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["worst_iff_ua"] == pytest.approx(20)
+    assert figures["worst_iac_ua"] == pytest.approx(8)
+    assert figures["worst_icomp_ua"] == pytest.approx(15)
+
+
+def test_grid_without_points_in_range_fails():
+    grid = ideal_grid(feeds=(50e-6,))
+    with pytest.raises(measure.MeasureError, match="no points"):
+        measure.transfer_error(*grid.T)
+
+
+# output offset
+
+@pytest.mark.parametrize("low, high, offset, slope", [
+    (4.1e-6, 8.1e-6, 0.1 / 0.84, 0.4),
+    (3.95e-6, 7.85e-6, 0.05 / (1 - 0.39 ** 2), 0.39),
+    (4.2e-6, 7.8e-6, 0.6 / (1 - 0.36 ** 2), 0.36),
+])
+def test_offset_known(low, high, offset, slope):
+    figures = measure.output_offset(low, high)
+    assert figures["offset_ua"] == pytest.approx(offset, rel=1e-9)
+    assert figures["offset_slope"] == pytest.approx(slope, rel=1e-9)
+
+
+def test_offset_low_point_clipped_fails(tmp_path):
+    planted = -4.5e-6
+    low, high = (max(0.0, 0.4 * icomp + planted) for icomp in (10e-6, 20e-6))
+    write(tmp_path / "offset.txt", [low, high])
+
+    result = run_cli("offset", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "offset.txt" in result.stderr
+    assert "i_COMP = 10 uA" in result.stderr
+    assert "slope" not in result.stderr
+
+
+def test_offset_flat_slope_fails():
+    with pytest.raises(measure.MeasureError, match="slope 0.1 is below"):
+        measure.output_offset(4e-6, 5e-6)
+
+
+# temperature drift
+
+def drift_sweep(start=-40.0):
+    temperature = np.linspace(start, 125.0, 34)
+    return temperature, 4e-6 * (1 + 2e-4 * (temperature - 27))
+
+
+def test_drift_known(tmp_path, capsys):
+    write(tmp_path / "drift.txt", np.column_stack(drift_sweep()))
+    code, out, err = run_main(capsys, "drift", "--dir", tmp_path)
+    assert code == 0, err
+    assert parse(out)["drift_pct"] == pytest.approx(1.96, rel=1e-6)
+
+
+def test_drift_worst_when_cold():
+    temperature = np.union1d(np.linspace(-40.0, 125.0, 34), [27.0])
+    rise = temperature - 27
+    iout = 4e-6 * (1 + np.where(rise < 0, -3e-4, 1e-4) * rise)
+    figures = measure.temperature_drift(temperature, iout)
+    assert figures["drift_pct"] == pytest.approx(2.01, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, passes", [(-39.6, True), (-39.4, False)])
+def test_drift_range_edge(start, passes):
+    temperature, iout = drift_sweep(start)
+    if passes:
+        measure.temperature_drift(temperature, iout)
+    else:
+        with pytest.raises(measure.MeasureError, match="does not cover"):
+            measure.temperature_drift(temperature, iout)
+
+
+def test_drift_negative_reference_fails():
+    temperature, iout = drift_sweep()
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.temperature_drift(temperature, -iout)
+
+
+# distortion
+
+def tone(frequency, periods, seed=1):
+    period = 1 / frequency
+    steps = period / 2000 * np.random.default_rng(seed).uniform(0.5, 1.5, int(periods * 2000))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    phase = 2 * np.pi * frequency * time
+    iout = (8e-6 + 7e-6 * np.sin(phase) + 0.07e-6 * np.sin(2 * phase + 0.3)
+            + 0.035e-6 * np.sin(3 * phase + 1.1))
+    return time, iout
+
+
+def test_thd_known_tone():
+    figures = measure.harmonic_distortion(*tone(10e3, 5.3))
+    assert figures["thd_pct"] == pytest.approx(100 * math.hypot(0.01, 0.005), abs=1e-3)
+    assert figures["fundamental_ua"] == pytest.approx(7, rel=1e-4)
+    assert figures["dc_ua"] == pytest.approx(8, rel=1e-4)
+
+
+def test_thd_frequency_option(tmp_path, capsys):
+    write(tmp_path / "thd.txt", np.column_stack(tone(1e3, 2.5)))
+    code, out, err = run_main(capsys, "thd", "--dir", tmp_path, "--freq", "1e3", "--periods", "2")
+    assert code == 0, err
+    assert parse(out)["thd_pct"] == pytest.approx(1.118, abs=2e-3)
+
+
+def test_thd_short_record_fails():
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        measure.harmonic_distortion(*tone(10e3, 3.5), periods=4)
+
+
+# bandwidth
+
+def low_pass(corner, gain=0.8):
+    frequency = np.logspace(3, 9, 301)
+    response = gain / (1 + 1j * frequency / corner)
+    return np.column_stack((frequency, response.real, response.imag))
+
+
+def test_bandwidth_single_pole():
+    assert measure.corner_frequency(*low_pass(3.7e6).T) == pytest.approx(3.7e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("names", [("ac_1.txt", "ac_2.txt"), ("ac_2.txt", "ac_1.txt")])
+def test_bandwidth_lowest_file(tmp_path, capsys, names):
+    write(tmp_path / "ac_1.txt", low_pass(2.5e6))
+    write(tmp_path / "ac_2.txt", low_pass(4e6, gain=1.2))
+    code, out, err = run_main(capsys, "bandwidth", "--dir", tmp_path, "--files", *names)
+    figures = parse(out)
+    assert code == 0, err
+    assert figures["bandwidth_mhz"] == pytest.approx(2.5, rel=2e-3)
+    assert figures["bandwidth_ac_1_mhz"] == pytest.approx(2.5, rel=2e-3)
+    assert figures["bandwidth_ac_2_mhz"] == pytest.approx(4, rel=2e-3)
+    assert list(figures)[0] == "bandwidth_mhz"
+
+
+def test_bandwidth_default_files(tmp_path, capsys):
+    write(tmp_path / "ac_fast.txt", low_pass(6e6))
+    write(tmp_path / "ac_slow.txt", low_pass(3e6))
+    code, out, err = run_main(capsys, "bandwidth", "--dir", tmp_path)
+    assert code == 0, err
+    assert parse(out)["bandwidth_mhz"] == pytest.approx(3, rel=2e-3)
+
+
+def test_bandwidth_never_falls_fails(tmp_path):
+    write(tmp_path / "ac_1.txt", low_pass(10e9))
+    result = run_cli("bandwidth", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "ac_1.txt" in result.stderr and "never falls" in result.stderr
+
+
+# loop gain
+
+def loop_gain(gain, poles):
+    frequency = np.logspace(1, 10, 1801)
+    response = gain / np.prod([1 + 1j * frequency / pole for pole in poles], axis=0)
+    return frequency, response
+
+
+def expected_margin(gain, poles):
+    def magnitude(frequency):
+        return gain / math.prod(math.hypot(1, frequency / pole) for pole in poles)
+
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    return 180 - sum(math.degrees(math.atan(low / pole)) for pole in poles), low
+
+
+def test_loop_two_pole(tmp_path, capsys):
+    frequency, response = loop_gain(1000, (1e3, 5e6))
+    margin, unity = expected_margin(1000, (1e3, 5e6))
+    write(tmp_path / "loop.txt", np.column_stack((frequency, response.real, response.imag)))
+
+    code, out, err = run_main(capsys, "loop", "--dir", tmp_path)
+    figures = parse(out)
+    assert code == 0, err
+    assert 70 < margin < 85
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["unity_mhz"] == pytest.approx(unity / 1e6, rel=5e-3)
+
+
+def test_loop_unwraps_past_180():
+    poles = (1e3, 1e5, 1e5)
+    frequency, response = loop_gain(1e4, poles)
+    margin, unity = expected_margin(1e4, poles)
+    figures = measure.phase_margin(frequency, response.real, response.imag)
+    assert margin < -30
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["unity_mhz"] == pytest.approx(unity / 1e6, rel=5e-3)
+
+
+@pytest.mark.parametrize("gain, poles, message", [
+    (-1000, (1e3, 5e6), "sign"),
+    (0.5, (1e3, 5e6), "not above 1"),
+    (1000, (1e3,), "never falls"),
+])
+def test_loop_bad_gain_fails(gain, poles, message):
+    frequency, response = loop_gain(gain, poles)
+    if len(poles) == 1:
+        keep = frequency < 1e5
+        frequency, response = frequency[keep], response[keep]
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.phase_margin(frequency, response.real, response.imag)
+
+
+# recovery
+
+REFERENCE = 5e-6
+
+
+def recovery_record():
+    time = np.linspace(0, 200e-6, 20001)
+    iout = np.full_like(time, REFERENCE)
+    iout[time < 10e-6] = 0.0
+    first = (time >= 10e-6) & (time < 60e-6)
+    iout[first] = REFERENCE + 3e-6 * np.exp(-(time[first] - 10e-6) / 1e-6)
+    iout[(time >= 60e-6) & (time < 100e-6)] = 15e-6
+    second = (time >= 100e-6) & (time < 160e-6)
+    iout[second] = REFERENCE - 2e-6 * np.exp(-(time[second] - 100e-6) / 2e-6)
+    return time, iout
+
+
+def write_recovery(folder, iout=None, ideal=5.1e-6):
+    time, record = recovery_record()
+    write(folder / "recovery.txt", np.column_stack((time, record if iout is None else iout)))
+    write(folder / "recovery_ref.txt", [REFERENCE, ideal])
+
+
+@pytest.mark.parametrize("windows", [("10e-6:59e-6", "100e-6:159e-6"),
+                                     ("100e-6:159e-6", "10e-6:59e-6")])
+def test_settle_exponential(tmp_path, capsys, windows):
+    write_recovery(tmp_path)
+    options = [part for window in windows for part in ("--window", window)]
+    code, out, err = run_main(capsys, "settle", "--dir", tmp_path, *options)
+    figures = parse(out)
+    assert code == 0, err
+
+    first, second = 1.0 * math.log(3 / 0.32), 2.0 * math.log(2 / 0.32)
+    expected = (first, second) if windows[0].startswith("10e") else (second, first)
+    assert figures["settle_us"] == pytest.approx(second, rel=1e-3)
+    assert figures["settle_1_us"] == pytest.approx(expected[0], rel=1e-3)
+    assert figures["settle_2_us"] == pytest.approx(expected[1], rel=1e-3)
+
+
+def test_settle_quiet_window_is_zero():
+    figures = measure.settling_times(*recovery_record(), REFERENCE, 0.32e-6, [(170e-6, 200e-6)])
+    assert figures["settle_us"] == 0.0
+
+
+def test_settle_latched_output_fails(tmp_path):
+    time, _ = recovery_record()
+    write_recovery(tmp_path, iout=np.full_like(time, 12e-6))
+    result = run_cli("settle", "--dir", tmp_path, "--window", "10e-6:59e-6")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "recovery.txt" in result.stderr and "did not settle" in result.stderr
+
+
+def test_settle_reference_off_ideal_fails(tmp_path):
+    write_recovery(tmp_path, ideal=8e-6)
+    result = run_cli("settle", "--dir", tmp_path, "--window", "10e-6:59e-6")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "recovery_ref.txt" in result.stderr and "normal state" in result.stderr
+
+
+# command line
+
+def test_cli_reads_signoff_dir(tmp_path):
+    write(tmp_path / "dc_grid.txt", ideal_grid())
+    result = run_cli("grid", signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert list(parse(result.stdout)) == ["transfer_error_ua", "transfer_error_wide_ua",
+                                          "worst_iff_ua", "worst_iac_ua", "worst_icomp_ua"]
+
+
+def test_cli_without_folder_fails():
+    result = run_cli("grid")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+@pytest.mark.parametrize("kind, name, text, message", [
+    ("grid", None, None, "not found"),
+    ("offset", "offset.txt", "", "empty"),
+    ("drift", "drift.txt", " -4.0e+01  4.0e-06 \n 2.7e+01  4.1e-06  1.0e+00 \n", "columns"),
+    ("loop", "loop.txt", " 1.0e+01  1.0e+03  abc \n", "non-number"),
+    ("thd", "thd.txt", " 0.0e+00  nan \n 1.0e-06  1.0e-06 \n", "nan"),
+    ("drift", "drift.txt", " -4.0e+01  4.0e-06 \n 1.2e+02  4.1e-06 \n 2.7e+01  4.0e-06 \n",
+     "not increasing"),
+    ("bandwidth", "ac_1.txt", " 1.0e+03  1.0e+00  0.0e+00 \n", "at least 2"),
+])
+def test_cli_bad_files_fail(tmp_path, kind, name, text, message):
+    if name is not None:
+        (tmp_path / name).write_text(text)
+    result = run_cli(kind, "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert (name or "dc_grid.txt") in result.stderr
+    assert message in result.stderr
