@@ -327,9 +327,26 @@ def run_bandwidth(folder, args):
 
 
 def run_loop(folder, args):
-    path = folder / "loop.txt"
-    data = read_columns(path, 3)
-    return measure_file(path, phase_margin, *data.T)
+    if args.files:
+        paths = [folder / name for name in args.files]
+    else:
+        paths = sorted(folder.glob("loop_*.txt"))
+        if not paths:
+            raise MeasureError(f"{folder}: no loop_*.txt files")
+
+    margins = {}
+    for path in paths:
+        stem = path.name.removesuffix(".txt")
+        if stem in margins:
+            raise MeasureError(f"{path}: given twice")
+        data = read_columns(path, 3)
+        margins[stem] = measure_file(path, phase_margin, *data.T)
+
+    worst = min(margins, key=lambda stem: margins[stem]["phase_margin_deg"])
+    figures = dict(margins[worst])
+    for stem, figure in margins.items():
+        figures[f"phase_margin_{stem}_deg"] = figure["phase_margin_deg"]
+    return figures
 
 
 def run_settle(folder, args):
@@ -370,7 +387,8 @@ def build_parser():
     thd.add_argument("--periods", type=int, default=4, help="whole periods analysed (default 4)")
     bandwidth = add("bandwidth", run_bandwidth, "-3 dB bandwidth from ac_*.txt")
     bandwidth.add_argument("--files", nargs="+", help="files in the run folder (default ac_*.txt)")
-    add("loop", run_loop, "phase margin from loop.txt")
+    loop = add("loop", run_loop, "worst phase margin from loop_*.txt")
+    loop.add_argument("--files", nargs="+", help="files in the run folder (default loop_*.txt)")
     settle = add("settle", run_settle, "settling time from recovery.txt and recovery_ref.txt")
     settle.add_argument("--tol", type=float, default=0.32e-6, help="band in A (default 0.32e-6)")
     settle.add_argument("--window", type=parse_window, action="append", required=True,

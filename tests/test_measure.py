@@ -262,7 +262,7 @@ def expected_margin(gain, poles):
 def test_loop_two_pole(tmp_path, capsys):
     frequency, response = loop_gain(1000, (1e3, 5e6))
     margin, unity = expected_margin(1000, (1e3, 5e6))
-    write(tmp_path / "loop.txt", np.column_stack((frequency, response.real, response.imag)))
+    write(tmp_path / "loop_0.txt", np.column_stack((frequency, response.real, response.imag)))
 
     code, out, err = run_main(capsys, "loop", "--dir", tmp_path)
     figures = parse(out)
@@ -270,6 +270,27 @@ def test_loop_two_pole(tmp_path, capsys):
     assert 70 < margin < 85
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.2)
     assert figures["unity_mhz"] == pytest.approx(unity / 1e6, rel=5e-3)
+
+
+@pytest.mark.parametrize("names", [("loop_a.txt", "loop_b.txt"), ("loop_b.txt", "loop_a.txt")])
+def test_loop_worst_of_files_in_both_orders(tmp_path, capsys, names):
+    narrow, wide = (1e3, 5e6), (1e3, 5e7)
+    for name, poles in zip(names, (narrow, wide)):
+        frequency, response = loop_gain(1000, poles)
+        write(tmp_path / name, np.column_stack((frequency, response.real, response.imag)))
+
+    code, out, err = run_main(capsys, "loop", "--dir", tmp_path)
+    figures = parse(out)
+    assert code == 0, err
+    assert figures["phase_margin_deg"] == pytest.approx(expected_margin(1000, narrow)[0], abs=0.2)
+    stem = names[0].removesuffix(".txt")
+    assert figures[f"phase_margin_{stem}_deg"] == figures["phase_margin_deg"]
+
+
+def test_loop_without_files_fails(tmp_path):
+    result = run_cli("loop", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "loop_" in result.stderr
 
 
 def test_loop_unwraps_past_180():
@@ -378,7 +399,7 @@ def test_cli_without_folder_fails():
     ("grid", None, None, "not found"),
     ("offset", "offset.txt", "", "empty"),
     ("drift", "drift.txt", " -4.0e+01  4.0e-06 \n 2.7e+01  4.1e-06  1.0e+00 \n", "columns"),
-    ("loop", "loop.txt", " 1.0e+01  1.0e+03  abc \n", "non-number"),
+    ("loop", "loop_0.txt", " 1.0e+01  1.0e+03  abc \n", "non-number"),
     ("thd", "thd.txt", " 0.0e+00  nan \n 1.0e-06  1.0e-06 \n", "nan"),
     ("drift", "drift.txt", " -4.0e+01  4.0e-06 \n 1.2e+02  4.1e-06 \n 2.7e+01  4.0e-06 \n",
      "not increasing"),

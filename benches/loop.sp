@@ -1,0 +1,55 @@
+lunmd ota1 loop gain by series voltage injection between xb and ota1's inverting input
+
+.param iff=20u icompv=10u share=0
+
+* the top level, with ota1's inverting input on its own node xbi
+xbias ibias vref vcasn vcasp vcasm vcasf vbn vdd 0 bias
+xin iff ib icomp tail1 tail2 tail3 0 input_mirror
+xota1 vref xbi iac tail1 vcasn vcasp vdd 0 ota
+xfol iac xb vbn vcasm vcasf vdd 0 follower
+xota2 vref xb s tail2 vcasn vcasp vdd 0 ota
+xota3 xb vref s tail3 vcasn vcasp vdd 0 ota
+xout s out vcasp vdd output_mirror
+xwxo iac 0 cparasitic c=30f
+xwxb xb 0 cparasitic c=40f
+xwvref vref 0 cparasitic c=40f
+xws s 0 cparasitic c=30f
+xwt1 tail1 0 cparasitic c=15f
+xwt2 tail2 0 cparasitic c=15f
+xwt3 tail3 0 cparasitic c=15f
+xwout out 0 cparasitic c=20f
+
+* injection where the follower's low impedance drives a base
+vinj xbi xb dc 0 ac 1
+
+vdd vdd 0 {vdd}
+iiac 0 iac {share*iff}
+iicomp 0 icomp {icompv}
+iiff 0 iff {iff}
+riac iac 0 50meg
+ciac iac 0 0.5p
+ricomp icomp 0 50meg
+cicomp icomp 0 0.5p
+riff iff 0 50meg
+ciff iff 0 0.5p
+iib 0 ib 2.5u
+rib ib 0 50meg
+cib ib 0 0.5p
+iibias 0 ibias 10u
+ribias ibias 0 50meg
+cibias ibias 0 0.5p
+vout out load 0
+xrl load 0 0 rppd w=0.5u l=38.5u
+
+.control
+* worst phase margin over i_ac = 0, 0.4 and 0.8 I_FF
+set wr_singlescale
+foreach share 0 0.4 0.8
+  alterparam share = $share
+  reset
+  ac dec 20 10k 2g
+  let loopgain = -v(xb)/v(xbi)
+  wrdata loop_{$share}.txt loopgain
+end
+.endc
+.end

@@ -1,0 +1,39 @@
+lunmd recovery after power-up and after an i_ac overload, I_FF = 10 uA, i_comp = 10 uA
+
+.include circuits/lunmd.spice
+
+* dc values give the normal state, the pwl waveforms the power-up and the overload
+* i_ac arrives before the supply settles, I_FF and the bias come 5 us later
+vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
+xdut iac icomp iff ib ibias out vdd 0 lunmd
+iiac 0 iac dc 5u pwl(0 0 1u 5u 60u 5u 60.2u 15u 160u 15u 160.2u 5u)
+iicomp 0 icomp dc 10u pwl(0 0 5u 0 5.2u 10u)
+iiff 0 iff dc 10u pwl(0 0 5u 0 5.2u 10u)
+iib 0 ib dc 2.5u pwl(0 0 5u 0 5.2u 2.5u)
+iibias 0 ibias dc 10u pwl(0 0 5u 0 5.2u 10u)
+riac iac 0 50meg
+ciac iac 0 0.5p
+ricomp icomp 0 50meg
+cicomp icomp 0 0.5p
+riff iff 0 50meg
+ciff iff 0 0.5p
+rib ib 0 50meg
+cib ib 0 0.5p
+ribias ibias 0 50meg
+cibias ibias 0 0.5p
+vout out load 0
+xrl load 0 0 rppd w=0.5u l=38.5u
+
+.control
+op
+let reference = i(vout)
+let ideal = 5e-6
+setscale reference
+wrdata recovery_ref.txt ideal
+
+set wr_singlescale
+tran 20n 220u 0 50n
+let iout = i(vout)
+wrdata recovery.txt iout
+.endc
+.end
