@@ -25,8 +25,10 @@ vout out load 0
 xrl load 0 0 rppd w=0.5u l=38.5u
 
 .control
-op
-let reference = i(vout)
+* the reference comes from a sweep of i_ac up to its value, because a lone operating
+* point here does not converge
+dc iiac 0 5u 0.1u
+let reference = i(vout)[length(i(vout))-1]
 let ideal = 5e-6
 setscale reference
 wrdata recovery_ref.txt ideal

@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan of lunmd was reviewed before design work by reviewers who had no part in it and
+were given only the requirements and the plan. They reported only faults that they could show
+with a failing case. A second review of the plan later added the cases R8 and R9. The table
+keeps each case, its severity, the fix, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With OTA2's non-inverting input on XB, OTA2 sources into s and OTA3 sinks, so at
+       i_ac = 8 uA, i_comp = 10 uA, I_FF = 20 uA the net current flows into the output
+       mirror's diode, s rises and the output reads 0 against 4 uA.
+     - serious
+     - OTA2 has + on vref and - on xb, OTA3 + on xb and - on vref, so the pair draws
+       i_comp x out of s.
+     - function and function_tt rows; dc_point prints no output when s is within 0.3 V of
+       vdd; the planted fault ota3_uncrossed
+   * - R2
+     - The npn13G2 mismatch model gives each instance a 10 % area sigma, so a quad pair has an
+       output offset of 5 % of its tail and the untrimmed grid error has a sigma of about
+       1.5 uA at I_FF = 10 uA, i_comp = 20 uA, i_ac = 1 uA.
+     - serious
+     - The matching terms are in the error budget. The binding grid row is judged on nominal
+       devices, and a stretch row prints the grid over 40 mismatch samples at tt. The offset
+       trim that follows must be input-referred.
+     - transfer_error_mismatch stretch row
+   * - R3
+     - At i_ac = 0.1 I_FF the pair offsets drive the lower offset reading through zero in about
+       one sample in nine, where the output floor corrupts the intercept.
+     - serious
+     - The offset is measured at i_ac = 0.4 I_FF, the intercept is divided by 1 - s^2, and a
+       sample with a slope below 0.2 or a reading below 0.5 uA gives no figure.
+     - offset row; known-answer tests of the intercept, one with a planted offset that clips
+       the low point and must fail
+   * - R4
+     - After an over-range i_ac the ota1 loop can settle with xb high, the xb-side collectors
+       floating and the output near zero.
+     - serious
+     - A locked recovery row covers power-up with i_ac before I_FF and an overload of
+       1.5 I_FF. An xo clamp is not built yet (see R9).
+     - recovery row
+   * - R5
+     - With vref at V_BE(5 uA) + 0.45 V the emitters sat 14 to 25 mV below what the tail sink
+       needs at I_FF = 40 uA.
+     - minor
+     - vref is set near V_BE(10 uA) + 0.5 V and dc_point prints the emitter margin at 40 uA.
+     - transfer_error row at 40 uA; emitter_margin_mv of dc_point
+   * - R6
+     - The base current was budgeted at the wrong corner, because the npn13G2 current gain is
+       lowest hot, not cold.
+     - minor
+     - The corner ss_hot (ss, 3.0 V, 125 C, wcs) was added.
+     - every row at ss_hot
+   * - R7
+     - The ac bench at x = 0.4 hid the worst bandwidth, which is at x = 0.8 because the
+       grounded resistor's conductance falls as 1 - x^2.
+     - minor
+     - The ac bench reports the lowest bandwidth over i_ac = 0.1, 0.4 and 0.8 I_FF.
+     - bandwidth row
+   * - R8
+     - A recovery bench that takes the settled end of the run as the DC value passes with the
+       loop latched, since the latched state is also a DC solution.
+     - serious
+     - The settling reference is the operating point, which must lie within 0.32 uA of
+       i_ac i_comp / I_FF, and a window whose end is outside the band gives no figure.
+     - recovery row; the settle known-answer tests with a latched output
+   * - R9
+     - At I_FF = 40 uA, i_comp = 10 uA and i_ac = 1.5 I_FF the 20 uA excess enters the
+       follower's base, xb rises until the OTA2 and OTA3 bases take their whole tails, and
+       the output collapses where it should clip at i_comp.
+     - serious
+     - Not fixed yet. An xo clamp sized for the largest excess and a project row at
+       I_FF = 40 uA that checks the output during the overload are on the pending list.
+     - signoff/pending (xo_clamp, overload_clip)

@@ -1,0 +1,58 @@
+# Design notes
+
+Each entry is a failure met while designing lunmd, with its cause and the fix. Figures come from
+`signoff sim signoff/lunmd.toml BENCH --corner C` on the schematic unless stated.
+
+## Junction areas entered in square micrometres as metres
+
+The first cut gave every MOS `as=4u ad=4u`, which the PSP model reads as 4 square millimetres.
+At ss_hot the drain junctions leaked about 0.4 uA each, so the I_B mirror delivered 2.25 uA
+instead of 2.5 uA and the grid error reached 1.2 uA at i_comp = 0. The areas are now in square
+metres (`as=4p` for a 10 um device, W times 0.4 um).
+
+## Cascode gate biases out of range
+
+The first vcasp diode (W/L 1) put the diode-side pmos cascodes of the ota loads in triode, and
+the first vcasm diode left the nmos input cascodes at the edge of triode at ss_hot. The vcasp
+diode is now W/L 4 (top-pair V_SD of 0.24 to 0.30 V over the corners) and the vcasm diode W/L 2.
+
+## Operating point lost at the slow and fast corners
+
+The operating point failed at ss and ff, and ngspice named a diode-connected npn13G2 in the bias
+block each time. Three causes were found, each in a test deck with one part changed:
+
+1. Self-heating of npn13G2 gave "The temperature limiting function received NaN" at ff. Every
+   npn now has `selft=0`. At 20 uA and 0.9 V a device heats by about 0.06 K (R_th 3.3 kK/W),
+   which shifts V_BE by about 0.1 mV.
+2. The low-voltage cascode input mirrors took their cascode gate from vcasm, so an input whose
+   mirror was not yet conducting had no path but the bench's 50 MOhm, and newton sent it far off.
+   The input mirrors are now self-biased: each input current drops about 0.2 V on an rppd
+   resistor, which sets the cascode gate above the mirror gate. vcasm left the input mirror's
+   ports.
+3. The two diode-connected npn13G2 in the bias block (vref and vcasf) stalled the first
+   operating point even with everything else in place. They are nmos diodes now. The vref
+   diode follows V_BE to within 40 mV from -40 to 125 C, and R1 was raised to 55 kOhm to keep
+   the emitter margin.
+
+The grid bench resets before every sweep and steps i_ac by 0.02 I_FF, because newton from the
+last point of another sweep often fails. Three further attempts were recorded and dropped:
+
+- ngspice's transient operating point with ramped sources (`optran` with a ramp time) returned
+  solutions with the bias currents partly ramped, such as the ibias node at 0.47 V where it
+  sits at 0.73 V.
+- `rshunt=1e11` (100 GOhm on every node) made the recovery bench converge at tt but broke the
+  lone operating point of dc_point at tt.
+- `reltol=1e-3`, `abstol=1e-11`, `vntol=1e-5` and `gmin` from 1e-16 to 1e-10, alone and
+  together, each moved the failures to other points without removing them.
+
+Still open: some grid sweeps at ff, the first operating point of the offset bench with the
+kit's mismatch models, the recovery transient when I_FF and the bias arrive, and some
+operating points of the other benches still fail to converge. They are on the pending list.
+
+## Loop bench reads the wrong sign
+
+The loop bench injects a series voltage between the follower's emitter (xb) and ota1's
+inverting input (xbi). At tt it reads v(xb)/v(xbi) of about +100 at 10 kHz, where negative
+feedback must give a large negative ratio, while the dc operating point printed before the ac
+run is the normal state and the THD transient is stable. The cause is not found yet, and the
+phase-margin row is pending.
