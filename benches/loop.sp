@@ -1,17 +1,20 @@
-lunmd ota1 loop gain by series voltage injection between xb and ota1's inverting input
+lunmd ota1 loop gain by series voltage injection between the follower and the xb loads
 
 .param iff=20u icompv=10u share=0
 
-* the top level, with ota1's inverting input on its own node xbi
+* the top level, with every xb load on its own node xbi
+* the loop opens ahead of all three pairs, because ota2 and ota3 also reach ota1 through
+* their vref-side base currents and vref's 50 kOhm, a path that an injection at ota1 alone
+* leaves closed
 xbias ibias vref vcasn vcasp vcasm vcasf vbn vdd 0 bias
 xin iff ib icomp tail1 tail2 tail3 0 input_mirror
 xota1 vref xbi iac tail1 vcasn vcasp vdd 0 ota
 xfol iac xb vbn vcasm vcasf vdd 0 follower
-xota2 vref xb s tail2 vcasn vcasp vdd 0 ota
-xota3 xb vref s tail3 vcasn vcasp vdd 0 ota
+xota2 vref xbi s tail2 vcasn vcasp vdd 0 ota
+xota3 xbi vref s tail3 vcasn vcasp vdd 0 ota
 xout s out vcasp vdd output_mirror
 xwxo iac 0 cparasitic c=30f
-xwxb xb 0 cparasitic c=40f
+xwxb xbi 0 cparasitic c=40f
 xwvref vref 0 cparasitic c=40f
 xws s 0 cparasitic c=30f
 xwt1 tail1 0 cparasitic c=15f
@@ -47,7 +50,7 @@ set wr_singlescale
 foreach share 0 0.4 0.8
   alterparam share = $share
   reset
-  ac dec 20 10k 2g
+  ac dec 20 10 2g
   let loopgain = -v(xb)/v(xbi)
   wrdata loop_{$share}.txt loopgain
 end

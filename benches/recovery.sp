@@ -3,14 +3,14 @@ lunmd recovery after power-up and after an i_ac overload, I_FF = 10 uA, i_comp =
 .include circuits/lunmd.spice
 
 * dc values give the normal state, the pwl waveforms the power-up and the overload
-* i_ac arrives before the supply settles, I_FF and the bias come 5 us later
+* i_ac arrives before the supply settles, I_FF and the bias ramp in from 5 to 7 us
 vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 xdut iac icomp iff ib ibias out vdd 0 lunmd
 iiac 0 iac dc 5u pwl(0 0 1u 5u 60u 5u 60.2u 15u 160u 15u 160.2u 5u)
-iicomp 0 icomp dc 10u pwl(0 0 5u 0 5.2u 10u)
-iiff 0 iff dc 10u pwl(0 0 5u 0 5.2u 10u)
-iib 0 ib dc 2.5u pwl(0 0 5u 0 5.2u 2.5u)
-iibias 0 ibias dc 10u pwl(0 0 5u 0 5.2u 10u)
+iicomp 0 icomp dc 10u pwl(0 0 5u 0 7u 10u)
+iiff 0 iff dc 10u pwl(0 0 5u 0 7u 10u)
+iib 0 ib dc 2.5u pwl(0 0 5u 0 7u 2.5u)
+iibias 0 ibias dc 10u pwl(0 0 5u 0 7u 10u)
 riac iac 0 50meg
 ciac iac 0 0.5p
 ricomp icomp 0 50meg

@@ -49,10 +49,22 @@ Still open: some grid sweeps at ff, the first operating point of the offset benc
 kit's mismatch models, the recovery transient when I_FF and the bias arrive, and some
 operating points of the other benches still fail to converge. They are on the pending list.
 
-## Loop bench reads the wrong sign
+## Loop bench read the wrong sign
 
-The loop bench injects a series voltage between the follower's emitter (xb) and ota1's
-inverting input (xbi). At tt it reads v(xb)/v(xbi) of about +100 at 10 kHz, where negative
-feedback must give a large negative ratio, while the dc operating point printed before the ac
-run is the normal state and the THD transient is stable. The cause is not found yet, and the
-phase-margin row is pending.
+The first loop bench injected a series voltage between xb and ota1's inverting input alone. At
+tt it read v(xb)/v(xbi) of about +100 at 10 kHz, the sign of positive feedback, while the
+operating point was the normal state and the THD transient was stable. The cause is a second
+path that this injection leaves closed: xb drives the ota2 and ota3 pairs, their vref-side base
+currents move vref through its 50 kOhm, and vref reaches ota1's non-inverting input. The
+gain of that inner path is about 0.004 of the main loop, but with the main loop open it exceeds
+one at low frequency and turns the measured ratio negative. The injection now opens the loop
+ahead of all three pairs, and the ac sweep starts at 10 Hz, below the xo pole near 9 kHz. The
+bench then reads 65 degrees at I_FF = 10 uA and 64 degrees at 40 uA at tt.
+
+## Recovery transient stopped at power-up
+
+With I_FF, i_comp and the bias stepped on in 0.2 us while i_ac was already present, the
+transient stopped with timestep too small at 5.1 us at tt, in an ota1 npn. The bench currents
+now ramp in over 2 us, which a bench source of 0.5 pF and 50 MOhm does not outrun, and the
+first settling window starts when the ramp ends. The output then settles within 0.25 us at
+every corner, and clips at 10.1 uA (i_comp) during the 1.5 I_FF overload at I_FF = 10 uA.
