@@ -68,3 +68,11 @@ transient stopped with timestep too small at 5.1 us at tt, in an ota1 npn. The b
 now ramp in over 2 us, which a bench source of 0.5 pF and 50 MOhm does not outrun, and the
 first settling window starts when the ramp ends. The output then settles within 0.25 us at
 every corner, and clips at 10.1 uA (i_comp) during the 1.5 I_FF overload at I_FF = 10 uA.
+
+## Offset bench with the mismatch models
+
+A lone operating point at i_comp = 10 uA failed in all 40 mismatch samples. A sweep of i_comp
+up from zero, where the i_comp mirror carries no current and its inner nodes float, failed in
+20. The bench now sweeps i_comp down from 20 uA to 10 uA and takes both points from that
+sweep, and 13 of 40 samples still fail. A grid sweep that starts at the top of the i_ac range
+was tried the same way and made the ff corner worse, so the grid sweeps still start at zero.
