@@ -76,3 +76,8 @@ up from zero, where the i_comp mirror carries no current and its inner nodes flo
 20. The bench now sweeps i_comp down from 20 uA to 10 uA and takes both points from that
 sweep, and 13 of 40 samples still fail. A grid sweep that starts at the top of the i_ac range
 was tried the same way and made the ff corner worse, so the grid sweeps still start at zero.
+
+A `.nodeset` of 0.75 to 0.8 V on the five current-fed bench inputs was tried as a starting
+guess. On fifteen decks that failed it let five converge (eight with `rshunt=1e11` as well), but
+in the full benches it made 15 of the 40 mismatch grid samples and every loop point at tt fail,
+against one sample and one point without it, so it was dropped.
