@@ -304,22 +304,26 @@ def run_thd(folder, args):
     return measure_file(path, harmonic_distortion, *data.T, frequency=args.freq, periods=args.periods)
 
 
-def run_bandwidth(folder, args):
+def measure_each(folder, args, pattern, function):
     if args.files:
         paths = [folder / name for name in args.files]
     else:
-        paths = sorted(folder.glob("ac_*.txt"))
+        paths = sorted(folder.glob(pattern))
         if not paths:
-            raise MeasureError(f"{folder}: no ac_*.txt files")
+            raise MeasureError(f"{folder}: no {pattern} files")
 
-    corners = {}
+    results = {}
     for path in paths:
         stem = path.name.removesuffix(".txt")
-        if stem in corners:
+        if stem in results:
             raise MeasureError(f"{path}: given twice")
         data = read_columns(path, 3)
-        corners[stem] = measure_file(path, corner_frequency, *data.T)
+        results[stem] = measure_file(path, function, *data.T)
+    return results
 
+
+def run_bandwidth(folder, args):
+    corners = measure_each(folder, args, "ac_*.txt", corner_frequency)
     figures = {"bandwidth_mhz": min(corners.values()) / 1e6}
     for stem, corner in corners.items():
         figures[f"bandwidth_{stem}_mhz"] = corner / 1e6
@@ -327,21 +331,7 @@ def run_bandwidth(folder, args):
 
 
 def run_loop(folder, args):
-    if args.files:
-        paths = [folder / name for name in args.files]
-    else:
-        paths = sorted(folder.glob("loop_*.txt"))
-        if not paths:
-            raise MeasureError(f"{folder}: no loop_*.txt files")
-
-    margins = {}
-    for path in paths:
-        stem = path.name.removesuffix(".txt")
-        if stem in margins:
-            raise MeasureError(f"{path}: given twice")
-        data = read_columns(path, 3)
-        margins[stem] = measure_file(path, phase_margin, *data.T)
-
+    margins = measure_each(folder, args, "loop_*.txt", phase_margin)
     worst = min(margins, key=lambda stem: margins[stem]["phase_margin_deg"])
     figures = dict(margins[worst])
     for stem, figure in margins.items():
