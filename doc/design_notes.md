@@ -81,3 +81,12 @@ A `.nodeset` of 0.75 to 0.8 V on the five current-fed bench inputs was tried as 
 guess. On fifteen decks that failed it let five converge (eight with `rshunt=1e11` as well), but
 in the full benches it made 15 of the 40 mismatch grid samples and every loop point at tt fail,
 against one sample and one point without it, so it was dropped.
+
+## Follower V_CE below 0.4 V when cold
+
+With the npn diode of the vcasf branch replaced by an nmos diode, the follower's V_CE fell to
+0.31 V at ss (-40 C) and 0.37 V at ss_hot, against 0.55 V at tt and 0.52 V at ff. Lengthening
+R3 from 210 um to 240 um of rppd gained only 0.02 V, because vcasf already sits about 0.1 V
+below vdd at 3.0 V and its pmos source is near triode, and the longer R3 lost the operating
+point at tt and ff. R3 is back at 210 um and the case is on the pending list. The vcasf diode
+and the follower's collector cascode need a lower V_GS, or the branch a lower stack.
