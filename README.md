@@ -62,14 +62,14 @@ such row is on the pending list with its reason.
 
 | Row | Limit | tt | ss | ff | ss_hot | Run |
 |---|---|---|---|---|---|---|
-| transfer_error (uA) | at most 0.32 | 0.154 | 0.150 | | 0.235 | signoff sim dc_grid at each corner |
+| transfer_error (uA) | at most 0.32 | 0.154 | 0.150 | | 0.235 | signoff run |
 | function, function_tt (uA) | 3.68 to 4.32 | 3.981 | 3.978 | 3.988 | 3.978 | signoff run |
 | offset (uA), mean + 3 sigma | at most 0.8 | 0.66 from 27 of 40 samples | | | | signoff sim offset --corner tt --samples 40 |
-| temperature_drift (%) | at most 3 | 0.058 | | | | signoff sim drift --corner tt |
+| temperature_drift (%) | at most 3 | 0.058 | 0.010 | | 0.010 | signoff run |
 | thd (%) | at most 0.5 | 0.027 | 0.050 | 0.061 | 0.023 | signoff run |
 | bandwidth (MHz) | at least 2 | 7.61 | 5.53 | 6.50 | 5.29 | signoff run |
-| phase_margin (deg) | at least 55 | 65 (10 uA), 64 (40 uA) | | | | signoff sim loop --corner tt |
-| recovery (us) | at most 10 | 0.25 | 0.16 | 0.24 | 0.22 | signoff sim recovery at each corner |
+| phase_margin (deg), lowest over I_FF | at least 55 | 64.5 (10 and 40 uA) | 62.0 | | 67.9 | signoff run |
+| recovery (us) | at most 10 | 0.25 | 0.16 | 0.24 | 0.22 | signoff run |
 | supply_current (uA) | at most 320 | 99.0 | | | | signoff run |
 | transfer_error_wide (uA), stretch | at most 0.16 | 0.293 | | | | signoff sim dc_grid --corner tt |
 
