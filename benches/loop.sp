@@ -29,20 +29,9 @@ vdd vdd 0 {vdd}
 iiac 0 iac {share*iff}
 iicomp 0 icomp {icompv}
 iiff 0 iff {iff}
-riac iac 0 50meg
-ciac iac 0 0.5p
-ricomp icomp 0 50meg
-cicomp icomp 0 0.5p
-riff iff 0 50meg
-ciff iff 0 0.5p
 iib 0 ib 2.5u
-rib ib 0 50meg
-cib ib 0 0.5p
 iibias 0 ibias 10u
-ribias ibias 0 50meg
-cibias ibias 0 0.5p
-vout out load 0
-xrl load 0 0 rppd w=0.5u l=38.5u
+.include benches/source_impedance.spice
 
 .control
 * worst phase margin over i_ac = 0, 0.4 and 0.8 I_FF

@@ -11,18 +11,7 @@ iicomp 0 icomp dc 10u pwl(0 0 5u 0 7u 10u)
 iiff 0 iff dc 10u pwl(0 0 5u 0 7u 10u)
 iib 0 ib dc 2.5u pwl(0 0 5u 0 7u 2.5u)
 iibias 0 ibias dc 10u pwl(0 0 5u 0 7u 10u)
-riac iac 0 50meg
-ciac iac 0 0.5p
-ricomp icomp 0 50meg
-cicomp icomp 0 0.5p
-riff iff 0 50meg
-ciff iff 0 0.5p
-rib ib 0 50meg
-cib ib 0 0.5p
-ribias ibias 0 50meg
-cibias ibias 0 0.5p
-vout out load 0
-xrl load 0 0 rppd w=0.5u l=38.5u
+.include benches/source_impedance.spice
 
 .control
 * the reference comes from a sweep of i_ac up to its value, because a lone operating

@@ -18,7 +18,7 @@ xr2 nc vref vss rppd w=0.5u l=18u
 xr1 vref nq vss rppd w=0.5u l=106u
 xnr nq nq vss vss sg13_hv_nmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
 
-* vcasf, follower collector about 0.55 V above xb
+* vcasf, follower collector about 0.55 V above xb at tt
 xp2 vcasf pref vdd vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 xnfd vcasf vcasf nf vss sg13_hv_nmos w=8u l=0.5u as=3.2p ad=3.2p ps=17.6u pd=17.6u
 xr3 nf nqf vss rppd w=0.5u l=210u

@@ -4,7 +4,7 @@
 
 xqf cf xo xb vss npn13G2 Nx=1 selft=0
 
-* collector held about 0.55 V above xb by vcasf
+* collector held about 0.55 V above xb by vcasf at tt
 xnf vdd vcasf cf vss sg13_hv_nmos w=4u l=0.5u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 
 * 5 uA sink, half of the bias diode

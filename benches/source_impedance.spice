@@ -1,0 +1,17 @@
+* source impedance of the bench currents and the output load
+
+* every input sees 50 MOhm and 0.5 pF
+riac iac 0 50meg
+ciac iac 0 0.5p
+ricomp icomp 0 50meg
+cicomp icomp 0 0.5p
+riff iff 0 50meg
+ciff iff 0 0.5p
+rib ib 0 50meg
+cib ib 0 0.5p
+ribias ibias 0 50meg
+cibias ibias 0 0.5p
+
+* output load, read through a 0 V source
+vout out load 0
+xrl load 0 0 rppd w=0.5u l=38.5u
