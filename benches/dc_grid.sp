@@ -9,8 +9,7 @@ iicomp 0 icomp {icompv}
 iiff 0 iff {iffv}
 
 .control
-* every sweep starts from a reset, because newton from the last point of another
-* sweep does not find the new one; i_ac steps of 0.02 I_FF keep each sweep on track
+* i_ac in steps of 0.02 I_FF, so the worst point lies within 1 % of the range
 set wr_singlescale
 set appendwrite
 foreach ff 40u 20u 10u 5u

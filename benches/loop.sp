@@ -4,15 +4,15 @@ lunmd ota1 loop gain by series voltage injection between the follower and the xb
 
 * the top level, with every xb load on its own node xbi
 * the loop opens ahead of all three pairs, because ota2 and ota3 also reach ota1 through
-* their vref-side base currents and vref's 50 kOhm, a path that an injection at ota1 alone
-* leaves closed
-xbias ibias vref vcasn vcasp vcasm vcasf vbn vdd 0 bias
+* their vref-side base currents and the vref string, a path that an injection at ota1
+* alone leaves closed
+xbias ibias vref vcasn vcasp vcasm vcasf vbn vbp vdd 0 bias
 xin iff ib icomp tail1 tail2 tail3 0 input_mirror
 xota1 vref xbi iac tail1 vcasn vcasp vdd 0 ota
-xfol iac xb vbn vcasm vcasf vdd 0 follower
+xfol iac xb vbn vbp vcasm vcasf vdd 0 follower
 xota2 vref xbi s tail2 vcasn vcasp vdd 0 ota
 xota3 xbi vref s tail3 vcasn vcasp vdd 0 ota
-xout s out vcasp vdd output_mirror
+xout s out vcasp vbn vcasm vdd 0 output_mirror
 xwxo iac 0 cparasitic c=30f
 xwxb xbi 0 cparasitic c=40f
 xwvref vref 0 cparasitic c=40f

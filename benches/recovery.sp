@@ -14,16 +14,16 @@ iibias 0 ibias dc 10u pwl(0 0 5u 0 7u 10u)
 .include benches/source_impedance.spice
 
 .control
-* the reference comes from a sweep of i_ac up to its value, because a lone operating
-* point here does not converge
-dc iiac 0 5u 0.1u
-let reference = i(vout)[length(i(vout))-1]
+* reference from the normal state
+op
+let reference = i(vout)
 let ideal = 5e-6
 setscale reference
 wrdata recovery_ref.txt ideal
 
+* uic, so the run starts from every node at zero and not from the dc operating point
 set wr_singlescale
-tran 20n 220u 0 50n
+tran 20n 220u 0 50n uic
 let iout = i(vout)
 wrdata recovery.txt iout
 .endc

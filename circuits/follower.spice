@@ -1,15 +1,20 @@
 * follower: level shift from xo down to xb, and compensation at xo
 
-.subckt follower xo xb vbn vcasm vcasf vdd vss
+.subckt follower xo xb vbn vbp vcasm vcasf vdd vss
 
 xqf cf xo xb vss npn13G2 Nx=1 selft=0
 
-* collector held about 0.55 V above xb by vcasf at tt
-xnf vdd vcasf cf vss sg13_hv_nmos w=4u l=0.5u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* collector clamped about 0.6 V above vref by a copy of the vcasf replica
+* 10 uA in, about 5 uA to the npn and 5 uA to the clamp; in an overload the npn saturates
+* and its excess base current leaves through the clamp
+xpf cf vbp vdd vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
+xpc vss vcasf cf cf sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
 
 * 5 uA sink, half of the bias diode
 xns sn vbn vss vss sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 xnsc xb vcasm sn vss sg13_hv_nmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+
+xwcf cf vss cparasitic c=5f
 
 * dominant pole of the ota1 loop
 xcc xo vss cap_cmim w=29u l=29u

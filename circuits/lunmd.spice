@@ -3,17 +3,17 @@
 * the i_ac port is the ota1 output node xo
 .subckt lunmd xo icomp iff ib ibias out vdd vss
 
-xbias ibias vref vcasn vcasp vcasm vcasf vbn vdd vss bias
+xbias ibias vref vcasn vcasp vcasm vcasf vbn vbp vdd vss bias
 xin iff ib icomp tail1 tail2 tail3 vss input_mirror
 
 * ota1 and the follower form the grounded resistor that absorbs i_ac
 xota1 vref xb xo tail1 vcasn vcasp vdd vss ota
-xfol xo xb vbn vcasm vcasf vdd vss follower
+xfol xo xb vbn vbp vcasm vcasf vdd vss follower
 
 * ota2 sinks (I_B + i_comp) x, ota3 sources I_B x
 xota2 vref xb s tail2 vcasn vcasp vdd vss ota
 xota3 xb vref s tail3 vcasn vcasp vdd vss ota
-xout s out vcasp vdd output_mirror
+xout s out vcasp vbn vcasm vdd vss output_mirror
 
 * estimated wire loads
 xwxo xo vss cparasitic c=30f
