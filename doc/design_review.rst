@@ -3,8 +3,9 @@ Design review
 
 The plan of lunmd was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. They reported only faults that they could show
-with a failing case. A second review of the plan later added the cases R8 and R9. The table
-keeps each case, its severity, the fix, and the test or run that covers it.
+with a failing case. A second review of the plan later added the cases R8 and R9, and the
+review of the first transistor-level cut added R10 to R15, of which R10, R13 and R15 are fixed
+so far. The table keeps each case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -81,3 +82,32 @@ keeps each case, its severity, the fix, and the test or run that covers it.
      - Not fixed yet. An xo clamp sized for the largest excess and a project row at
        I_FF = 40 uA that checks the output during the overload are on the pending list.
      - signoff/pending (xo_clamp, overload_clip)
+   * - R10
+     - vref was a 50 kOhm node at 10 uA that carries six npn base currents and sets vcasn, the
+       gate of all six collector cascodes. Newton swung both by tens of volts and the cascodes
+       cut off: at ff the drift bench, the loop bench at every I_FF and some grid sweeps gave
+       no figure, and 13 of 40 offset samples failed at tt.
+     - serious
+     - The string runs 50 uA through 10 kOhm at the same voltages, for about 45 uA of supply
+       (144 uA in all at tt).
+     - every row gives a figure at every corner, with no operating point taken from ngspice's
+       transient fallback; the offset row from 40 of 40 samples
+   * - R13
+     - At a low output the pair draws almost nothing from s, so s floated up towards vdd
+       (2.81 V at 3.0 V, ss, i_ac = 0), the ota2 and ota3 output cascodes lost their headroom,
+       and three grid sweeps at ss found their first point only through the transient
+       fallback.
+     - minor
+     - A 1 uA standing current through the output mirror, drawn from s and taken back off
+       ahead of the output cascode by a matched cascoded sink. s now sits at least 0.41 V
+       below vdd at zero output (ff).
+     - transfer_error row at i_ac = 0 at every corner; headroom_low of dc_point
+   * - R15
+     - The follower's collector was held by an nmos source follower whose gate had to reach
+       about 2.9 V at ss, so its pmos source went into triode at 3.0 V and the follower's V_CE
+       was 0.27 V at ss and 0.31 V at ss_hot.
+     - minor
+     - The collector is fed from a pmos source and clamped by a pmos source follower whose gate
+       comes from a replica branch, so it sits 0.57 to 0.67 V above vref. The follower's V_CE is 0.50 to 0.67 V,
+       and every npn lies between 0.49 and 0.93 V over the corners.
+     - npn_vce project row at every corner

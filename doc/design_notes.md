@@ -16,38 +16,38 @@ The first vcasp diode (W/L 1) put the diode-side pmos cascodes of the ota loads 
 the first vcasm diode left the nmos input cascodes at the edge of triode at ss_hot. The vcasp
 diode is now W/L 4 (top-pair V_SD of 0.24 to 0.30 V over the corners) and the vcasm diode W/L 2.
 
+## Self-heating gave NaN at ff
+
+Self-heating of npn13G2 gave "The temperature limiting function received NaN" at ff. Every npn
+has `selft=0`. At 20 uA and 0.9 V a device heats by about 0.06 K (R_th 3.3 kK/W), which shifts
+V_BE by about 0.1 mV.
+
 ## Operating point lost at the slow and fast corners
 
-The operating point failed at ss and ff, and ngspice named a diode-connected npn13G2 in the bias
-block each time. Three causes were found, each in a test deck with one part changed:
+The first cut lost its operating point in some grid sweeps and the drift sweep at ff, in the
+loop bench at tt and ff, and in 13 of 40 offset mismatch samples. Many other points converged
+only through ngspice's transient fallback. Two causes were found, each by changing one part on
+a copy of the failing deck.
 
-1. Self-heating of npn13G2 gave "The temperature limiting function received NaN" at ff. Every
-   npn now has `selft=0`. At 20 uA and 0.9 V a device heats by about 0.06 K (R_th 3.3 kK/W),
-   which shifts V_BE by about 0.1 mV.
-2. The low-voltage cascode input mirrors took their cascode gate from vcasm, so an input whose
-   mirror was not yet conducting had no path but the bench's 50 MOhm, and newton sent it far off.
-   The input mirrors are now self-biased: each input current drops about 0.2 V on an rppd
-   resistor, which sets the cascode gate above the mirror gate. vcasm left the input mirror's
-   ports.
-3. The two diode-connected npn13G2 in the bias block (vref and vcasf) stalled the first
-   operating point even with everything else in place. They are nmos diodes now. The vref
-   diode follows V_BE to within 40 mV from -40 to 125 C, and R1 was raised to 55 kOhm to keep
-   the emitter margin.
+1. The vref string was 50 kOhm at 10 uA. vref carries six npn base currents and sets vcasn,
+   the gate of all six collector cascodes, and newton swung both by tens of volts until the
+   cascodes cut off. The string now runs 50 uA through 10 kOhm at the same voltages (the
+   devices five times wider, the resistors five times wider), for about 45 uA of supply.
+2. At a low output the output pair draws almost nothing from s, so s floated up towards vdd
+   (2.81 V at 3.0 V, ss, i_ac = 0), the ota2 and ota3 output cascodes lost their headroom and
+   newton found no operating point at the first point of three grid sweeps at ss. The output
+   mirror now carries a 1 uA standing current, drawn from s and taken back off ahead of the
+   output cascode by a matched cascoded sink, which holds s near 2.26 V there.
 
-The grid bench resets before every sweep and steps i_ac by 0.02 I_FF, because newton from the
-last point of another sweep often fails. Three further attempts were recorded and dropped:
+With both, every bench converges at every corner without the transient fallback, and the
+offset bench converges in 40 of 40 samples from two plain operating points.
 
-- ngspice's transient operating point with ramped sources (`optran` with a ramp time) returned
-  solutions with the bias currents partly ramped, such as the ibias node at 0.47 V where it
-  sits at 0.73 V.
-- `rshunt=1e11` (100 GOhm on every node) made the recovery bench converge at tt but broke the
-  lone operating point of dc_point at tt.
-- `reltol=1e-3`, `abstol=1e-11`, `vntol=1e-5` and `gmin` from 1e-16 to 1e-10, alone and
-  together, each moved the failures to other points without removing them.
-
-Still open: some grid sweeps at ff, the first operating point of the offset bench with the
-kit's mismatch models, the recovery transient when I_FF and the bias arrive, and some
-operating points of the other benches still fail to converge. They are on the pending list.
+The first diagnosis blamed the diode-connected npn13G2 of the bias block, because ngspice named
+an npn after "trouble with" each time. That name is only the first npn that ngspice checks, not
+the device at fault. The vref and vcasf diodes had been made nmos on that evidence and stay so.
+Solver settings tried before the causes were known (transient operating point with ramped
+sources, `rshunt`, tolerances and gmin, nodesets on the bench inputs) each moved the failures
+without removing them, and none is used.
 
 ## Loop bench read the wrong sign
 
@@ -55,38 +55,49 @@ The first loop bench injected a series voltage between xb and ota1's inverting i
 tt it read v(xb)/v(xbi) of about +100 at 10 kHz, the sign of positive feedback, while the
 operating point was the normal state and the THD transient was stable. The cause is a second
 path that this injection leaves closed: xb drives the ota2 and ota3 pairs, their vref-side base
-currents move vref through its 50 kOhm, and vref reaches ota1's non-inverting input. The
-gain of that inner path is about 0.004 of the main loop, but with the main loop open it exceeds
-one at low frequency and turns the measured ratio negative. The injection now opens the loop
-ahead of all three pairs, and the ac sweep starts at 10 Hz, below the xo pole near 9 kHz. The
-bench then reads 65 degrees at I_FF = 10 uA and 64 degrees at 40 uA at tt.
+currents move vref through its string, and vref reaches ota1's non-inverting input. With the
+50 kOhm string of the first cut that inner path had a gain of about 0.004 of the main loop, but
+with the main loop open it exceeded one at low frequency and turned the measured ratio
+negative. The injection now opens the loop ahead of all three pairs, and the ac sweep starts at
+10 Hz, below the xo pole near 9 kHz.
 
 ## Recovery transient stopped at power-up
 
 With I_FF, i_comp and the bias stepped on in 0.2 us while i_ac was already present, the
-transient stopped with timestep too small at 5.1 us at tt, in an ota1 npn. The bench currents
-now ramp in over 2 us, which a bench source of 0.5 pF and 50 MOhm does not outrun, and the
-first settling window starts when the ramp ends. The output then settles within 0.25 us at
-every corner, and clips at 10.1 uA (i_comp) during the 1.5 I_FF overload at I_FF = 10 uA.
+transient stopped with timestep too small at 5.1 us at tt. The bench currents now ramp in over
+2 us, which a bench source of 0.5 pF and 50 MOhm does not outrun, and the first settling window
+starts when the ramp ends.
 
-## Offset bench with the mismatch models
+The transient also began from the dc operating point, because ngspice takes the dc value of a
+pwl source for the initial operating point, so the run started in the normal state with vdd
+then stepped to zero. It now runs with `uic` and starts with every node at zero.
 
-A lone operating point at i_comp = 10 uA failed in all 40 mismatch samples. A sweep of i_comp
-up from zero, where the i_comp mirror carries no current and its inner nodes float, failed in
-20. The bench now sweeps i_comp down from 20 uA to 10 uA and takes both points from that
-sweep, and 13 of 40 samples still fail. A grid sweep that starts at the top of the i_ac range
-was tried the same way and made the ff corner worse, so the grid sweeps still start at zero.
+## Recovery transient stopped after the overload
 
-A `.nodeset` of 0.75 to 0.8 V on the five current-fed bench inputs was tried as a starting
-guess. On fifteen decks that failed it let five converge (eight with `rshunt=1e11` as well), but
-in the full benches it made 15 of the 40 mismatch grid samples and every loop point at tt fail,
-against one sample and one point without it, so it was dropped.
+With the follower's new collector clamp (below), the recovery transient at tt stopped with
+timestep too small at 160.34 us, as xb fell out of the overload and ota1's vref side turned on
+again. The ota's inner nets (collectors, cascode sources, load diode) had no capacitance but the
+devices' own. With the 5 fF estimated wire load of a short net on each of them, which a drawn
+cell will also have, the run completes at every corner and settles in 0.26 us at tt. The phase
+margin fell by about 0.5 degrees. Trapezoidal integration or `chgtol=1e-16` also let the run
+complete, which shows how close to the edge the step is, and neither is used.
 
 ## Follower V_CE below 0.4 V when cold
 
-With the npn diode of the vcasf branch replaced by an nmos diode, the follower's V_CE fell to
-0.31 V at ss (-40 C) and 0.37 V at ss_hot, against 0.55 V at tt and 0.52 V at ff. Lengthening
-R3 from 210 um to 240 um of rppd gained only 0.02 V, because vcasf already sits about 0.1 V
-below vdd at 3.0 V and its pmos source is near triode, and the longer R3 lost the operating
-point at tt and ff. R3 is back at 210 um and the case is on the pending list. The vcasf diode
-and the follower's collector cascode need a lower V_GS, or the branch a lower stack.
+The follower's collector was held by an nmos source follower whose gate vcasf had to sit at
+xb + 0.5 V + V_GS. With the body effect that V_GS is about 1.1 V at ss, so vcasf needed about
+2.9 V and its pmos source fell into triode at 3.0 V. V_CE was 0.27 V at ss and 0.31 V at
+ss_hot. Lengthening the vcasf resistor moved it by only 0.02 V.
+
+The collector is now fed 10 uA by a pmos source and clamped by a pmos source follower (bulk on
+its source) whose gate vcasf comes from a replica branch in the bias block: 10 uA into a node
+that drops 0.55 V on an rppd resistor into vref, with 5 uA through a matched pmos down to
+vcasf. The collector sits 0.57 to 0.67 V above vref, and the follower's V_CE is 0.50 to 0.67 V
+over the corners. The clamp can also take the follower's excess base current in an overload,
+which the nmos source follower could not. Every npn's V_CE lies between 0.49 and 0.93 V,
+printed by dc_point for the npn_vce row.
+
+The clamp does not hold xb far below the pairs' saturation edge in an overload, because the
+npn13G2 base-collector junction needs about 0.85 V to carry the excess base current. At tt in
+the 1.5 I_FF overload xb reaches vref + 0.68 V. The xo clamp that is still to be built has to
+take the excess instead.
