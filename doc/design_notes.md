@@ -79,7 +79,7 @@ timestep too small at 160.34 us, as xb fell out of the overload and ota1's vref 
 again. The ota's inner nets (collectors, cascode sources, load diode) had no capacitance but the
 devices' own. With the 5 fF estimated wire load of a short net on each of them, which a drawn
 cell will also have, the run completes at every corner and settles in 0.26 us at tt. The phase
-margin fell by about 0.5 degrees. Trapezoidal integration or `chgtol=1e-16` also let the run
+margin fell by about 0.6 degrees. Trapezoidal integration or `chgtol=1e-16` also let the run
 complete, which shows how close to the edge the step is, and neither is used.
 
 ## Follower V_CE below 0.4 V when cold
