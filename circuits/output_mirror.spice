@@ -11,7 +11,8 @@ xpco out vcasp po vdd sg13_hv_pmos w=20u l=0.5u as=8p ad=8p ps=40.8u pd=40.8u
 * 1 uA standing current, drawn from s and taken back off ahead of the output cascode
 * without it s floats up towards vdd at a low output and the ota2 and ota3 output
 * cascodes lose their headroom
-* both sinks copy the follower sink's vbn and vcasm stack, so their drains see the same bias
+* both sinks are cascoded on vcasm, so their bottom devices see the same V_DS although s
+* and po sit at different voltages
 xnsi nsi vbn vss vss sg13_hv_nmos w=4u l=4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xnsic in vcasm nsi vss sg13_hv_nmos w=4u l=1u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xnso nso vbn vss vss sg13_hv_nmos w=4u l=4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
