@@ -31,3 +31,8 @@ signoff: setup
 
 core model cycle datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+
+.PHONY: rules
+
+rules:
+	$(PYTHON) layout/rules.py build/layout/ota.gds ota
