@@ -1,4 +1,4 @@
-lunmd ota1 loop gain by series voltage injection between the follower and the xb loads
+lunmd ota1 loop gain by voltage and current injection between the follower and the xb loads
 
 .param iff=20u icompv=10u share=0
 
@@ -23,7 +23,9 @@ xwt3 tail3 0 cparasitic c=15f
 xwout out 0 cparasitic c=20f
 
 * injection where the follower's low impedance drives a base
+* in the current run vinj has no ac drive and reads the part of iinj that the follower takes
 vinj xbi xb dc 0 ac 1
+iinj 0 xbi dc 0 ac 0
 
 vdd vdd 0 {vdd}
 iiac 0 iac {share*iff}
@@ -39,9 +41,22 @@ set wr_singlescale
 foreach share 0 0.4 0.8
   alterparam share = $share
   reset
+
+  * voltage injection
+  alter vinj acmag = 1
+  alter iinj acmag = 0
   ac dec 20 10 2g
-  let loopgain = -v(xb)/v(xbi)
-  wrdata loop_{$share}.txt loopgain
+  let tv = -v(xb)/v(xbi)
+  wrdata loop_v_{$share}.txt tv
+
+  * current injection, unit current into xbi
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 20 10 2g
+  let follower = -i(vinj)
+  let loads = 1 + follower
+  let ti = -follower/loads
+  wrdata loop_i_{$share}.txt ti
 end
 .endc
 .end

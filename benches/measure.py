@@ -159,16 +159,22 @@ def corner_frequency(frequency, real, imaginary):
     return 10 ** (logf[0] + fraction * (logf[1] - logf[0]))
 
 
+def check_low_end(frequency, gain, name="loop gain"):
+    magnitude = abs(gain[0])
+    phase = np.degrees(np.angle(gain[0]))
+    if magnitude <= 1:
+        raise MeasureError(f"{name} {magnitude:.4g} at {frequency[0]:g} Hz is not above 1")
+    if abs(phase) > 45:
+        raise MeasureError(f"{name} phase {phase:.1f} deg at {frequency[0]:g} Hz is far "
+                           "from 0, check the sign of the injection")
+
+
 def phase_margin(frequency, real, imaginary):
     check_frequency(frequency)
     gain = real + 1j * imaginary
+    check_low_end(frequency, gain)
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain {magnitude[0]:.4g} at {frequency[0]:g} Hz is not above 1")
-    if abs(phase[0]) > 45:
-        raise MeasureError(f"loop gain phase {phase[0]:.1f} deg at {frequency[0]:g} Hz is far "
-                           "from 0, check the sign of the injection")
     below = np.flatnonzero(magnitude <= 1)
     if below.size == 0:
         raise MeasureError(f"loop gain never falls to 1 up to {frequency[-1]:g} Hz")
@@ -182,6 +188,23 @@ def phase_margin(frequency, real, imaginary):
     unity = np.exp(logf[0] + fraction * (logf[1] - logf[0]))
     crossing = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
     return {"phase_margin_deg": 180 + crossing, "unity_mhz": unity / 1e6}
+
+
+# middlebrook's double injection
+def combine_injections(voltage_ratio, current_ratio):
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def double_injection(frequency, voltage_ratio, current_ratio):
+    check_frequency(frequency)
+    check_low_end(frequency, voltage_ratio, "voltage injection ratio")
+    check_low_end(frequency, current_ratio, "current injection ratio")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = combine_injections(voltage_ratio, current_ratio)
+    bad = np.flatnonzero(~np.isfinite(gain))
+    if bad.size:
+        raise MeasureError(f"combined loop gain is not finite at {frequency[bad[0]]:g} Hz")
+    return gain
 
 
 # recovery
@@ -330,12 +353,54 @@ def run_bandwidth(folder, args):
     return figures
 
 
+def loop_shares(folder, shares):
+    if shares:
+        repeated = sorted({share for share in shares if shares.count(share) > 1})
+        if repeated:
+            raise MeasureError(f"share {repeated[0]} given twice")
+        return shares
+
+    found = set()
+    for prefix in ("loop_v_", "loop_i_"):
+        found |= {path.name.removeprefix(prefix).removesuffix(".txt")
+                  for path in folder.glob(f"{prefix}*.txt")}
+    if not found:
+        raise MeasureError(f"{folder}: no loop_v_*.txt or loop_i_*.txt files")
+    return sorted(found)
+
+
+def read_response(path):
+    data = read_columns(path, 3)
+    frequency = data[:, 0]
+    measure_file(path, check_frequency, frequency)
+    return frequency, data[:, 1] + 1j * data[:, 2]
+
+
 def run_loop(folder, args):
-    margins = measure_each(folder, args, "loop_*.txt", phase_margin)
-    worst = min(margins, key=lambda stem: margins[stem]["phase_margin_deg"])
-    figures = dict(margins[worst])
-    for stem, figure in margins.items():
-        figures[f"phase_margin_{stem}_deg"] = figure["phase_margin_deg"]
+    combined = {}
+    voltage = {}
+    for share in loop_shares(folder, args.shares):
+        voltage_path = folder / f"loop_v_{share}.txt"
+        current_path = folder / f"loop_i_{share}.txt"
+        frequency, voltage_ratio = read_response(voltage_path)
+        current_frequency, current_ratio = read_response(current_path)
+        if (len(current_frequency) != len(frequency)
+                or np.any(np.abs(current_frequency - frequency) > 1e-9 * frequency)):
+            raise MeasureError(f"{current_path}: frequencies differ from {voltage_path.name}")
+
+        voltage[share] = measure_file(voltage_path, phase_margin,
+                                      frequency, voltage_ratio.real, voltage_ratio.imag)
+        pair = f"{voltage_path} with {current_path.name}"
+        gain = measure_file(pair, double_injection, frequency, voltage_ratio, current_ratio)
+        combined[share] = measure_file(pair, phase_margin, frequency, gain.real, gain.imag)
+
+    worst = min(combined, key=lambda share: combined[share]["phase_margin_deg"])
+    figures = dict(combined[worst])
+    figures["voltage_margin_deg"] = min(figure["phase_margin_deg"] for figure in voltage.values())
+    for share, figure in combined.items():
+        figures[f"phase_margin_{share}_deg"] = figure["phase_margin_deg"]
+    for share, figure in voltage.items():
+        figures[f"voltage_margin_{share}_deg"] = figure["phase_margin_deg"]
     return figures
 
 
@@ -377,8 +442,9 @@ def build_parser():
     thd.add_argument("--periods", type=int, default=4, help="whole periods analysed (default 4)")
     bandwidth = add("bandwidth", run_bandwidth, "-3 dB bandwidth from ac_*.txt")
     bandwidth.add_argument("--files", nargs="+", help="files in the run folder (default ac_*.txt)")
-    loop = add("loop", run_loop, "worst phase margin from loop_*.txt")
-    loop.add_argument("--files", nargs="+", help="files in the run folder (default loop_*.txt)")
+    loop = add("loop", run_loop, "worst phase margin from loop_v_*.txt and loop_i_*.txt")
+    loop.add_argument("--shares", nargs="+", metavar="SHARE",
+                      help="pairs loop_v_SHARE.txt and loop_i_SHARE.txt to read (default all)")
     settle = add("settle", run_settle, "settling time from recovery.txt and recovery_ref.txt")
     settle.add_argument("--tol", type=float, default=0.32e-6, help="band in A (default 0.32e-6)")
     settle.add_argument("--window", type=parse_window, action="append", required=True,

@@ -242,6 +242,11 @@ def test_bandwidth_never_falls_fails(tmp_path):
 
 # loop gain
 
+FOLLOWER_OHMS = 5e3
+BASE_OHMS = 2e6
+BASE_FARADS = 160e-15
+
+
 def loop_gain(gain, poles):
     frequency = np.logspace(1, 10, 1801)
     response = gain / np.prod([1 + 1j * frequency / pole for pole in poles], axis=0)
@@ -259,38 +264,214 @@ def expected_margin(gain, poles):
     return 180 - sum(math.degrees(math.atan(low / pole)) for pole in poles), low
 
 
-def test_loop_two_pole(tmp_path, capsys):
-    frequency, response = loop_gain(1000, (1e3, 5e6))
-    margin, unity = expected_margin(1000, (1e3, 5e6))
-    write(tmp_path / "loop_0.txt", np.column_stack((frequency, response.real, response.imag)))
+def break_impedances(frequency):
+    source = np.full(frequency.shape, FOLLOWER_OHMS, dtype=complex)
+    load = BASE_OHMS / (1 + 2j * np.pi * frequency * BASE_OHMS * BASE_FARADS)
+    return source, load
 
-    code, out, err = run_main(capsys, "loop", "--dir", tmp_path)
-    figures = parse(out)
-    assert code == 0, err
-    assert 70 < margin < 85
+
+def solve_break(loop, source, load, vinj, iinj):
+    # the nodes of benches/loop.sp: the follower drives xb through source with an open-circuit
+    # voltage -a v(xbi), the loads hang on xbi, vinj runs from xbi to xb and iinj feeds xbi;
+    # the unknowns are v(xb), v(xbi) and i(vinj), the current from xbi through vinj to xb
+    gain = loop * (source + load) / load
+    matrix = np.zeros((len(loop), 3, 3), dtype=complex)
+    matrix[:, 0] = np.column_stack((-1 / source, -gain / source, np.ones_like(loop)))
+    matrix[:, 1] = np.column_stack((np.zeros_like(loop), -1 / load, -np.ones_like(loop)))
+    matrix[:, 2] = (-1, 1, 0)
+    right = np.zeros((len(loop), 3, 1), dtype=complex)
+    right[:, 1, 0] = -iinj
+    right[:, 2, 0] = vinj
+    return np.linalg.solve(matrix, right)[:, :, 0].T
+
+
+def injection_ratios(loop, frequency):
+    source, load = break_impedances(frequency)
+    xb, xbi, _ = solve_break(loop, source, load, vinj=1, iinj=0)
+    voltage_ratio = -xb / xbi
+
+    _, _, current = solve_break(loop, source, load, vinj=0, iinj=1)
+    follower = -current
+    loads = 1 + follower
+    return voltage_ratio, -follower / loads
+
+
+def write_ratio(path, frequency, ratio):
+    return write(path, np.column_stack((frequency, ratio.real, ratio.imag)))
+
+
+def write_injections(folder, share, gain, poles):
+    frequency, loop = loop_gain(gain, poles)
+    voltage_ratio, current_ratio = injection_ratios(loop, frequency)
+    write_ratio(folder / f"loop_v_{share}.txt", frequency, voltage_ratio)
+    write_ratio(folder / f"loop_i_{share}.txt", frequency, current_ratio)
+
+
+def margin_of(frequency, response):
+    return measure.phase_margin(frequency, response.real, response.imag)["phase_margin_deg"]
+
+
+def test_injection_ratios_match_middlebrook():
+    frequency, loop = loop_gain(1e4, (4e3, 6e7))
+    source, load = break_impedances(frequency)
+    voltage_ratio, current_ratio = injection_ratios(loop, frequency)
+    np.testing.assert_allclose(voltage_ratio, loop * (1 + source / load) + source / load, rtol=1e-9)
+    np.testing.assert_allclose(current_ratio, loop * (1 + load / source) + load / source, rtol=1e-9)
+
+
+def test_double_injection_known_answer():
+    gain, poles = 1e4, (4e3, 6e7)
+    frequency, loop = loop_gain(gain, poles)
+    voltage_ratio, current_ratio = injection_ratios(loop, frequency)
+    margin, unity = expected_margin(gain, poles)
+
+    combined = measure.double_injection(frequency, voltage_ratio, current_ratio)
+    np.testing.assert_allclose(combined, loop, rtol=1e-9)
+    figures = measure.phase_margin(frequency, combined.real, combined.imag)
+    assert 58 < margin < 62
+    assert figures["phase_margin_deg"] == pytest.approx(margin_of(frequency, loop), abs=1e-6)
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.2)
     assert figures["unity_mhz"] == pytest.approx(unity / 1e6, rel=5e-3)
+    assert margin_of(frequency, voltage_ratio) > margin + 5
 
 
-@pytest.mark.parametrize("names", [("loop_a.txt", "loop_b.txt"), ("loop_b.txt", "loop_a.txt")])
-def test_loop_worst_of_files_in_both_orders(tmp_path, capsys, names):
-    narrow, wide = (1e3, 5e6), (1e3, 5e7)
-    for name, poles in zip(names, (narrow, wide)):
-        frequency, response = loop_gain(1000, poles)
-        write(tmp_path / name, np.column_stack((frequency, response.real, response.imag)))
+def test_double_injection_order_of_pair_is_free():
+    frequency, loop = loop_gain(1e4, (4e3, 6e7))
+    voltage_ratio, current_ratio = injection_ratios(loop, frequency)
+    np.testing.assert_allclose(measure.double_injection(frequency, current_ratio, voltage_ratio),
+                               loop, rtol=1e-9)
+
+
+# each probe ratio read the wrong way round, or with its sign lost
+@pytest.mark.parametrize("misread, message", [
+    (lambda tv, ti: (1 / tv, ti), "voltage injection ratio .* not above 1"),
+    (lambda tv, ti: (tv, 1 / ti), "current injection ratio .* not above 1"),
+    (lambda tv, ti: (1 / tv, 1 / ti), "not above 1"),
+    (lambda tv, ti: (tv, -ti), "current injection ratio phase"),
+    (lambda tv, ti: (-tv, ti), "voltage injection ratio phase"),
+])
+def test_double_injection_misread_pair(misread, message):
+    frequency, loop = loop_gain(1e4, (4e3, 6e7))
+    voltage_ratio, current_ratio = misread(*injection_ratios(loop, frequency))
+    wrong = measure.combine_injections(voltage_ratio, current_ratio)
+    assert np.max(np.abs(wrong / loop - 1)) > 1
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.double_injection(frequency, voltage_ratio, current_ratio)
+
+
+def test_loop_two_pole(tmp_path, capsys):
+    gain, poles = 1e4, (4e3, 6e7)
+    write_injections(tmp_path, "0", gain, poles)
+    margin, unity = expected_margin(gain, poles)
 
     code, out, err = run_main(capsys, "loop", "--dir", tmp_path)
     figures = parse(out)
     assert code == 0, err
-    assert figures["phase_margin_deg"] == pytest.approx(expected_margin(1000, narrow)[0], abs=0.2)
-    stem = names[0].removesuffix(".txt")
-    assert figures[f"phase_margin_{stem}_deg"] == figures["phase_margin_deg"]
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["unity_mhz"] == pytest.approx(unity / 1e6, rel=5e-3)
+    assert figures["phase_margin_0_deg"] == figures["phase_margin_deg"]
+    assert figures["voltage_margin_deg"] > margin + 5
+    assert figures["voltage_margin_0_deg"] == figures["voltage_margin_deg"]
+
+
+@pytest.mark.parametrize("shares", [("a", "b"), ("b", "a")])
+def test_loop_worst_of_shares_in_both_orders(tmp_path, capsys, shares):
+    narrow, wide = (4e3, 6e7), (4e3, 2e8)
+    for share, poles in zip(shares, (narrow, wide)):
+        write_injections(tmp_path, share, 1e4, poles)
+
+    code, out, err = run_main(capsys, "loop", "--dir", tmp_path, "--shares", *shares)
+    figures = parse(out)
+    assert code == 0, err
+    assert figures["phase_margin_deg"] == pytest.approx(expected_margin(1e4, narrow)[0], abs=0.2)
+    assert figures[f"phase_margin_{shares[0]}_deg"] == figures["phase_margin_deg"]
+    assert figures[f"phase_margin_{shares[1]}_deg"] > figures["phase_margin_deg"] + 10
+    assert list(figures)[0] == "phase_margin_deg"
 
 
 def test_loop_without_files_fails(tmp_path):
     result = run_cli("loop", "--dir", tmp_path)
     assert result.returncode != 0
-    assert "loop_" in result.stderr
+    assert "loop_v_" in result.stderr
+
+
+def test_loop_old_single_file_fails(tmp_path):
+    frequency, loop = loop_gain(1e4, (4e3, 6e7))
+    write_ratio(tmp_path / "loop_0.txt", frequency, loop)
+    result = run_cli("loop", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no loop_v_" in result.stderr
+
+
+@pytest.mark.parametrize("missing", ["loop_v_0.4.txt", "loop_i_0.4.txt"])
+def test_loop_half_pair_fails(tmp_path, missing):
+    for share in ("0", "0.4"):
+        write_injections(tmp_path, share, 1e4, (4e3, 6e7))
+    (tmp_path / missing).unlink()
+    result = run_cli("loop", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert f"{missing}: file not found" in result.stderr
+
+
+def test_loop_given_share_missing_fails(tmp_path):
+    write_injections(tmp_path, "0", 1e4, (4e3, 6e7))
+    result = run_cli("loop", "--dir", tmp_path, "--shares", "0", "0.8")
+    assert result.returncode != 0
+    assert "loop_v_0.8.txt: file not found" in result.stderr
+
+
+def test_loop_share_given_twice_fails(tmp_path):
+    write_injections(tmp_path, "0", 1e4, (4e3, 6e7))
+    result = run_cli("loop", "--dir", tmp_path, "--shares", "0", "0")
+    assert result.returncode != 0
+    assert "given twice" in result.stderr
+
+
+@pytest.mark.parametrize("keep", [slice(None, -1), slice(1, None), slice(None, None, 2)])
+def test_loop_frequency_grids_differ_fails(tmp_path, keep):
+    write_injections(tmp_path, "0", 1e4, (4e3, 6e7))
+    path = tmp_path / "loop_i_0.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[keep]))
+    result = run_cli("loop", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "loop_i_0.txt: frequencies differ from loop_v_0.txt" in result.stderr
+
+
+def test_loop_shifted_grid_fails(tmp_path):
+    frequency, loop = loop_gain(1e4, (4e3, 6e7))
+    voltage_ratio, current_ratio = injection_ratios(loop, frequency)
+    write_ratio(tmp_path / "loop_v_0.txt", frequency, voltage_ratio)
+    write_ratio(tmp_path / "loop_i_0.txt", frequency * 1.001, current_ratio)
+    result = run_cli("loop", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "frequencies differ" in result.stderr
+
+
+def test_loop_both_ratios_in_one_file_fails(tmp_path):
+    frequency, loop = loop_gain(1e4, (4e3, 6e7))
+    voltage_ratio, current_ratio = injection_ratios(loop, frequency)
+    columns = (frequency, voltage_ratio.real, voltage_ratio.imag, current_ratio.real,
+               current_ratio.imag)
+    write(tmp_path / "loop_v_0.txt", np.column_stack(columns))
+    write_ratio(tmp_path / "loop_i_0.txt", frequency, current_ratio)
+    result = run_cli("loop", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "loop_v_0.txt: line 1 has 5 columns, expected 3" in result.stderr
+
+
+def test_loop_ratio_files_read_inverted_fail(tmp_path):
+    frequency, loop = loop_gain(1e4, (4e3, 6e7))
+    voltage_ratio, current_ratio = injection_ratios(loop, frequency)
+    write_ratio(tmp_path / "loop_v_0.txt", frequency, 1 / voltage_ratio)
+    write_ratio(tmp_path / "loop_i_0.txt", frequency, 1 / current_ratio)
+    result = run_cli("loop", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not above 1" in result.stderr
 
 
 def test_loop_unwraps_past_180():
@@ -399,7 +580,7 @@ def test_cli_without_folder_fails():
     ("grid", None, None, "not found"),
     ("offset", "offset.txt", "", "empty"),
     ("drift", "drift.txt", " -4.0e+01  4.0e-06 \n 2.7e+01  4.1e-06  1.0e+00 \n", "columns"),
-    ("loop", "loop_0.txt", " 1.0e+01  1.0e+03  abc \n", "non-number"),
+    ("loop", "loop_v_0.txt", " 1.0e+01  1.0e+03  abc \n", "non-number"),
     ("thd", "thd.txt", " 0.0e+00  nan \n 1.0e-06  1.0e-06 \n", "nan"),
     ("drift", "drift.txt", " -4.0e+01  4.0e-06 \n 1.2e+02  4.1e-06 \n 2.7e+01  4.0e-06 \n",
      "not increasing"),
