@@ -42,8 +42,8 @@ foreach point 1 2 3
     print emitter_margin_mv headroom_low
   end
 
-  * lowest and highest V_CE of the thirteen npn
-  let vce = vector(7)
+  * lowest and highest V_CE of the fifteen npn
+  let vce = vector(9)
   let vce[0] = v(xdut.xfol.cf) - v(xdut.xb)
   let vce[1] = v(xdut.xota1.ca) - v(xdut.tail1)
   let vce[2] = v(xdut.xota1.cb) - v(xdut.tail1)
@@ -51,6 +51,8 @@ foreach point 1 2 3
   let vce[4] = v(xdut.xota2.cb) - v(xdut.tail2)
   let vce[5] = v(xdut.xota3.ca) - v(xdut.tail3)
   let vce[6] = v(xdut.xota3.cb) - v(xdut.tail3)
+  let vce[7] = v(xdut.xclamp.ck) - v(xdut.xclamp.ek)
+  let vce[8] = v(xdut.xclamp.cr) - v(xdut.xclamp.ek)
   let npn_vce_v = vecmin(vce)
   print npn_vce_v
   let npn_vce_v = vecmax(vce)

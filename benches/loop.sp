@@ -2,25 +2,16 @@ lunmd ota1 loop gain by voltage and current injection between the follower and t
 
 .param iff=20u icompv=10u share=0
 
-* the top level, with every xb load on its own node xbi
 * the loop opens ahead of all three pairs, because ota2 and ota3 also reach ota1 through
 * their vref-side base currents and the vref string, a path that an injection at ota1
 * alone leaves closed
-xbias ibias vref vcasn vcasp vcasm vcasf vbn vbp vdd 0 bias
-xin iff ib icomp tail1 tail2 tail3 0 input_mirror
-xota1 vref xbi iac tail1 vcasn vcasp vdd 0 ota
-xfol iac xb vbn vbp vcasm vcasf vdd 0 follower
-xota2 vref xbi s tail2 vcasn vcasp vdd 0 ota
-xota3 xbi vref s tail3 vcasn vcasp vdd 0 ota
-xout s out vcasp vbn vcasm vdd 0 output_mirror
-xwxo iac 0 cparasitic c=30f
-xwxb xbi 0 cparasitic c=40f
-xwvref vref 0 cparasitic c=40f
-xws s 0 cparasitic c=30f
-xwt1 tail1 0 cparasitic c=15f
-xwt2 tail2 0 cparasitic c=15f
-xwt3 tail3 0 cparasitic c=15f
-xwout out 0 cparasitic c=20f
+.include benches/open_top.spice
+viff iff iffm 0
+vib ib ibm 0
+vicomp icomp icompm 0
+vtail1 tail1o tail1 0
+vtail2 tail2o tail2 0
+vtail3 tail3o tail3 0
 
 * injection where the follower's low impedance drives a base
 * in the current run vinj has no ac drive and reads the part of iinj that the follower takes

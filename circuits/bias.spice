@@ -1,6 +1,6 @@
 * bias: vref and the cascode gates, from the 10 uA bench current ibias
 
-.subckt bias ibias vref vcasn vcasp vcasm vcasf vbn vbp vdd vss
+.subckt bias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd vss
 
 * ibias diode
 xn0 ibias ibias vss vss sg13_hv_nmos w=20u l=2u as=8p ad=8p ps=40.8u pd=40.8u
@@ -24,21 +24,25 @@ xnr nq nq vss vss sg13_hv_nmos w=50u l=1u as=20p ad=20p ps=100.8u pd=100.8u
 * the follower's collector clamp copies this branch, so its collector sits 0.57 to 0.67 V
 * above vref over the corners
 * 10 uA in, 5 uA through the replica and 5 uA through rf into vref, which the string absorbs
+* vclamp is a tap on rf, 0.39 to 0.46 V above vref over the corners
 xp2 nf vbp vdd vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
-xrf nf vref vss rppd w=0.5u l=232u
+xrf nf vclamp vss rppd w=0.5u l=72u
+xrc vclamp vref vss rppd w=0.5u l=160u
 xpr vcasf vcasf nf nf sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
 xnr5 vcasf vbn vss vss sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 
 * vcasm, low-voltage cascode gate of the nmos mirrors
+* w/l 1, so the input mirrors' bottom devices keep V_DS,sat + 77 mV or more at 40 uA
 xp3 vcasm vbp vdd vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
-xnm vcasm vcasm vss vss sg13_hv_nmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xnm vcasm vcasm vss vss sg13_hv_nmos w=2u l=2u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * vbn, a copy of the ibias diode for the nmos sinks
 xp4 vbn vbp vdd vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 xnb vbn vbn vss vss sg13_hv_nmos w=20u l=2u as=8p ad=8p ps=40.8u pd=40.8u
 
 * vcasp, low-voltage cascode gate of the pmos mirrors
+* w/l 2.5, so the ota load pairs keep V_SD,sat + 97 mV or more at 20 uA a side
 xn2 vcasp ibias vss vss sg13_hv_nmos w=20u l=2u as=8p ad=8p ps=40.8u pd=40.8u
-xpp vcasp vcasp vdd vdd sg13_hv_pmos w=4u l=1u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xpp vcasp vcasp vdd vdd sg13_hv_pmos w=2.5u l=1u as=1p ad=1p ps=5.8u pd=5.8u
 
 .ends bias

@@ -3,12 +3,13 @@
 * the i_ac port is the ota1 output node xo
 .subckt lunmd xo icomp iff ib ibias out vdd vss
 
-xbias ibias vref vcasn vcasp vcasm vcasf vbn vbp vdd vss bias
-xin iff ib icomp tail1 tail2 tail3 vss input_mirror
+xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd vss bias
+xin iff ib icomp tail1 tail2 tail3 vcasm vss input_mirror
 
 * ota1 and the follower form the grounded resistor that absorbs i_ac
 xota1 vref xb xo tail1 vcasn vcasp vdd vss ota
 xfol xo xb vbn vbp vcasm vcasf vdd vss follower
+xclamp xo xb vclamp vcasn vcasf vbn vbp vdd vss clamp
 
 * ota2 sinks (I_B + i_comp) x, ota3 sources I_B x
 xota2 vref xb s tail2 vcasn vcasp vdd vss ota

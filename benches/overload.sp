@@ -1,0 +1,34 @@
+lunmd output during and after a 1.5 I_FF overload of i_ac, I_FF = 40 uA, i_comp = 10 uA
+
+.include circuits/lunmd.spice
+
+* i_ac steps from 0.5 to 1.5 I_FF for 100 us and back
+vdd vdd 0 {vdd}
+xdut iac icomp iff ib ibias out vdd 0 lunmd
+iiac 0 iac dc 20u pwl(0 20u 20u 20u 20.2u 60u 120u 60u 120.2u 20u)
+iicomp 0 icomp 10u
+iiff 0 iff 40u
+iib 0 ib 2.5u
+iibias 0 ibias 10u
+.include benches/source_impedance.spice
+
+.control
+* reference from the normal state at 0.5 I_FF
+op
+let reference = i(vout)
+let ideal = 5e-6
+setscale reference
+wrdata recovery_ref.txt ideal
+
+set wr_singlescale
+tran 20n 180u 0 50n
+* output over the last 20 us of the overload, and how far the clamp lets xb rise
+meas tran clip_a avg i(vout) from=100u to=120u
+let clip_ua = clip_a*1e6
+print clip_ua
+let xb_over_vref_mv = 1000*(v(xdut.xb) - v(xdut.vref))
+meas tran xb_peak_mv max xb_over_vref_mv from=20u to=120u
+let iout = i(vout)
+wrdata recovery.txt iout
+.endc
+.end
