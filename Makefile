@@ -5,7 +5,7 @@ TEMP ?=
 SIM_BENCHES := dc_grid ac loop thd
 PYTHON ?= python3
 
-.PHONY: all setup sim mc test signoff core model cycle datasheet
+.PHONY: all setup sim mc test signoff crossings core model cycle datasheet
 
 all: test signoff
 
@@ -28,6 +28,10 @@ signoff: setup
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# outside CI, recorded in doc/crossings.md
+crossings: setup
+	signoff run crossings/lunmd_crossings.toml
 
 core model cycle datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

@@ -18,6 +18,6 @@ xnsc xb vcasm sn vss sg13_hv_nmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
 xwcf cf vss cparasitic c=5f
 
 * dominant pole of the ota1 loop
-xcc xo vss cap_cmim w=29u l=29u
+xcc xo vss cap_cmim w=33u l=33u
 
 .ends follower

@@ -4,8 +4,8 @@ Design review
 The plan of lunmd was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. They reported only faults that they could show
 with a failing case. A second review of the plan later added the cases R8 and R9, and the
-review of the first transistor-level cut added R10 to R15, of which R10, R13 and R15 are fixed
-so far. The table keeps each case, its severity, the fix, and the test or run that covers it.
+review of the first transistor-level cut added R10 to R15. The table keeps each case, its
+severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +47,7 @@ so far. The table keeps each case, its severity, the fix, and the test or run th
        floating and the output near zero.
      - serious
      - A locked recovery row covers power-up with i_ac before I_FF and an overload of
-       1.5 I_FF. An xo clamp is not built yet (see R9).
+       1.5 I_FF, and the xo clamp of R9 holds xb below the pairs' saturation edge.
      - recovery row
    * - R5
      - With vref at V_BE(5 uA) + 0.45 V the emitters sat 14 to 25 mV below what the tail sink
@@ -79,9 +79,12 @@ so far. The table keeps each case, its severity, the fix, and the test or run th
        follower's base, xb rises until the OTA2 and OTA3 bases take their whole tails, and
        the output collapses where it should clip at i_comp.
      - serious
-     - Not fixed yet. An xo clamp sized for the largest excess and a project row at
-       I_FF = 40 uA that checks the output during the overload are on the pending list.
-     - signoff/pending (xo_clamp, overload_clip)
+     - A clamp cell takes the excess out of xo: an npn pair with a 25 uA tail compares xb
+       with vclamp, a tap 0.39 to 0.46 V above vref, and the xb side draws from xo through a
+       cascode. xb now peaks 0.43 to 0.53 V above vref (0.76 to 0.82 V before) and the output
+       holds 9.96 to 9.99 uA during the overload (7.85 uA at ss_hot before). Its leakage moves
+       the grid by at most 3 nA.
+     - overload_clip and overload_recovery project rows at every corner
    * - R10
      - vref was a 50 kOhm node at 10 uA that carries six npn base currents and sets vcasn, the
        gate of all six collector cascodes. Newton swung both by tens of volts and the cascodes
@@ -92,6 +95,26 @@ so far. The table keeps each case, its severity, the fix, and the test or run th
        (144 uA in all at tt).
      - every row gives a figure at every corner, with no operating point taken from ngspice's
        transient fallback; the offset row from 40 of 40 samples
+   * - R11
+     - The input mirrors' self-bias resistors dropped 35 to 140 mV, so each bottom device ran
+       at a V_DS of 45 to 63 mV against a V_DS,sat of 110 to 166 mV. The largest copy error of
+       the three mirrors over I_FF 10 to 40 uA and i_comp 0 to 20 uA was 0.35 to 0.78 % over
+       the corners.
+     - serious
+     - The cascode gates are tied to vcasm, from a W/L 1 diode at 10 uA, and the resistors are
+       gone. Each bottom device keeps V_DS,sat + 77 mV or more at 40 uA, and the copy error is
+       0.04 to 0.07 % (0.02 to 0.12 % at the crossings). No bias biases itself, so no start-up
+       row is needed.
+     - copy_error project row at every corner; transfer_error row
+   * - R12
+     - Voltage injection at xb sees the follower on one side and six bases on the other, so
+       it read the phase margin 2 to 6 degrees high.
+     - serious
+     - The loop bench injects voltage and current at the same cut and combines them as
+       T = (Tv Ti - 1)/(Tv + Ti + 2), with known-answer tests of the combination. The
+       combined margin is the one judged, and the xo capacitor grew from 29 to 33 um square
+       to keep it clear of the limit.
+     - phase_margin row; loop known-answer tests
    * - R13
      - At a low output the pair draws almost nothing from s, so s floated up towards vdd
        (2.81 V at 3.0 V, ss, i_ac = 0), the ota2 and ota3 output cascodes lost their headroom,
@@ -102,6 +125,14 @@ so far. The table keeps each case, its severity, the fix, and the test or run th
        ahead of the output cascode by a matched cascoded sink. s now sits at least 0.41 V
        below vdd at zero output (ff).
      - transfer_error row at i_ac = 0 at every corner; headroom_low of dc_point
+   * - R14
+     - At I_FF = 40 uA, i_ac = 0 the ota load pairs sat 15 to 33 mV above saturation at 20 uA
+       a side.
+     - minor
+     - The vcasp diode is now W/L 2.5 (W/L 4 before). Its V_SG had to rise, not fall, because
+       the top pair's V_SD is the diode's V_SG less the cascode's. The top pairs keep 97 mV
+       or more above saturation, the ss corner included.
+     - transfer_error row at I_FF = 40 uA at every corner
    * - R15
      - The follower's collector was held by an nmos source follower whose gate had to reach
        about 2.9 V at ss, so its pmos source went into triode at 3.0 V and the follower's V_CE
@@ -109,5 +140,5 @@ so far. The table keeps each case, its severity, the fix, and the test or run th
      - minor
      - The collector is fed from a pmos source and clamped by a pmos source follower whose gate
        comes from a replica branch, so it sits 0.57 to 0.67 V above vref. The follower's V_CE is 0.50 to 0.67 V,
-       and every npn lies between 0.49 and 0.93 V over the corners.
+       and every npn lies between 0.49 and 0.95 V over the corners.
      - npn_vce project row at every corner

@@ -14,7 +14,8 @@ metres (`as=4p` for a 10 um device, W times 0.4 um).
 
 The first vcasp diode (W/L 1) put the diode-side pmos cascodes of the ota loads in triode, and
 the first vcasm diode left the nmos input cascodes at the edge of triode at ss_hot. The vcasp
-diode is now W/L 4 (top-pair V_SD of 0.24 to 0.30 V over the corners) and the vcasm diode W/L 2.
+diode then became W/L 4 and the vcasm diode W/L 2. Both moved again later (below), to W/L 2.5
+and W/L 1.
 
 ## Self-heating gave NaN at ff
 
@@ -99,5 +100,57 @@ printed by dc_point for the npn_vce row.
 
 The clamp does not hold xb far below the pairs' saturation edge in an overload, because the
 npn13G2 base-collector junction needs about 0.85 V to carry the excess base current. At tt in
-the 1.5 I_FF overload xb reaches vref + 0.68 V. The xo clamp that is still to be built has to
-take the excess instead.
+the 1.5 I_FF overload xb reaches vref + 0.68 V, so the clamp cell below takes the excess
+instead.
+
+## Input mirrors in triode
+
+Each input mirror set its cascode gate from a resistor in series with its input, which dropped
+only 35 mV at 10 uA, so the bottom devices ran at a V_DS of 45 to 63 mV, well inside triode.
+The mirror bench, which reads each tail against the current that enters the mirror, gave a
+largest copy error of 0.35 % at tt and 0.78 % at ss_hot. A resistor cannot serve the 4:1 range
+of I_FF in any case, because its drop scales with the current.
+
+The cascode gates now share vcasm and the bottom gates sit on the inputs. vcasm has to clear a
+cascode V_GS at 40 uA by V_DS,sat + 50 mV, while the input-side cascode still needs its own
+V_DS,sat at 10 uA. With the old W/L 2 diode the bottoms were 25 mV into triode at 40 uA. W/L 3
+left them 16 to 19 mV above saturation. W/L 1 gives 77 to 100 mV over the corners, with the
+I_FF input cascode 19 mV into triode at 10 uA and ff, which costs nothing measurable. The
+copy error is 0.04 to 0.07 %. Together with the vcasp change below, the grid error fell by 21
+to 71 nA at tt, ff and ss_hot and rose by 13 nA at ss.
+
+## Ota load pairs near the saturation edge
+
+At 20 uA a side the top pmos pair of each ota sat 15 to 33 mV above V_DS,sat (PSP's vdss). The
+top pair's V_SD is the vcasp diode's V_SG less the cascode's V_SG, so the diode has to be
+weaker. At W/L 2.5 the pairs keep 97 to 116 mV over the corners. The diode-side cascodes go
+into triode at a low side current at ff, as in any wide-swing cascode. The diode side only
+sets the gate there, and the ff grid error fell after the change.
+
+## Output collapsed in an overload above I_FF
+
+With i_ac at 1.5 I_FF, I_FF = 40 uA and i_comp = 10 uA, the 20 uA excess entered the
+follower's base, the follower saturated against its collector clamp, and xb rose 0.76 to
+0.82 V above vref. The xb-side npn of ota2 and ota3 then saturated. The overload bench read
+the output at 9.95 uA at tt but 7.85 uA at ss_hot, where it should clip at i_comp.
+
+The clamp cell compares xb with vclamp in an npn pair with a 25 uA tail, and its xb side draws
+from xo through a cascode. Any exponential clamp needs about 8 V_T between the largest normal
+xb (75 mV above vref at x = 0.8 and 125 C) and the level where it carries the excess, or its
+leakage enters the i_ac sum. With vclamp 0.33 V above vref the ff grid error grew by 21 nA, at
+x = 0.8 and I_FF = 10 uA. At 0.39 to 0.46 V it grows by 3 nA. The reference side first had
+its collector cascoded on vcasn like the ota, but its emitter sits about 0.4 V above the ota
+tails, and its V_CE fell to 0.24 V at ss_hot. Its collector is now fed 30 uA by a pmos and
+clamped by a pmos on vcasf, like the follower's, and every npn lies between 0.49 and 0.95 V
+again. The output now holds 9.96 to 9.99 uA during the overload and settles within 0.04 us
+after it, for about 30 uA of supply.
+
+## Phase margin read high
+
+Series voltage injection at xb read the phase margin 2 to 6 degrees above the double-injection
+figure, because the follower's output impedance is not small against the six bases that xb
+drives at the crossover frequency. The loop bench now injects voltage and current at the same
+cut and combines them. The lowest combined margin was 57.8 degrees at ss and I_FF = 40 uA,
+too close to the 55 degree limit for a layout that adds capacitance to ota1's inner nets, so
+the xo capacitor grew from 29 to 33 um square (about 1.3 to 1.7 pF). That gave 60.8 degrees
+there, and the lowest bandwidth fell from 5.24 to 4.16 MHz at ss_hot.
