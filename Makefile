@@ -4,8 +4,9 @@ CORNER ?= tt
 TEMP ?=
 SIM_BENCHES := dc_grid ac loop thd
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup sim mc test signoff core model cycle datasheet
+.PHONY: all setup sim mc test signoff layout core model cycle datasheet
 
 all: test signoff
 
@@ -23,11 +24,23 @@ mc: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-core model cycle datasheet:
+# magic exits 0 after a script error, so the gds is removed first and must come back
+layout:
+	@mkdir -p build/layout && rm -f build/layout/ota.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/ota.log 2>&1
+	@if grep -q '^Error' build/layout/ota.log || ! test -s build/layout/ota.gds; then \
+	  grep '^Error' build/layout/ota.log >&2; \
+	  echo "make layout: no clean build/layout/ota.gds, see build/layout/ota.log" >&2; exit 1; \
+	fi
+
+core: layout
+	signoff run signoff/ota.toml
+
+model cycle datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

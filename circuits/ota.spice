@@ -20,11 +20,4 @@ xptb pb da vdd vdd sg13_hv_pmos w=40u l=1u as=16p ad=16p ps=80.8u pd=80.8u
 xpca da vcasp pa vdd sg13_hv_pmos w=20u l=0.5u as=8p ad=8p ps=40.8u pd=40.8u
 xpcb out vcasp pb vdd sg13_hv_pmos w=20u l=0.5u as=8p ad=8p ps=40.8u pd=40.8u
 
-* estimated wire loads of the inner nets
-xwca ca vss cparasitic c=5f
-xwcb cb vss cparasitic c=5f
-xwda da vss cparasitic c=5f
-xwpa pa vss cparasitic c=5f
-xwpb pb vss cparasitic c=5f
-
 .ends ota
