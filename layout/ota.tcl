@@ -21,7 +21,6 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-# pads of 0.4 um keep a lone pad above the minimum metal area
 proc pad {layer x y size} {
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -36,6 +35,7 @@ proc via {level x y {size 0.3}} {
 }
 
 # via stack from metal1 up to metal(top + 1)
+# its pads are 0.4 um square, because a lone 0.3 um pad is under the minimum metal area
 proc stack {x y top} {
     for {set level 1} {$level <= $top} {incr level} {
         via $level $x $y 0.4
@@ -58,14 +58,12 @@ proc pin {name layer x1 y1 x2 y2} {
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
-set ncas [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 0.5 nf 1 viagate 0 botc 0]
-# no metal2 on the pmos strips: a full-length strip adds about 0.4 fF to the gate beside it
+# no metal2 on the mos strips: a full-length strip adds about 0.4 fF to the gate beside it
+set ncas [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 0.5 nf 1 viagate 0 botc 0 viasrc 0 viadrn 0]
 set ptop [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 1 nf 1 viagate 0 botc 0 viasrc 0 viadrn 0]
 set pcas [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 0.5 nf 1 viagate 0 botc 0 viasrc 0 viadrn 0]
 
 load ota
-units microns
-snap internal
 
 # floorplan
 # npn quad centred on the origin, cascodes left and right of it, pmos load above
@@ -217,11 +215,12 @@ vwire metal2 -10.2 $bus(da) $tgate 0.3
 via 1 -10.2 $bus(da)
 via 1 -10.2 $tgate
 
-# cascode drains up to da and out
-vwire metal2 [expr {-$nx - 0.44}] [expr {$ny + 4.8}] $bus(da) 0.2
-via 1 [expr {-$nx - 0.44}] $bus(da)
-vwire metal2 [expr {$nx + 0.44}] [expr {$ny + 4.8}] $bus(out) 0.2
-via 1 [expr {$nx + 0.44}] $bus(out)
+# nmos cascode drains up to da and out
+foreach x [list [expr {-$nx - 0.44}] [expr {$nx + 0.44}]] net {da out} {
+    via 1 $x [expr {$ny + 4.6}]
+    vwire metal2 $x [expr {$ny + 4.6}] $bus($net) 0.3
+    via 1 $x $bus($net)
+}
 
 # well tie along the top and down the right side, and the vdd rail
 # the side strip keeps the cascode row within 20 um of a tie
