@@ -14,17 +14,10 @@ xnca da vcasn ca vss sg13_hv_nmos w=10u l=0.5u as=4p ad=4p ps=20.8u pd=20.8u
 xncb out vcasn cb vss sg13_hv_nmos w=10u l=0.5u as=4p ad=4p ps=20.8u pd=20.8u
 
 * load, diode on the inp side
-* w/l 40 keeps V_SD of the top pair near 0.3 V at the 20 uA a side of I_FF = 40 uA
+* w/l 40 for a low V_SD,sat at the 20 uA a side of I_FF = 40 uA
 xpta pa da vdd vdd sg13_hv_pmos w=40u l=1u as=16p ad=16p ps=80.8u pd=80.8u
 xptb pb da vdd vdd sg13_hv_pmos w=40u l=1u as=16p ad=16p ps=80.8u pd=80.8u
 xpca da vcasp pa vdd sg13_hv_pmos w=20u l=0.5u as=8p ad=8p ps=40.8u pd=40.8u
 xpcb out vcasp pb vdd sg13_hv_pmos w=20u l=0.5u as=8p ad=8p ps=40.8u pd=40.8u
-
-* estimated wire loads of the inner nets
-xwca ca vss cparasitic c=5f
-xwcb cb vss cparasitic c=5f
-xwda da vss cparasitic c=5f
-xwpa pa vss cparasitic c=5f
-xwpb pb vss cparasitic c=5f
 
 .ends ota
