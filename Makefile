@@ -6,7 +6,7 @@ SIM_BENCHES := dc_grid ac loop thd
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup sim mc test signoff crossings layout rules core model cycle datasheet
+.PHONY: all setup sim mc test signoff crossings layout extracted rules core model cycle datasheet
 
 all: test signoff
 
@@ -24,7 +24,7 @@ mc: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup extracted
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
@@ -39,14 +39,19 @@ layout:
 	  echo "make layout: no clean build/layout/ota.gds, see build/layout/ota.log" >&2; exit 1; \
 	fi
 
+# the extraction keeps only sizes, so the schematic's selft=0 is put back on the npn
+extracted: layout
+	signoff extract signoff/ota.toml ota
+	tclsh scripts/selft.tcl build/extracted/ota.spice build/extracted/ota_selft0.spice
+
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/ota.gds ota
 
-core: rules
+core: rules extracted
 	signoff run signoff/ota.toml
 
 # outside CI, recorded in doc/crossings.md
-crossings: setup layout
+crossings: setup extracted
 	signoff run crossings/lunmd_crossings.toml
 
 model cycle datasheet:

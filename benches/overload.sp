@@ -21,7 +21,8 @@ setscale reference
 wrdata recovery_ref.txt ideal
 
 set wr_singlescale
-tran 20n 180u 0 50n
+* with the extracted ota a 50 ns step limit stopped at the overload edge at tt (timestep too small)
+tran 20n 180u 0 20n
 * output over the last 20 us of the overload, and how far the clamp lets xb rise
 meas tran clip_a avg i(vout) from=100u to=120u
 let clip_ua = clip_a*1e6
