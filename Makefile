@@ -12,7 +12,10 @@ all: test signoff
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir numpy pytest
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir klayout
 	@command -v patch >/dev/null || (apt-get update -q && apt-get install -y -q patch)
+	@command -v tclsh >/dev/null || (apt-get update -q && apt-get install -y -q tcl)
+	@command -v magic >/dev/null || (apt-get update -q && apt-get install -y -q magic)
 
 sim: setup
 	@corner=$$(tclsh scripts/corner.tcl $(LIMITS) $(CORNER) "$(TEMP)") || exit 1; \
@@ -31,7 +34,7 @@ signoff: setup extracted
 	done; exit $$status
 
 # magic exits 0 after a script error, so the gds is removed first and must come back
-layout:
+layout: setup
 	@mkdir -p build/layout && rm -f build/layout/ota.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/ota.log 2>&1
 	@if grep -q '^Error' build/layout/ota.log || ! test -s build/layout/ota.gds; then \

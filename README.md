@@ -30,48 +30,64 @@ current into the load.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, as printed by
-`signoff run signoff/lunmd.toml` of 2026-12-24 on the circuits of this commit. Nothing is from
-an extracted layout or from a model yet, so the transfer_error and bandwidth rows, which the
-specification judges on the extracted core, are not signed off, and model_agreement has no
-figure. Every such item is on the pending list with its reason.
+Every figure below is from `signoff run signoff/lunmd.toml` of 2026-12-24 on the circuits of
+this commit. The ota is the extracted cell (layout/ota.tcl, DRC and LVS clean) in all three
+instances, with its drawn wiring capacitance. The bias, input mirror, follower, clamp and output
+mirror are schematics with estimated wire loads. The transfer_error and bandwidth rows, which
+the specification judges on the extracted core, come from that mix. Nothing is from a model
+yet, so model_agreement has no figure and is on the pending list.
 
 | Row | Limit | tt | ss | ff | ss_hot |
 |---|---|---|---|---|---|
-| transfer_error (uA) | at most 0.32 | 0.152 | 0.151 | 0.167 | 0.218 |
-| function, function_tt (uA) | 3.68 to 4.32 | 3.980 | 3.979 | 3.988 | 3.981 |
-| offset (uA), \|mean\| + 3 sigma of 40 samples | at most 0.8 | 0.657 | | | |
-| temperature_drift (%) | at most 3 | 0.104 | 0.035 | 0.175 | 0.035 |
-| thd (%) | at most 0.5 | 0.014 | 0.040 | 0.028 | 0.011 |
-| bandwidth (MHz) | at least 2 | 7.57 | 9.09 | 6.46 | 5.31 |
-| phase_margin (deg), lowest over I_FF | at least 55 | 65.9 | 63.9 | 68.1 | 69.4 |
-| recovery (us) | at most 10 | 0.26 | 0.28 | 0.24 | 0.32 |
-| supply_current (uA) | at most 320 | 144.2 | | | |
-| npn_vce (V), lowest and highest of every npn | 0.4 to 1.5 | 0.56 to 0.84 | 0.62 to 0.93 | 0.50 to 0.71 | 0.59 to 0.73 |
-| transfer_error_wide (uA), stretch | at most 0.16 | 0.291 | 0.281 | 0.315 | 0.408 |
-| transfer_error_mismatch (uA), stretch, mean + 3 sigma of 40 samples | at most 0.32 | 3.66 | | | |
+| transfer_error (uA) | at most 0.32 | 0.131 | 0.164 | 0.104 | 0.147 |
+| function, function_tt (uA) | 3.68 to 4.32 | 3.982 | 3.983 | 3.985 | 3.976 |
+| offset (uA), \|mean\| + 3 sigma of 40 samples | at most 0.8 | 0.643 | | | |
+| temperature_drift (%) | at most 3 | 0.029 | 0.074 | 0.024 | 0.074 |
+| thd (%) | at most 0.5 | 0.033 | 0.057 | 0.034 | 0.028 |
+| bandwidth (MHz) | at least 2 | 5.90 | 7.17 | 5.09 | 4.05 |
+| phase_margin (deg), lowest over I_FF | at least 55 | 64.4 | 62.5 | 66.8 | 67.7 |
+| recovery (us) | at most 10 | 0.14 | 0.16 | 0.11 | 0.17 |
+| supply_current (uA) | at most 320 | 176.2 | | | |
+| npn_vce (V), lowest and highest of every npn | 0.4 to 1.5 | 0.56 to 0.85 | 0.61 to 0.95 | 0.49 to 0.71 | 0.59 to 0.73 |
+| copy_error (%), input mirrors | at most 0.2 | 0.048 | 0.071 | 0.055 | 0.037 |
+| overload_clip (uA), 1.5 I_FF at I_FF = 40 uA | 9.5 to 10.5 | 9.986 | 9.984 | 9.993 | 9.962 |
+| overload_recovery (us) | at most 10 | 0.016 | 0.016 | 0.019 | 0.034 |
+| transfer_error_wide (uA), stretch | at most 0.16 | 0.231 | 0.277 | 0.198 | 0.269 |
+| transfer_error_mismatch (uA), stretch, mean + 3 sigma of 40 samples | at most 0.32 | 4.35 | | | |
 
-The phase margin is read by series voltage injection at xb, which reads a few degrees high.
-The untrimmed mismatch spread of the grid is the job of the offset trim that follows.
+The rows npn_vce, copy_error, overload_clip and overload_recovery are the project's own, beside
+the specification's. The phase margin combines voltage and current injection at xb. The
+untrimmed mismatch spread of the grid is the job of the offset trim that follows.
+
+signoff/ota.toml signs off the drawn ota alone (DRC, LVS, extraction, 1017 um2) with one row,
+its output current against 20 uA tanh(vd/2V_T) at vd from -40 to 40 mV. The error is 2.8, 2.0,
+4.2 and 4.6 % at tt, ss, ff and ss_hot against a limit of 7 %, a gain shortfall that cancels in
+the ratio. That run ends in SIGNOFF PASS, and its planted layout fault (the collector crossover
+drawn straight) is caught by LVS. layout/rules.py measures LU.b and the wide-metal spacing
+rules on the GDS and finds no violation. The crossing corners are recorded in doc/crossings.md.
 
 ## Use
 
 ```
-make setup    # numpy, pytest and patch, where missing
-make test     # known-answer tests of the measurement code
+make setup      # numpy, pytest, klayout, patch, tcl and magic, where missing
+make test       # known-answer tests of the measurement code and the layout rule script
 make sim CORNER=ss TEMP=-40   # dc_grid, ac, loop and thd at one corner
-make mc       # 40 seeded mismatch samples of the offset bench
-make signoff  # signoff run on every configuration in signoff/
+make mc         # 40 seeded mismatch samples of the offset bench
+make core       # draw the ota, check LU.b and wide-metal spacing, sign off signoff/ota.toml
+make signoff    # signoff run on every configuration in signoff/
+make crossings  # the crossing corners of doc/crossings.md, outside CI
 ```
 
-`make core`, `make model`, `make cycle` and `make datasheet` are not built yet and stop with a
-message. The CI entry point is `.ci/run`, which runs `make test` and `make signoff` and prints
-signoff/pending.
+`make layout` draws build/layout/ota.gds alone, and `make extracted` writes the extracted
+netlist that the lunmd runs simulate (see Blocks). `make model`, `make cycle` and
+`make datasheet` are not built yet and stop with a message. The CI entry point is `.ci/run`,
+which runs `make test`, `make core` and `make signoff` and prints signoff/pending.
 
 ## Sign-off
 
 The project needs the `signoff` command of this machine, which runs the benches at the
-corners of signoff/lunmd.limits.toml and holds each figure to its limit. Its last line is the
+corners of signoff/lunmd.limits.toml and holds each figure to its limit. signoff/lunmd.toml
+judges the whole circuit and signoff/ota.toml the drawn ota. The last line of each run is the
 verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed in
 signoff/pending with its reason.
 
@@ -79,14 +95,22 @@ signoff/pending with its reason.
 
 | Cell | File | Contents |
 |---|---|---|
-| ota | circuits/ota.spice | npn13G2 quad pair, sg13_hv nmos collector cascodes, wide-swing pmos cascode load |
-| follower | circuits/follower.spice | npn13G2 follower xo to xb, 5 uA cascode sink, pmos-clamped collector about 0.6 V above vref, 1.26 pF cap_cmim at xo |
-| input_mirror | circuits/input_mirror.spice | self-biased low-voltage nmos cascode mirrors of iff, ib and icomp into the tails |
+| ota | circuits/ota.spice, layout/ota.tcl | npn13G2 quad pair, sg13_hv nmos collector cascodes, wide-swing pmos cascode load; drawn |
+| follower | circuits/follower.spice | npn13G2 follower xo to xb, 5 uA cascode sink, pmos-clamped collector about 0.6 V above vref, 1.7 pF cap_cmim at xo |
+| clamp | circuits/clamp.spice | npn pair with a 25 uA tail that takes the i_ac in excess of I_FF out of xo once xb passes vclamp |
+| input_mirror | circuits/input_mirror.spice | low-voltage nmos cascode mirrors of iff, ib and icomp into the tails, cascodes on vcasm |
 | output_mirror | circuits/output_mirror.spice | 1:1 wide-swing pmos cascode mirror from s to out, with a 1 uA standing current that holds s off vdd at a low output |
-| bias | circuits/bias.spice | vref from a 50 uA, 10 kOhm string, the follower clamp's replica vcasf, and vcasn, vcasp, vcasm, vbn and vbp from the 10 uA ibias |
+| bias | circuits/bias.spice | vref from a 50 uA, 10 kOhm string, the follower clamp's replica vcasf with its tap vclamp, and vcasn, vcasp, vcasm, vbn and vbp from the 10 uA ibias |
 
-circuits/lunmd.spice is the top level, with instances and estimated wire loads only. The ota
-and follower cells carry 5 fF estimated wire loads on their inner nets until they are drawn.
+circuits/lunmd.spice is the top level, with instances and estimated wire loads only. The
+follower and clamp cells carry 5 fF estimated wire loads on their inner nets.
+
+The ota is drawn by layout/ota.tcl in Magic: the quad A B / B A from the kit's npn13G2 cell
+with the common emitter on Metal2, the nmos cascodes beside it, and the pmos load in one well
+with its cascodes A B B A and its mirror pair interdigitated. The lunmd runs simulate the
+netlist that `signoff extract` writes, with selft=0 put back on its four npn13G2 by
+scripts/selft.tcl, because the extraction keeps only device sizes and the schematic turns
+self-heating off. signoff checks that this netlist matches the schematic.
 
 ## Ports
 
