@@ -154,3 +154,22 @@ cut and combines them. The lowest combined margin was 57.8 degrees at ss and I_F
 too close to the 55 degree limit for a layout that adds capacitance to ota1's inner nets, so
 the xo capacitor grew from 29 to 33 um square (about 1.3 to 1.7 pF). That gave 60.8 degrees
 there, and the lowest bandwidth fell from 5.24 to 4.16 MHz at ss_hot.
+
+## Extracted ota lost selft=0
+
+The netlist that `signoff extract` writes for the drawn ota keeps the device sizes but not the
+schematic's selft=0, so its npn13G2 ran with the kit's default self-heating. In the first full
+run with the extracted ota, the recovery transient stopped with timestep too small at 5.35 us
+at ss, in the power-up ramp while ota1's devices come up from zero current. scripts/selft.tcl
+now copies the extraction with selft=0 on each npn13G2, and signoff/lunmd.toml points the ota's
+`extracted` key at the copy, which signoff matches against the schematic. The recovery run then
+completes at every corner. signoff/ota.toml keeps the plain extraction, and its row converges
+with self-heating on.
+
+## Overload transient stopped at its edge
+
+With the extracted ota the overload transient at tt stopped with timestep too small at
+20.15 us, on the edge where i_ac steps to 1.5 I_FF, with xdut.xota1.x14 (an xb-side npn of
+ota1) named. A step limit of 20 ns in place of 50 ns lets it complete at every corner with the
+same clip and settling figures. The phase margin with the extracted ota came out 1.7 to 2.6
+degrees above the schematic with 5 fF estimates, 62.5 degrees at worst (ss, I_FF = 40 uA).
