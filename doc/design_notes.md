@@ -171,5 +171,5 @@ with self-heating on.
 With the extracted ota the overload transient at tt stopped with timestep too small at
 20.15 us, on the edge where i_ac steps to 1.5 I_FF, with xdut.xota1.x14 (an xb-side npn of
 ota1) named. A step limit of 20 ns in place of 50 ns lets it complete at every corner with the
-same clip and settling figures. The phase margin with the extracted ota came out 1.7 to 2.6
-degrees above the schematic with 5 fF estimates, 62.5 degrees at worst (ss, I_FF = 40 uA).
+same clip and settling figures. The lowest phase margin with the extracted ota is 62.5 degrees
+(ss, I_FF = 40 uA), against 60.8 degrees from the schematic with its 5 fF estimates.
