@@ -10,8 +10,8 @@ xqr cr vclamp ek vss npn13G2 Nx=1 selft=0
 * qk's collector cascoded as in the ota, to hold V_CE below 1.5 V
 xnk xo vcasn ck vss sg13_hv_nmos w=10u l=0.5u as=4p ad=4p ps=20.8u pd=20.8u
 
-* ek sits about 0.4 V above the ota tails, so a cascode on vcasn would leave qr near
-* saturation; its collector is held about 0.6 V above vref like the follower's instead
+* ek sits about 0.4 V above the ota tails, where a cascode on vcasn would leave qr near
+* saturation. Its collector is held about 0.6 V above vref like the follower's instead.
 * 30 uA in, the part that qr does not take leaves through the clamp
 xpk cr vbp vdd vdd sg13_hv_pmos w=30u l=2u as=12p ad=12p ps=60.8u pd=60.8u
 xpq vss vcasf cr cr sg13_hv_pmos w=30u l=1u as=12p ad=12p ps=60.8u pd=60.8u
