@@ -33,22 +33,32 @@ signoff: setup extracted
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# magic exits 0 after a script error, so the gds is removed first and must come back
-layout: setup
-	@mkdir -p build/layout && rm -f build/layout/ota.gds
+GDS := build/layout/ota.gds
+EXTRACTED := build/extracted/ota_selft0.spice
+
+# magic exits 0 after a script error, so the gds is removed first and must come back clean
+$(GDS): layout/ota.tcl | setup
+	@mkdir -p build/layout && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/ota.log 2>&1
-	@if grep -q '^Error' build/layout/ota.log || ! test -s build/layout/ota.gds; then \
-	  grep '^Error' build/layout/ota.log >&2; \
-	  echo "make layout: no clean build/layout/ota.gds, see build/layout/ota.log" >&2; exit 1; \
+	@if grep -q '^Error' build/layout/ota.log || ! test -s $@; then \
+	  grep '^Error' build/layout/ota.log >&2; rm -f $@; \
+	  echo "make layout: no clean $@, see build/layout/ota.log" >&2; exit 1; \
 	fi
 
-# the extraction keeps only sizes, so the schematic's selft=0 is put back on the npn
-extracted: layout
-	signoff extract signoff/ota.toml ota
-	tclsh scripts/selft.tcl build/extracted/ota.spice build/extracted/ota_selft0.spice
+# always redraws, for a planted layout fault
+layout:
+	@rm -f $(GDS)
+	@$(MAKE) --no-print-directory $(GDS)
 
-rules: layout
-	$(PYTHON) layout/rules.py build/layout/ota.gds ota
+# the extraction keeps only sizes, so the schematic's selft=0 is put back on the npn
+$(EXTRACTED): $(GDS) scripts/selft.tcl circuits/ota.spice signoff/ota.toml
+	signoff extract signoff/ota.toml ota
+	tclsh scripts/selft.tcl build/extracted/ota.spice $@
+
+extracted: $(EXTRACTED)
+
+rules: $(GDS)
+	$(PYTHON) layout/rules.py $(GDS) ota
 
 core: rules extracted
 	signoff run signoff/ota.toml
