@@ -67,5 +67,27 @@ core: rules extracted
 crossings: setup extracted
 	signoff run crossings/lunmd_crossings.toml
 
-model cycle datasheet:
+# the model bench simulates the blocks, fits, compiles and compares, corner by corner
+MODEL_CORNERS := tt ss ff ss_hot
+MODEL_RUNS := build/signoff/lunmd.sim.model/spec/model
+
+model: setup extracted
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	  test -s $(MODEL_RUNS)/$$corner/lunmd_fit.model || { echo "make model: no fit at $$corner" >&2; exit 1; }; \
+	done
+	@echo "make model: fitted cards $(MODEL_RUNS)/{$$(echo $(MODEL_CORNERS) | tr ' ' ,)}/lunmd_fit.model"
+	@echo "make model: grids $(MODEL_RUNS)/CORNER/grid_model/dc_grid.txt and grid_transistor/dc_grid.txt"
+
+LINE ?= 85
+FF ?= 10u
+CYCLE_RUN = build/signoff/lunmd.sim.cycle/spec/cycle/$(CORNER)_iff_$(FF)_line_$(LINE)
+
+cycle: setup extracted
+	signoff sim $(CONFIG) cycle --corner $(CORNER) --at iff=$(FF) --at line=$(LINE)
+	@run=$$(ls -d $(CYCLE_RUN)* 2>/dev/null | head -1); \
+	test -s "$$run/cycle.txt" || { echo "make cycle: no cycle.txt under $(CYCLE_RUN)*" >&2; exit 1; }; \
+	echo "make cycle: record $$run/cycle.txt (time, i_ac, i_out), model card $$run/lunmd_fit.model"
+
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

@@ -130,6 +130,14 @@ def harmonic_distortion(time, iout, frequency=10e3, periods=4):
     }
 
 
+# line cycle
+
+def cycle_distortion(time, iout, frequency=50.0, periods=2):
+    """THD of the output with alternate half-cycles inverted, the line current it commands"""
+    line_sign = np.where(np.sin(2 * np.pi * frequency * np.asarray(time)) >= 0, 1.0, -1.0)
+    return harmonic_distortion(time, iout * line_sign, frequency, periods)
+
+
 # small-signal
 
 def check_frequency(frequency):

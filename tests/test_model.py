@@ -1,0 +1,271 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import fit  # noqa: E402
+import measure  # noqa: E402
+
+UA = 1e-6
+TEMPERATURE = 27.0
+VT = fit.thermal_voltage(TEMPERATURE)
+VDD = 3.3
+VREF = 1.3
+
+PAIRS = {"pair_n": 1.02, "pair_re": 20.0, "pair_beta": 700.0,
+         "xo_gain": 0.999, "xo_offset": 1.2e-3, "xo_conductance": -5e-4,
+         "s_gain": 0.9985, "s_offset": 2.5e-3, "s_conductance": -1.1e-3}
+MIRRORS = {"tail1_ratio": 0.9995, "tail1_offset": 6e-9,
+           "tail2_ratio": 0.9999, "tail2_comp_ratio": 0.9994, "tail2_offset": 4e-9,
+           "tail3_ratio": 0.9998, "tail3_offset": 3e-10}
+DIODES = {"iff": (5e-6, 0.59, 1.16), "ib": (5e-7, 0.55, 1.39), "icomp": (2.5e-6, 0.58, 1.17),
+          "ibias": (2e-6, 0.57, 1.40)}
+FOLLOWER = {"follower_current": 5.2e-6, "follower_beta": 730.0, "follower_vbe": 0.709,
+            "xo_leakage": 3e-12, "clamp_current": 24.5e-6, "clamp_threshold": 0.42,
+            "clamp_n": 1.03, "cxo": 1.64e-12}
+OUTPUT = {"mirror_gain": 0.9996, "mirror_square": 74.0, "mirror_offset": 3.4e-9,
+          "mirror_conductance": -9e-9, "diode_vsg": 0.59, "diode_slope": 49.0,
+          "standing_current": 1e-6}
+
+
+def close(found, expected, relative=1e-4, absolute=1e-12):
+    for key, value in expected.items():
+        assert found[key] == pytest.approx(value, rel=relative, abs=absolute), key
+
+
+# block curves made from known parameters
+
+def ota_rows(p=PAIRS):
+    rows = []
+    for shift in (0.55, 0.85, -0.6, -0.9):
+        name = "xo" if shift > 0 else "s"
+        vout = VREF + shift if shift > 0 else VDD + shift
+        for tail in np.array([2.5, 5, 10, 20, 30, 45]) * UA:
+            d = np.round(np.arange(-0.15, 0.1501, 0.005), 6)
+            iout = fit.pair_current(d, tail, vout, p[f"{name}_gain"], p["pair_n"], p["pair_re"],
+                                    p[f"{name}_offset"], p[f"{name}_conductance"], VT)
+            share = fit.pair_share(d, 2 * p["pair_n"] * VT, p["pair_re"] * tail)
+            base = tail / (p["pair_beta"] + 1) / 2
+            for index in range(d.size):
+                rows.append([d[index], shift, tail, vout, iout[index], base * (1 - share[index]),
+                             base * (1 + share[index]), tail])
+    return np.array(rows)
+
+
+def input_mirror_rows(p=MIRRORS):
+    held = {"iff": 20 * UA, "ib": 2.5 * UA, "icomp": 10 * UA}
+    sweeps = {"iff": np.arange(0, 45.5, 1) * UA, "ib": np.arange(0.5, 5.01, 0.25) * UA,
+              "icomp": np.arange(0, 25.5, 1) * UA}
+    rows = []
+    for name, values in sweeps.items():
+        for value in values:
+            currents = dict(held, **{name: value})
+            iff, ib, icomp = currents["iff"], currents["ib"], currents["icomp"]
+            tails = [p["tail1_ratio"] * iff + p["tail1_offset"],
+                     p["tail2_ratio"] * ib + p["tail2_comp_ratio"] * icomp + p["tail2_offset"],
+                     p["tail3_ratio"] * ib + p["tail3_offset"]]
+            ports = [fit.diode_voltage(max(currents[port], 1e-12), *DIODES[port], VT)
+                     for port in ("iff", "ib", "icomp")]
+            rows.append([value, iff, ib, icomp] + tails + ports)
+    return np.array(rows)
+
+
+def follower_rows(p=FOLLOWER):
+    vxo = np.arange(VREF + 0.4, VREF + 1.5, 0.005)
+    vxb = vxo - p["follower_vbe"]
+    d = vxb - VREF
+    ixo = (p["follower_current"] / (p["follower_beta"] + 1) + p["xo_leakage"]
+           + fit.clamp_current(d, p["clamp_current"], p["clamp_threshold"], p["clamp_n"], VT))
+    return np.column_stack([vxo, np.full(vxo.size, VREF), ixo, vxb, np.full(vxo.size, 130e-6)])
+
+
+def output_mirror_rows(p=OUTPUT):
+    rows = []
+    for vout in (0, 0.16, 0.32):
+        drawn = np.arange(0, 22.01, 0.5) * UA
+        iout = fit.mirror_output(drawn, vout, p["mirror_gain"], p["mirror_square"],
+                                 p["mirror_offset"], p["mirror_conductance"])
+        vs = VDD - fit.diode_level(drawn, p["diode_vsg"], p["diode_slope"], p["standing_current"])
+        rows += [[drawn[i], vout, iout[i], vs[i], 104e-6 + drawn[i]] for i in range(drawn.size)]
+    return np.array(rows)
+
+
+def bias_rows():
+    ibias = np.arange(5, 15.01, 0.25) * UA
+    port = fit.diode_voltage(ibias, *DIODES["ibias"], VT)
+    return np.column_stack([ibias, VREF + 0.01 * (ibias / UA - 10), np.full(ibias.size, VREF + 0.42),
+                            port, 101e-6 * ibias / (10 * UA)])
+
+
+def test_pairs_give_back_their_parameters():
+    close(fit.fit_pairs(ota_rows(), VT), PAIRS, relative=1e-4)
+
+
+def test_pairs_tell_degeneration_from_ideality():
+    other = dict(PAIRS, pair_re=35.0, pair_n=1.0)
+    close(fit.fit_pairs(ota_rows(other), VT), other, relative=1e-4)
+
+
+def test_input_mirror_gives_back_ratios_and_diodes():
+    found = fit.fit_input_mirror(input_mirror_rows(), VT)
+    close(found, MIRRORS, relative=1e-6, absolute=1e-13)
+    for port in ("iff", "ib", "icomp"):
+        spec, vth, slope = DIODES[port]
+        close(found, {f"{port}_spec": spec, f"{port}_vth": vth, f"{port}_n": slope}, relative=1e-4)
+
+
+def test_follower_gives_back_beta_leakage_and_clamp():
+    rows = follower_rows()
+    leakage, sink = FOLLOWER["xo_leakage"], FOLLOWER["follower_current"]
+    found = fit.fit_follower(rows, leakage, sink, FOLLOWER["cxo"], VT)
+    close(found, FOLLOWER, relative=1e-3)
+
+
+def test_output_mirror_gives_back_gain_and_diode():
+    found = fit.fit_output_mirror(output_mirror_rows(), VDD)
+    close(found, {key: OUTPUT[key] for key in
+                  ("mirror_gain", "mirror_square", "mirror_offset", "mirror_conductance")},
+          relative=1e-6, absolute=1e-15)
+    # the standing current is found on a grid of 400 steps from 10 nA to 30 uA
+    close(found, {key: OUTPUT[key] for key in ("diode_vsg", "diode_slope", "standing_current")},
+          relative=2e-2)
+
+
+def test_bias_gives_back_vref_and_port():
+    parameters, supply = fit.fit_bias(bias_rows(), VT)
+    assert parameters["vref"] == pytest.approx(VREF)
+    assert supply == pytest.approx(101e-6)
+    spec, vth, slope = DIODES["ibias"]
+    close(parameters, {"ibias_spec": spec, "ibias_vth": vth, "ibias_n": slope}, relative=1e-4)
+
+
+def write_blocks(folder):
+    tables = {
+        "ota.txt": ota_rows(),
+        "input_mirror.txt": input_mirror_rows(),
+        "follower.txt": follower_rows(),
+        "output_mirror.txt": output_mirror_rows(),
+        "bias.txt": bias_rows(),
+    }
+    for name, rows in tables.items():
+        text = "".join(" " + "  ".join(f"{value: .12e}" for value in row) + "\n" for row in rows)
+        (folder / name).write_text(text)
+    (folder / "follower_ac.txt").write_text(f"cxo = {FOLLOWER['cxo']:.10e}\n")
+    (folder / "follower_off.txt").write_text(
+        f"ileak = {FOLLOWER['xo_leakage']:.10e}\nisink = {FOLLOWER['follower_current']:.10e}\n")
+
+
+def test_fit_blocks_reads_every_file(tmp_path):
+    write_blocks(tmp_path)
+    found = fit.fit_blocks(tmp_path, TEMPERATURE, VDD)
+    close(found, PAIRS, relative=1e-4)
+    close(found, MIRRORS, relative=1e-6, absolute=1e-13)
+    assert found["vref"] == pytest.approx(VREF)
+    card = fit.model_card(found)
+    assert card.startswith(".model lunmd_fit lunmd\n")
+    assert "+ pair_re=" in card
+
+
+@pytest.mark.parametrize("name", ["ota.txt", "input_mirror.txt", "follower.txt",
+                                  "output_mirror.txt", "bias.txt", "follower_off.txt"])
+def test_missing_block_output_names_the_file(tmp_path, name):
+    write_blocks(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(measure.MeasureError, match=name):
+        fit.fit_blocks(tmp_path, TEMPERATURE, VDD)
+
+
+@pytest.mark.parametrize("name, text", [
+    ("ota.txt", " 1 2 3\n"),
+    ("input_mirror.txt", " 1 2 3 4 5 6 7 8 9 nope\n"),
+    ("follower_ac.txt", "capacitance is 1.6 pF\n"),
+    ("follower_off.txt", "ileak = 3e-12\n"),
+])
+def test_garbled_block_output_names_the_file(tmp_path, name, text):
+    write_blocks(tmp_path)
+    (tmp_path / name).write_text(text)
+    with pytest.raises(measure.MeasureError, match=name):
+        fit.fit_blocks(tmp_path, TEMPERATURE, VDD)
+
+
+def test_ota_fit_fails_without_enough_points(tmp_path):
+    rows = ota_rows()
+    rows = rows[rows[:, 1] > 0]
+    with pytest.raises(fit.FitError, match="output at s"):
+        fit.fit_pairs(rows, VT)
+
+
+# model against transistors
+
+def grid(error=lambda iac, iff, icomp: 0 * iac):
+    rows = []
+    for iff in np.array([40, 20, 10, 5]) * UA:
+        for icomp in np.array([20, 15, 10, 5, 0]) * UA:
+            iac = np.arange(41) * 0.02 * iff
+            iout = iac * icomp / iff + error(iac, iff, icomp)
+            rows += list(zip(iac, np.full(41, iff), np.full(41, icomp), iout))
+    return tuple(np.array(rows).T)
+
+
+def test_identical_grids_agree():
+    transistor = grid(lambda iac, iff, icomp: 50e-9 * iac / iff)
+    assert fit.agreement(transistor, transistor)["agreement_pct"] == 0
+
+
+def test_planted_slope_error_moves_agreement_by_its_size():
+    transistor = grid(lambda iac, iff, icomp: -30e-9 * np.sin(iac / iff))
+    iac, iff, icomp, iout = transistor
+    model = (iac, iff, icomp, iout + 0.05 * iac * icomp / iff)
+    figures = fit.agreement(model, transistor)
+
+    # 5 % of the full-scale 16 uA output is 0.8 uA, 5 % of 16 uA
+    assert figures["agreement_pct"] == pytest.approx(5.0)
+    assert figures["worst_iac_ua"] == pytest.approx(0.8 * figures["worst_iff_ua"])
+    assert figures["worst_icomp_ua"] == pytest.approx(20)
+
+
+def test_agreement_judges_iff_10_to_40_only():
+    transistor = grid()
+    iac, iff, icomp, iout = transistor
+    model = (iac, iff, icomp, iout + np.where(iff < 10 * UA, 0.4 * UA, 0.08 * UA))
+    figures = fit.agreement(model, transistor)
+    assert figures["agreement_pct"] == pytest.approx(0.5)
+    assert figures["agreement_wide_pct"] == pytest.approx(2.5)
+
+
+def test_grids_of_other_points_fail():
+    transistor = grid()
+    iac, iff, icomp, iout = transistor
+    with pytest.raises(fit.FitError, match="i_comp"):
+        fit.agreement((iac, iff, icomp * 1.01, iout), transistor)
+    with pytest.raises(fit.FitError, match="points"):
+        fit.agreement(tuple(column[:-1] for column in transistor), transistor)
+
+
+# line cycle
+
+def test_cycle_distortion_reads_a_set_harmonic():
+    time = np.linspace(0, 0.04, 8001)
+    phase = 2 * np.pi * 50 * time
+    line = np.sin(phase) + 0.02 * np.sin(3 * phase)
+    figures = measure.cycle_distortion(time, 7.5e-6 * np.abs(line), 50, 2)
+    assert figures["thd_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["fundamental_ua"] == pytest.approx(7.5, rel=1e-3)
+
+
+def test_cycle_distortion_of_a_clean_rectified_sine_is_nil():
+    time = np.linspace(0, 0.04, 8001)
+    iout = 7.5e-6 * np.abs(np.sin(2 * np.pi * 50 * time))
+    assert measure.cycle_distortion(time, iout, 50, 2)["thd_pct"] < 1e-3
+
+
+def test_cycle_shorter_than_one_cycle_fails():
+    time = np.linspace(0, 0.015, 3001)
+    iout = np.abs(np.sin(2 * np.pi * 50 * time))
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        measure.cycle_distortion(time, iout, 50, 1)
