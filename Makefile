@@ -12,6 +12,7 @@ all: test signoff
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir numpy pytest
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir matplotlib
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir klayout
 	@command -v patch >/dev/null || (apt-get update -q && apt-get install -y -q patch)
 	@command -v tclsh >/dev/null || (apt-get update -q && apt-get install -y -q tcl)
@@ -67,5 +68,18 @@ core: rules extracted
 crossings: setup extracted
 	signoff run crossings/lunmd_crossings.toml
 
-model cycle datasheet:
+RUN_VALUES := build/signoff/lunmd/spec/values.csv build/signoff/ota/spec/values.csv
+
+# make signoff also fails on an OPEN verdict, so the datasheet goes on once both runs have
+# written their figures
+$(RUN_VALUES) &:
+	-$(MAKE) --no-print-directory signoff
+	@for file in $(RUN_VALUES); do \
+	  test -s $$file || { echo "make datasheet: no $$file after make signoff" >&2; exit 1; }; \
+	done
+
+datasheet: setup $(RUN_VALUES)
+	$(PYTHON) doc/datasheet.py
+
+model cycle:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

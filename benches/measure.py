@@ -99,7 +99,7 @@ def temperature_drift(temperature, iout):
 
 # distortion
 
-def harmonic_distortion(time, iout, frequency=10e3, periods=4):
+def harmonic_spectrum(time, iout, frequency=10e3, periods=4):
     if frequency <= 0 or periods < 1:
         raise MeasureError(f"bad analysis settings, {frequency:g} Hz over {periods} periods")
     require_points(time, 2, "time")
@@ -119,14 +119,22 @@ def harmonic_distortion(time, iout, frequency=10e3, periods=4):
     count = POINTS_PER_PERIOD * periods
     grid = start + np.arange(count) * ((stop - start) / count)
     spectrum = np.fft.rfft(np.interp(grid, time, iout)) / count
-    fundamental = 2 * abs(spectrum[periods])
-    harmonics = 2 * np.abs(spectrum[periods * np.arange(2, HIGHEST_HARMONIC + 1)])
+
+    # index k holds the peak amplitude of harmonic k, index 0 the signed dc level
+    amplitudes = 2 * np.abs(spectrum[periods * np.arange(HIGHEST_HARMONIC + 1)])
+    amplitudes[0] = spectrum[0].real
+    return amplitudes
+
+
+def harmonic_distortion(time, iout, frequency=10e3, periods=4):
+    amplitudes = harmonic_spectrum(time, iout, frequency, periods)
+    fundamental = amplitudes[1]
     if fundamental <= 0:
         raise MeasureError(f"no fundamental at {frequency:g} Hz")
     return {
-        "thd_pct": 100 * np.sqrt(np.sum(harmonics ** 2)) / fundamental,
+        "thd_pct": 100 * np.sqrt(np.sum(amplitudes[2:] ** 2)) / fundamental,
         "fundamental_ua": fundamental * MICRO,
-        "dc_ua": spectrum[0].real * MICRO,
+        "dc_ua": amplitudes[0] * MICRO,
     }
 
 

@@ -187,6 +187,23 @@ def test_thd_known_tone():
     assert figures["dc_ua"] == pytest.approx(8, rel=1e-4)
 
 
+def test_spectrum_known_tone():
+    amplitudes = measure.harmonic_spectrum(*tone(10e3, 5.3))
+    assert len(amplitudes) == measure.HIGHEST_HARMONIC + 1
+    assert amplitudes[0] == pytest.approx(8e-6, rel=1e-4)
+    assert amplitudes[1] == pytest.approx(7e-6, rel=1e-4)
+    assert amplitudes[2] == pytest.approx(0.07e-6, rel=1e-3)
+    assert amplitudes[3] == pytest.approx(0.035e-6, rel=1e-3)
+    assert np.all(amplitudes[4:] < 1e-3 * 0.035e-6)
+
+
+def test_spectrum_negative_dc_keeps_sign():
+    time = np.linspace(0, 4e-4, 4001)
+    amplitudes = measure.harmonic_spectrum(time, -2e-6 + 1e-6 * np.cos(2 * np.pi * 10e3 * time))
+    assert amplitudes[0] == pytest.approx(-2e-6, rel=1e-6)
+    assert amplitudes[1] == pytest.approx(1e-6, rel=1e-3)
+
+
 def test_thd_frequency_option(tmp_path, capsys):
     write(tmp_path / "thd.txt", np.column_stack(tone(1e3, 2.5)))
     code, out, err = run_main(capsys, "thd", "--dir", tmp_path, "--freq", "1e3", "--periods", "2")

@@ -1,0 +1,837 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import io
+import json
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.collections import PolyCollection  # noqa: E402
+from matplotlib.patches import Patch  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+MICRO = 1e6
+FIGURE_SIZE = (6.4, 4.2)
+DPI = 100
+GRID_COLUMNS = 4
+FEED_TOLERANCE = 1e-9
+JUDGED_FEEDS = (10e-6, 40e-6)
+TRANSFER_LIMIT = 0.32e-6
+TRANSFER_COMP = 20e-6
+LOOP_FOLDER = "tt_iff_40u"
+CYCLE_FOLDER = "tt_iff_10u"
+SPECTRUM_FLOOR_DB = -140.0
+CONFIGS = {"limits": "lunmd.limits.toml", "lunmd": "lunmd.toml", "ota": "ota.toml"}
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+MODEL_SOURCES = {"model": "model against extracted core", "cycle": "model"}
+
+# gds layer, datatype, name and fill colour of the kit's layer properties
+LAYERS = [
+    (31, 0, "NWell", "#268c6b"),
+    (1, 0, "Activ", "#00ff00"),
+    (14, 0, "pSD", "#ccb899"),
+    (7, 0, "nSD", "#00cc66"),
+    (5, 0, "GatPoly", "#bf4026"),
+    (6, 0, "Cont", "#00ffff"),
+    (8, 0, "Metal1", "#39bfff"),
+    (10, 0, "Metal2", "#ccccd9"),
+    (30, 0, "Metal3", "#d80000"),
+]
+
+HELP = """\
+Writes doc/datasheet.md and its plots under doc/plots/ from the signoff runs of
+signoff/lunmd.toml and signoff/ota.toml. Every input is read and every plot is drawn before
+anything is written, and a missing or unreadable input stops the run with a message naming
+the file. The worst figure of each row must agree with the run's report.json.
+
+A [[spec]] row with no line in values.csv is shown as "no figure" in the tables, with a
+warning on stderr, because the model and cycle benches are not in every run yet. The plots of
+the model and cycle run folders are required, unless --allow-missing-model is given. Then a
+missing folder is stated in the datasheet in place of its plot, with a warning.
+"""
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    about: str
+    unit: str
+    minimum: float | None
+    maximum: float | None
+    stretch: bool
+    bench: str
+    config: str
+
+
+@dataclass
+class Entry:
+    where: str
+    value: float
+    netlist: str
+
+
+@dataclass
+class Figure:
+    value: float
+    where: str
+    met: bool
+
+
+@dataclass
+class Run:
+    folder: Path
+    config: str
+    report: dict
+    report_time: str
+
+
+@dataclass
+class Plot:
+    name: str
+    title: str
+    caption: str
+    image: bytes | None
+
+
+def warn(text):
+    print(f"datasheet.py: warning: {text}", file=sys.stderr)
+
+
+def shown(path):
+    path = Path(path).resolve()
+    for base in (Path.cwd(), ROOT):
+        if path.is_relative_to(base):
+            return str(path.relative_to(base))
+    if "build" in path.parts:
+        index = len(path.parts) - 1 - path.parts[::-1].index("build")
+        return str(Path(*path.parts[index:]))
+    return str(path)
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: file not found") from None
+    except UnicodeDecodeError:
+        raise DatasheetError(f"{path}: not a text file") from None
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def read_toml(path):
+    try:
+        return tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: not valid TOML ({error})") from None
+
+
+def read_columns(path, columns):
+    try:
+        return measure.read_columns(path, columns)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def measured(path, function, *args, **kwargs):
+    try:
+        return function(*args, **kwargs)
+    except measure.MeasureError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+# limits and rows
+
+def number(value, path, name, key):
+    if value is None:
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DatasheetError(f"{path}: [[spec]] {name} has a {key} that is not a number")
+    return float(value)
+
+
+def spec_rows(config, path):
+    rows = []
+    for spec in config.get("spec", []):
+        name = spec.get("name")
+        missing = [key for key in ("name", "figure", "unit", "about") if key not in spec]
+        if missing:
+            raise DatasheetError(f"{path}: [[spec]] {name or '?'} has no {', '.join(missing)}")
+        minimum = number(spec.get("min"), path, name, "min")
+        maximum = number(spec.get("max"), path, name, "max")
+        if minimum is None and maximum is None:
+            raise DatasheetError(f"{path}: [[spec]] {name} has neither min nor max")
+        rows.append(Row(name, spec["about"], spec["unit"], minimum, maximum,
+                        bool(spec.get("stretch", False)), spec["figure"].split(".")[0],
+                        f"signoff/{Path(path).name}"))
+    return rows
+
+
+def corners(config, path):
+    found = config.get("corner", [])
+    if not found:
+        raise DatasheetError(f"{path}: no [[corner]] entries")
+    for corner in found:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise DatasheetError(f"{path}: [[corner]] {corner.get('name', '?')} has no {key}")
+    return found
+
+
+def bench_arguments(config, path, bench):
+    for entry in config.get("bench", []):
+        if entry.get("name") == bench:
+            words = entry.get("post", "").split()
+            break
+    else:
+        raise DatasheetError(f"{path}: no [[bench]] named {bench}")
+
+    script = [index for index, word in enumerate(words) if word.endswith("measure.py")]
+    if not script:
+        raise DatasheetError(f"{path}: [[bench]] {bench} is not measured by measure.py")
+    try:
+        return measure.build_parser().parse_args(words[script[0] + 1:])
+    except SystemExit:
+        raise DatasheetError(f"{path}: cannot read the post line of [[bench]] {bench}") from None
+
+
+# run results
+
+def read_values(path, rows):
+    known = {row.name: row for row in rows}
+    entries = {}
+    text = read_text(path)
+    reader = csv.reader(io.StringIO(text))
+    header = next(reader, None)
+    if header != VALUES_HEADER:
+        raise DatasheetError(f"{path}: header is {header}, expected {VALUES_HEADER}")
+
+    for number, fields in enumerate(reader, start=2):
+        if not fields:
+            continue
+        if len(fields) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}: line {number} has {len(fields)} fields, "
+                                 f"expected {len(VALUES_HEADER)}")
+        name, where, value, unit, netlist = fields
+        if name not in known:
+            raise DatasheetError(f"{path}: line {number} names row {name}, "
+                                 "which no configuration defines")
+        try:
+            value = float(value)
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number} holds a non-number: {value!r}") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: line {number} holds nan or inf")
+        if unit != known[name].unit:
+            raise DatasheetError(f"{path}: line {number} gives {name} in {unit}, "
+                                 f"its limit is in {known[name].unit}")
+        if not where or not netlist:
+            raise DatasheetError(f"{path}: line {number} has an empty where or netlist field")
+        entries.setdefault(name, []).append(Entry(where, value, netlist))
+    return entries
+
+
+def margin(row, value):
+    margins = []
+    if row.minimum is not None:
+        margins.append(value - row.minimum)
+    if row.maximum is not None:
+        margins.append(row.maximum - value)
+    return min(margins)
+
+
+def worst_figure(row, entries):
+    if not entries:
+        return None
+    worst = min(entries, key=lambda entry: margin(row, entry.value))
+    return Figure(worst.value, worst.where, margin(row, worst.value) >= 0)
+
+
+def status(row, figure):
+    if figure is None:
+        text = "no figure"
+    else:
+        text = "met" if figure.met else "unmet"
+    return f"stretch, {text}" if row.stretch else text
+
+
+def source(row, entries, path, extracted):
+    if row.bench in MODEL_SOURCES:
+        return MODEL_SOURCES[row.bench]
+    if not entries:
+        return ""
+    netlists = {entry.netlist for entry in entries}
+    if netlists == {"layout"}:
+        return "extracted"
+    if netlists == {"schematic"}:
+        if extracted:
+            return f"extracted {', '.join(extracted)} core, other blocks schematic"
+        return "schematic"
+    raise DatasheetError(f"{path}: row {row.name} has netlist {', '.join(sorted(netlists))}, "
+                         "expected schematic or layout")
+
+
+def read_report(folder, name):
+    path = folder / "report.json"
+    try:
+        report = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(report, dict):
+        raise DatasheetError(f"{path}: not a JSON object")
+    for key in ("name", "verdict", "figures"):
+        if key not in report:
+            raise DatasheetError(f"{path}: no {key}")
+    if report["name"] != name:
+        raise DatasheetError(f"{path}: report of {report['name']}, expected {name}")
+    if not isinstance(report["figures"], dict):
+        raise DatasheetError(f"{path}: figures is not an object")
+
+    moment = datetime.fromtimestamp(path.stat().st_mtime, tz=timezone.utc)
+    return Run(folder, f"signoff/{name}.toml", report, moment.strftime("%Y-%m-%d %H:%M"))
+
+
+def judge(rows, run, extracted):
+    path = run.folder / "spec" / "values.csv"
+    entries = read_values(path, rows)
+    table = []
+    for row in rows:
+        figure = worst_figure(row, entries.get(row.name, []))
+        reported = run.report["figures"].get(f"spec.{row.name}")
+        if figure is None:
+            if reported is not None:
+                raise DatasheetError(f"{path}: no line for {row.name}, which "
+                                     f"{run.folder / 'report.json'} gives as {reported}")
+            warn(f"{row.name} has no figure in {path}")
+        elif reported is not None and not math.isclose(figure.value, reported,
+                                                        rel_tol=1e-9, abs_tol=1e-12):
+            raise DatasheetError(f"{path}: worst {row.name} is {figure.value:g}, but "
+                                 f"{run.folder / 'report.json'} gives {reported:g}")
+        table.append((row, figure, source(row, entries.get(row.name), path, extracted)))
+    return table
+
+
+def read_pending(path):
+    items = []
+    for number, line in enumerate(read_text(path).splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split(None, 1)
+        if len(fields) < 2:
+            raise DatasheetError(f"{path}: line {number} has a key but no reason")
+        items.append((fields[0], fields[1].strip()))
+    return items
+
+
+# grid curves
+
+def read_grid(path):
+    data = read_columns(path, GRID_COLUMNS)
+    if np.any(data[:, 1] <= 0):
+        raise DatasheetError(f"{path}: I_FF is not positive on every line")
+    return data
+
+
+def grid_curves(data):
+    keys = np.round(data[:, 1:3] / FEED_TOLERANCE).astype(np.int64)
+    curves = []
+    for key in sorted({tuple(key) for key in keys}, key=lambda key: (-key[0], -key[1])):
+        rows = data[np.all(keys == key, axis=1)]
+        rows = rows[np.argsort(rows[:, 0])]
+        curves.append((key[0] * FEED_TOLERANCE, key[1] * FEED_TOLERANCE, rows[:, 0], rows[:, 3]))
+    return curves
+
+
+def judged(feed):
+    low, high = JUDGED_FEEDS
+    return low * (1 - FEED_TOLERANCE) <= feed <= high * (1 + FEED_TOLERANCE)
+
+
+# plots
+
+def render(figure):
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=DPI, pil_kwargs={"optimize": True})
+    plt.close(figure)
+    return buffer.getvalue()
+
+
+def new_figure(*args, **kwargs):
+    return plt.subplots(*args, figsize=FIGURE_SIZE, layout="constrained", **kwargs)
+
+
+def feed_colours(feeds):
+    colours = plt.get_cmap("viridis")
+    ordered = sorted(feeds)
+    return {feed: colours(index / max(len(ordered) - 1, 1) * 0.85)
+            for index, feed in enumerate(ordered)}
+
+
+def plot_transfer(run):
+    path = run.folder / "spec" / "dc_grid" / "tt" / "dc_grid.txt"
+    curves = [curve for curve in grid_curves(read_grid(path))
+              if math.isclose(curve[1], TRANSFER_COMP, rel_tol=1e-6)]
+    if not curves:
+        raise DatasheetError(f"{path}: no sweep at i_COMP = {TRANSFER_COMP * MICRO:g} uA")
+
+    figure, axes = new_figure()
+    colours = feed_colours([curve[0] for curve in curves])
+    for feed, comp, iac, iout in curves:
+        axes.plot(iac * MICRO, iout * MICRO, color=colours[feed], marker=".", markersize=3,
+                  label=f"I_FF = {feed * MICRO:g} uA")
+        axes.plot(iac * MICRO, iac * comp / feed * MICRO, color=colours[feed], linewidth=0.6,
+                  linestyle=":")
+    axes.set_xlabel("i_AC (uA)")
+    axes.set_ylabel("I_OUT (uA)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    caption = (f"I_OUT against i_AC at i_COMP = {TRANSFER_COMP * MICRO:g} uA for each I_FF, "
+               "corner tt, with the ideal i_AC · i_COMP / I_FF dotted. I_FF = 5 uA is below the "
+               "operating range and is judged by the stretch row transfer_error_wide alone. "
+               f"Source: {shown(path)}, {describe(run)}.")
+    return Plot("transfer", "Static transfer", caption, render(figure))
+
+
+def plot_transfer_error(run, corner_names):
+    if len(corner_names) != 4:
+        raise DatasheetError(f"the transfer error plot needs four corners, "
+                             f"the limits give {len(corner_names)}")
+    figure, grid = new_figure(2, 2, sharex=True, sharey=True)
+    sources = []
+    for axes, corner in zip(grid.flat, corner_names):
+        path = run.folder / "spec" / "dc_grid" / corner / "dc_grid.txt"
+        curves = grid_curves(read_grid(path))
+        colours = feed_colours({curve[0] for curve in curves})
+        labelled = set()
+        for feed, comp, iac, iout in curves:
+            error = (iout - iac * comp / feed) * MICRO
+            label = None if feed in labelled else f"I_FF = {feed * MICRO:g} uA"
+            labelled.add(feed)
+            axes.plot(iac / feed, error, color=colours[feed], linewidth=0.8,
+                      linestyle="-" if judged(feed) else "--", label=label)
+        for sign in (1, -1):
+            axes.axhline(sign * TRANSFER_LIMIT * MICRO, color="red", linewidth=0.8)
+        axes.set_title(corner, fontsize=9)
+        axes.grid(alpha=0.3)
+        axes.tick_params(labelsize=8)
+        sources.append(shown(path))
+
+    figure.supxlabel("i_AC / I_FF", fontsize=9)
+    figure.supylabel("I_OUT − i_AC · i_COMP / I_FF (uA)", fontsize=9)
+    grid.flat[0].legend(fontsize=6)
+    low, high = (feed * MICRO for feed in JUDGED_FEEDS)
+    caption = ("Transfer error against i_AC / I_FF for every I_FF and i_COMP sweep at each "
+               f"corner, with the ±{TRANSFER_LIMIT * MICRO:g} uA limit in red. The "
+               f"transfer_error row judges I_FF {low:g} to {high:g} uA (solid). The dashed "
+               "curves belong to the stretch row transfer_error_wide. "
+               f"Sources: {', '.join(sources)}, {describe(run)}.")
+    return Plot("transfer_error", "Transfer error", caption, render(figure))
+
+
+def plot_spectrum(run, config, config_path):
+    arguments = bench_arguments(config, config_path, "thd")
+    path = run.folder / "spec" / "thd" / "tt" / "thd.txt"
+    time, iout = read_columns(path, 2).T
+    amplitudes = measured(path, measure.harmonic_spectrum, time, iout,
+                          arguments.freq, arguments.periods)
+    thd = measured(path, measure.harmonic_distortion, time, iout,
+                   arguments.freq, arguments.periods)["thd_pct"]
+
+    harmonics = np.arange(2, len(amplitudes))
+    with np.errstate(divide="ignore"):
+        levels = 20 * np.log10(amplitudes[2:] / amplitudes[1])
+    levels = np.maximum(levels, SPECTRUM_FLOOR_DB)
+
+    figure, axes = new_figure()
+    axes.bar(harmonics, levels - SPECTRUM_FLOOR_DB, bottom=SPECTRUM_FLOOR_DB, width=0.6)
+    axes.set_xticks(harmonics)
+    axes.set_xlabel("harmonic")
+    axes.set_ylabel("level relative to the fundamental (dB)")
+    axes.set_ylim(SPECTRUM_FLOOR_DB, 0)
+    axes.grid(axis="y", alpha=0.3)
+    axes.set_title(f"THD {thd:.4g} %, fundamental {amplitudes[1] * MICRO:.4g} uA", fontsize=9)
+    caption = (f"Harmonics 2 to {len(amplitudes) - 1} of the output over the last "
+               f"{arguments.periods} periods of {arguments.freq / 1e3:g} kHz, corner tt, "
+               f"computed as the thd row's figure. Source: {shown(path)}, {describe(run)}.")
+    return Plot("thd_spectrum", "Harmonic spectrum", caption, render(figure))
+
+
+def share_text(share):
+    return "i_AC = 0" if float(share) == 0 else f"i_AC = {share} I_FF"
+
+
+def plot_loop(run, config, config_path):
+    arguments = bench_arguments(config, config_path, "loop")
+    folder = run.folder / "spec" / "loop" / LOOP_FOLDER
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: folder not found")
+    shares = measured(folder, measure.loop_shares, folder, arguments.shares)
+
+    figure, (magnitude_axes, phase_axes) = new_figure(2, 1, sharex=True)
+    worst = None
+    for share in shares:
+        voltage_path = folder / f"loop_v_{share}.txt"
+        current_path = folder / f"loop_i_{share}.txt"
+        try:
+            frequency, voltage_ratio = measure.read_response(voltage_path)
+            current_frequency, current_ratio = measure.read_response(current_path)
+        except measure.MeasureError as error:
+            raise DatasheetError(str(error)) from None
+        if (len(current_frequency) != len(frequency)
+                or np.any(np.abs(current_frequency - frequency) > 1e-9 * frequency)):
+            raise DatasheetError(f"{current_path}: frequencies differ from {voltage_path.name}")
+        gain = measured(voltage_path, measure.double_injection, frequency,
+                        voltage_ratio, current_ratio)
+        margin_figures = measured(voltage_path, measure.phase_margin, frequency,
+                                  gain.real, gain.imag)
+
+        phase = np.degrees(np.unwrap(np.angle(gain)))
+        label = share_text(share)
+        magnitude_axes.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=label)
+        phase_axes.semilogx(frequency, phase, label=label)
+        if worst is None or margin_figures["phase_margin_deg"] < worst[1]["phase_margin_deg"]:
+            worst = (share, margin_figures)
+
+    share, margin_figures = worst
+    unity = margin_figures["unity_mhz"] * 1e6
+    crossing = margin_figures["phase_margin_deg"] - 180
+    magnitude_axes.axhline(0, color="grey", linewidth=0.6)
+    phase_axes.axhline(-180, color="grey", linewidth=0.6)
+    for axes in (magnitude_axes, phase_axes):
+        axes.axvline(unity, color="red", linewidth=0.8, linestyle="--")
+        axes.grid(alpha=0.3, which="both")
+        axes.tick_params(labelsize=8)
+    phase_axes.plot([unity], [crossing], "o", color="red")
+    phase_axes.annotate(f"{margin_figures['phase_margin_deg']:.1f} deg at "
+                        f"{margin_figures['unity_mhz']:.3g} MHz", (unity, crossing),
+                        textcoords="offset points", xytext=(-110, -14), fontsize=8, color="red")
+    magnitude_axes.set_ylabel("loop gain (dB)", fontsize=9)
+    phase_axes.set_ylabel("phase (deg)", fontsize=9)
+    phase_axes.set_xlabel("frequency (Hz)", fontsize=9)
+    magnitude_axes.legend(fontsize=7)
+    caption = ("Loop gain of OTA1 at I_FF = 40 uA, corner tt, from voltage and current "
+               "injection at xb combined as in the phase_margin row. The lowest margin, "
+               f"{margin_figures['phase_margin_deg']:.1f} deg at {share_text(share)}, is marked. "
+               f"Source: {shown(folder)}, loop_v_SHARE.txt and loop_i_SHARE.txt for "
+               f"SHARE {', '.join(shares)}, {describe(run)}.")
+    return Plot("loop", "Loop gain", caption, render(figure))
+
+
+def missing_folder(path, title, name, allow, bench):
+    if path.exists():
+        return None
+    if not allow:
+        raise DatasheetError(f"{path}: file not found (the {bench} bench has not run, "
+                             "give --allow-missing-model to write the datasheet without it)")
+    warn(f"{path} not found, the {title.lower()} plot is left out")
+    return Plot(name, title, f"No plot, because the {bench} bench has not run and "
+                f"{shown(path)} does not exist. The bench is on the list of open items.", None)
+
+
+def plot_cycle(run, allow):
+    path = run.folder / "spec" / "cycle" / CYCLE_FOLDER / "cycle.txt"
+    absent = missing_folder(path, "Line cycle", "cycle", allow, "cycle")
+    if absent:
+        return absent
+    time, iac, iout = read_columns(path, 3).T
+    measured(path, measure.require_increasing, time, "time")
+
+    figure, axes = new_figure()
+    axes.plot(time * 1e3, iac * MICRO, label="i_AC", linewidth=0.9)
+    axes.plot(time * 1e3, iout * MICRO, label="I_OUT", linewidth=0.9)
+    axes.set_xlabel("time (ms)")
+    axes.set_ylabel("current (uA)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    caption = ("i_AC and I_OUT over a rectified 50 Hz half-sine on the model, I_FF = 10 uA, "
+               f"corner tt. Source: {shown(path)}, {describe(run)}.")
+    return Plot("cycle", "Line cycle", caption, render(figure))
+
+
+def plot_model(run, allow):
+    folder = run.folder / "spec" / "model" / "tt"
+    paths = {"model": folder / "grid_model" / "dc_grid.txt",
+             "extracted core": folder / "grid_transistor" / "dc_grid.txt"}
+    for path in paths.values():
+        absent = missing_folder(path, "Model against the transistors", "model", allow, "model")
+        if absent:
+            return absent
+
+    figure, axes = new_figure()
+    for (label, path), colour in zip(paths.items(), ("tab:blue", "tab:orange")):
+        for index, (feed, comp, iac, iout) in enumerate(
+                curve for curve in grid_curves(read_grid(path)) if judged(curve[0])):
+            axes.plot(iac / feed, (iout - iac * comp / feed) * MICRO, color=colour,
+                      linewidth=0.8, label=label if index == 0 else None)
+    for sign in (1, -1):
+        axes.axhline(sign * TRANSFER_LIMIT * MICRO, color="red", linewidth=0.8)
+    axes.set_xlabel("i_AC / I_FF")
+    axes.set_ylabel("I_OUT − i_AC · i_COMP / I_FF (uA)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    low, high = (feed * MICRO for feed in JUDGED_FEEDS)
+    caption = (f"Transfer error of the model and of the extracted core, I_FF {low:g} to "
+               f"{high:g} uA, corner tt. Sources: {shown(paths['model'])} and "
+               f"{shown(paths['extracted core'])}, {describe(run)}.")
+    return Plot("model", "Model against the transistors", caption, render(figure))
+
+
+def plot_layout(gds, core):
+    import klayout.db as db
+
+    if not Path(gds).is_file():
+        raise DatasheetError(f"{gds}: file not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise DatasheetError(f"{gds}: cannot read ({error})") from None
+    if not layout.has_cell("ota"):
+        raise DatasheetError(f"{gds}: no cell named ota")
+    cell = layout.cell("ota")
+    box = cell.dbbox()
+    if box.empty():
+        raise DatasheetError(f"{gds}: cell ota is empty")
+
+    figure, axes = new_figure()
+    handles = []
+    for layer, datatype, name, colour in LAYERS:
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        polygons = []
+        for polygon in db.Region(cell.begin_shapes_rec(index)).each():
+            hull = polygon.resolved_holes() if polygon.holes() else polygon
+            polygons.append([(point.x * layout.dbu, point.y * layout.dbu)
+                             for point in hull.each_point_hull()])
+        if polygons:
+            axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors=colour,
+                                               alpha=0.35, linewidths=0.3))
+            handles.append(Patch(facecolor=colour, edgecolor=colour, alpha=0.5, label=name))
+    if not handles:
+        raise DatasheetError(f"{gds}: cell ota has none of the drawn layers")
+
+    axes.set_xlim(box.left, box.right)
+    axes.set_ylim(box.bottom, box.top)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)", fontsize=9)
+    axes.set_ylabel("y (um)", fontsize=9)
+    axes.tick_params(labelsize=8)
+    axes.legend(handles=handles, fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5))
+    caption = (f"The ota cell as drawn by layout/ota.tcl, {box.width():.1f} by "
+               f"{box.height():.1f} um ({box.width() * box.height():.0f} um²) from the bounding "
+               f"box of the GDS. Source: {shown(gds)}, signed off by {describe(core)}.")
+    return Plot("ota_layout", "Drawn ota", caption, render(figure))
+
+
+# document
+
+def describe(run):
+    return (f"signoff run {run.config}, report of {run.report_time} UTC, "
+            f"verdict {run.report['verdict']}")
+
+
+def cell(text):
+    return str(text).replace("|", "\\|")
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cell(field) for field in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def limit_text(row):
+    if row.minimum is not None and row.maximum is not None:
+        return f"{row.minimum:g} to {row.maximum:g} {row.unit}"
+    if row.maximum is not None:
+        return f"at most {row.maximum:g} {row.unit}"
+    return f"at least {row.minimum:g} {row.unit}"
+
+
+def figure_rows(judged_rows):
+    rows = []
+    for row, figure, origin in judged_rows:
+        worst = "" if figure is None else f"{figure.value:.4g} {row.unit}"
+        where = "" if figure is None else figure.where
+        rows.append((row.name, row.about, limit_text(row), worst, where,
+                     status(row, figure), origin))
+    return rows
+
+
+def corner_rows(found):
+    rows = []
+    for corner in found:
+        models = [corner.get(key, "kit default") for key in ("res", "cap", "hbt")]
+        rows.append((corner["name"], corner["process"], f"{corner['vdd']:g}",
+                     f"{corner['temp']:g}", *models))
+    return rows
+
+
+PORTS = [
+    ("vdd", "supply", "3.0 to 3.6 V"),
+    ("vss", "ground, substrate", "0 V"),
+    ("iac (xo inside)", "current in", "0 to 0.8 I_FF"),
+    ("icomp", "current in", "0 to 20 uA"),
+    ("iff", "current in", "10 to 40 uA"),
+    ("ib", "current in", "2.5 uA"),
+    ("ibias", "current in", "10 uA"),
+    ("out", "current out", "0 to 16 uA into 20 kOhm rppd"),
+]
+
+DESCRIPTION = """\
+lunmd is the current-mode multiplier-divider of a boost power-factor-correction controller,
+made on IHP SG13G2. It delivers the inductor-current reference I_OUT = i_AC · i_COMP / I_FF.
+Three identical npn13G2 OTAs form a ratio of transconductances. OTA1, whose tail is I_FF,
+holds xo with an npn emitter follower and absorbs i_AC there, so its input voltage grows with
+atanh(i_AC / I_FF). OTA2 (tail I_B + i_COMP) and OTA3 (tail I_B, inputs crossed) share that
+input voltage, and the difference of their outputs is i_AC · i_COMP / I_FF with I_B cancelled.
+A pmos cascode mirror sources this current into the load.
+
+Full scale is 16 uA, reached at i_AC = 0.8 I_FF and i_COMP = 20 uA. I_FF may range from 10 to
+40 uA. The block runs from 3.0 to 3.6 V over -40 to 125 C. Every bias current is supplied from
+outside the block."""
+
+FIGURES_TEXT = """\
+Each row is held to its limit at every corner above unless its description names a corner.
+The worst figure is the one with the least margin to the limit, and Where gives the corner
+with the operating point or the mismatch statistic where one applies. Stretch rows are goals
+beyond the specification and gate nothing. The lunmd rows simulate the extracted ota in all
+three instances and the schematics of the other blocks. values.csv gives their netlist as
+schematic because the top level is a schematic."""
+
+
+def datasheet(runs, corner_list, tables, pending, plots):
+    lunmd, ota = runs
+    lines = [
+        f"Generated by doc/datasheet.py from {describe(lunmd)} ({shown(lunmd.folder)}) and "
+        f"{describe(ota)} ({shown(ota.folder)}). Do not edit by hand.",
+        "",
+        "# lunmd datasheet",
+        "",
+        DESCRIPTION,
+        "",
+        "## Ports",
+        "",
+        table(("Port", "Kind", "Range"), PORTS),
+        "",
+        "## Operating conditions",
+        "",
+        "The rows are judged at these corners of the specification.",
+        "",
+        table(("Corner", "Process", "vdd (V)", "Temperature (C)", "Resistors", "Capacitors",
+               "HBT"), corner_rows(corner_list)),
+        "",
+        "## Characteristics",
+        "",
+        f"The figures come from {describe(lunmd)}, and from {describe(ota)} for the drawn ota.",
+        "",
+        FIGURES_TEXT,
+        "",
+    ]
+    header = ("Row", "Description", "Limit", "Worst", "Where", "Status", "Source")
+    for title, intro, rows in tables:
+        lines += [f"### {title}", "", intro, "", table(header, figure_rows(rows)), ""]
+
+    lines += ["## Open items", "",
+              "The following items of signoff/pending are not met or not built yet.", "",
+              table(("Item", "Reason"), pending), "", "## Plots", ""]
+    for number, plot in enumerate(plots, start=1):
+        lines += [f"### {plot.title}", ""]
+        if plot.image is not None:
+            lines += [f"![{plot.title}](plots/{plot.name}.png)", ""]
+        lines += [f"Figure {number}. {plot.caption}", ""]
+    return "\n".join(lines)
+
+
+def build(args):
+    signoff = ROOT / "signoff"
+    paths = {key: signoff / name for key, name in CONFIGS.items()}
+    configs = {key: read_toml(path) for key, path in paths.items()}
+    corner_list = corners(configs["limits"], paths["limits"])
+    spec = spec_rows(configs["limits"], paths["limits"])
+    project = spec_rows(configs["lunmd"], paths["lunmd"])
+    core_rows = spec_rows(configs["ota"], paths["ota"])
+    extracted = [entry["name"] for entry in configs["lunmd"].get("cell", [])
+                 if "extracted" in entry]
+
+    lunmd = read_report(Path(args.run), "lunmd")
+    core = read_report(Path(args.core), "ota")
+    judged_lunmd = judge(spec + project, lunmd, extracted)
+    tables = [
+        ("Specification", "The limits of these rows are the specification's.",
+         judged_lunmd[:len(spec)]),
+        ("Project rows", "The project holds these rows beside the specification's.",
+         judged_lunmd[len(spec):]),
+        ("Drawn ota", "signoff/ota.toml holds the drawn ota alone to this row.",
+         judge(core_rows, core, [])),
+    ]
+    pending = read_pending(signoff / "pending")
+
+    names = [corner["name"] for corner in corner_list]
+    plots = [
+        plot_transfer(lunmd),
+        plot_transfer_error(lunmd, names),
+        plot_spectrum(lunmd, configs["lunmd"], paths["lunmd"]),
+        plot_loop(lunmd, configs["lunmd"], paths["lunmd"]),
+        plot_cycle(lunmd, args.allow_missing_model),
+        plot_model(lunmd, args.allow_missing_model),
+        plot_layout(Path(args.gds), core),
+    ]
+    return datasheet((lunmd, core), corner_list, tables, pending, plots), plots
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="datasheet.py", description=HELP,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--run", default="build/signoff/lunmd",
+                        help="run folder of signoff/lunmd.toml (default build/signoff/lunmd)")
+    parser.add_argument("--core", default="build/signoff/ota",
+                        help="run folder of signoff/ota.toml (default build/signoff/ota)")
+    parser.add_argument("--gds", default="build/layout/ota.gds",
+                        help="drawn ota (default build/layout/ota.gds)")
+    parser.add_argument("--out", default=str(ROOT / "doc"),
+                        help="folder of datasheet.md and plots/ (default doc)")
+    parser.add_argument("--allow-missing-model", action="store_true",
+                        help="state a missing model or cycle run folder instead of failing")
+    args = parser.parse_args(argv)
+
+    try:
+        text, plots = build(args)
+    except DatasheetError as error:
+        print(f"datasheet.py: {error}", file=sys.stderr)
+        return 1
+
+    out = Path(args.out)
+    (out / "plots").mkdir(parents=True, exist_ok=True)
+    for plot in plots:
+        if plot.image is not None:
+            path = out / "plots" / f"{plot.name}.png"
+            path.write_bytes(plot.image)
+            print(shown(path))
+    path = out / "datasheet.md"
+    path.write_text(text)
+    print(shown(path))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,408 @@
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+import datasheet  # noqa: E402
+
+UA = 1e-6
+CORNERS = ("tt", "ss", "ff", "ss_hot")
+FEEDS = (40e-6, 20e-6, 10e-6, 5e-6)
+SHARES = ("0", "0.4", "0.8")
+MODEL_ROWS = ("model_agreement", "cycle_thd")
+
+
+def row(minimum=None, maximum=None, stretch=False, name="row", unit="uA", bench="bench"):
+    return datasheet.Row(name, "about", unit, minimum, maximum, stretch, bench, "signoff/x.toml")
+
+
+def entries(*values):
+    return [datasheet.Entry(f"where{index}", value, "schematic")
+            for index, value in enumerate(values)]
+
+
+# worst figure
+
+def test_worst_of_max_row_is_largest():
+    figure = datasheet.worst_figure(row(maximum=0.32), entries(0.13, 0.16, 0.10))
+    assert (figure.value, figure.where, figure.met) == (0.16, "where1", True)
+
+
+def test_worst_of_min_row_is_smallest():
+    figure = datasheet.worst_figure(row(minimum=2), entries(5.9, 4.05, 7.2))
+    assert (figure.value, figure.where, figure.met) == (4.05, "where1", True)
+
+
+def test_worst_of_two_sided_row_has_least_margin():
+    limits = row(minimum=0.4, maximum=1.5)
+    figure = datasheet.worst_figure(limits, entries(0.49, 0.95, 1.3))
+    assert (figure.value, figure.met) == (0.49, True)
+    figure = datasheet.worst_figure(limits, entries(0.6, 1.45, 0.95))
+    assert figure.value == 1.45
+
+
+def test_worst_of_two_sided_row_outside():
+    figure = datasheet.worst_figure(row(minimum=3.68, maximum=4.32), entries(4.0, 4.4, 3.7))
+    assert (figure.value, figure.met) == (4.4, False)
+
+
+@pytest.mark.parametrize("limits, pair, worst", [
+    ({"minimum": -0.8, "maximum": 0.8}, (-0.597, 0.643), 0.643),
+    ({"minimum": -0.8, "maximum": 0.8}, (-0.70, 0.50), -0.70),
+    ({"maximum": 0.32}, (-1.25, 4.35), 4.35),
+])
+def test_worst_of_3sigma_pair(limits, pair, worst):
+    pair = [datasheet.Entry("tt, 3sigma of 40 samples", value, "schematic") for value in pair]
+    figure = datasheet.worst_figure(row(**limits), pair)
+    assert figure.value == worst
+    assert figure.where == "tt, 3sigma of 40 samples"
+
+
+def test_worst_of_no_entries_is_none():
+    assert datasheet.worst_figure(row(maximum=1), []) is None
+
+
+# marking
+
+@pytest.mark.parametrize("stretch, values, expected", [
+    (False, (0.1,), "met"),
+    (False, (0.5,), "unmet"),
+    (True, (0.1,), "stretch, met"),
+    (True, (0.5,), "stretch, unmet"),
+    (False, (), "no figure"),
+    (True, (), "stretch, no figure"),
+])
+def test_status(stretch, values, expected):
+    limits = row(maximum=0.32, stretch=stretch)
+    assert datasheet.status(limits, datasheet.worst_figure(limits, entries(*values))) == expected
+
+
+def test_limit_at_bound_is_met():
+    assert datasheet.worst_figure(row(maximum=1.0), entries(1.0)).met
+
+
+@pytest.mark.parametrize("bench, netlist, expected", [
+    ("dc_grid", "schematic", "extracted ota core, other blocks schematic"),
+    ("ota_tanh", "layout", "extracted"),
+    ("model", "schematic", "model against extracted core"),
+    ("cycle", "schematic", "model"),
+])
+def test_source(bench, netlist, expected):
+    found = [datasheet.Entry("tt", 1.0, netlist)]
+    assert datasheet.source(row(bench=bench), found, "values.csv", ["ota"]) == expected
+
+
+def test_source_of_unknown_netlist_fails():
+    found = [datasheet.Entry("tt", 1.0, "schematic"), datasheet.Entry("ss", 1.0, "layout")]
+    with pytest.raises(datasheet.DatasheetError, match="values.csv: row row has netlist"):
+        datasheet.source(row(), found, "values.csv", ["ota"])
+
+
+# pending list
+
+def test_pending_parse(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("lunmd:spec:model_agreement     the model is not built yet\n"
+                    "\n"
+                    "cycle  the run on the model: not built yet; later\n")
+    assert datasheet.read_pending(path) == [
+        ("lunmd:spec:model_agreement", "the model is not built yet"),
+        ("cycle", "the run on the model: not built yet; later"),
+    ]
+
+
+def test_pending_without_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("model   not built\ndatasheet\n")
+    with pytest.raises(datasheet.DatasheetError, match=f"{path}: line 2"):
+        datasheet.read_pending(path)
+
+
+# values.csv and dc_grid.txt
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "file not found"),
+    ("", "header is None"),
+    ("row,where,value\n", "header is"),
+    (HEADER + "row,tt,abc,uA,schematic\n", "line 2 holds a non-number"),
+    (HEADER + "row,tt,nan,uA,schematic\n", "line 2 holds nan"),
+    (HEADER + "row,tt,1.0,uA\n", "line 2 has 4 fields"),
+    (HEADER + "row,tt,1.0,mA,schematic\n", "gives row in mA"),
+    (HEADER + "other,tt,1.0,uA,schematic\n", "names row other"),
+    (HEADER + "row,,1.0,uA,schematic\n", "empty where"),
+])
+def test_bad_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message) as caught:
+        datasheet.read_values(path, [row(maximum=1)])
+    assert str(caught.value).startswith(str(path))
+
+
+def test_values_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + 'row,"tt, 3sigma of 40 samples",-0.5,uA,schematic\n'
+                    "row,tt,0.5,uA,schematic\n")
+    found = datasheet.read_values(path, [row(maximum=1)])
+    assert [(entry.where, entry.value) for entry in found["row"]] == [
+        ("tt, 3sigma of 40 samples", -0.5), ("tt", 0.5)]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "file not found"),
+    ("1e-6 2e-5 1e-5\n", "line 1 has 3 columns, expected 4"),
+    ("1e-6 2e-5 1e-5 x\n", "line 1 holds a non-number"),
+    ("", "file is empty"),
+    ("1e-6 0 1e-5 1e-6\n", "I_FF is not positive"),
+])
+def test_bad_grid_fails(tmp_path, text, message):
+    path = tmp_path / "dc_grid.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message) as caught:
+        datasheet.read_grid(path)
+    assert str(path) in str(caught.value)
+
+
+def test_grid_curves_split_sweeps():
+    rows = []
+    for feed in (40e-6, 10e-6):
+        for comp in (20e-6, 0.0):
+            for iac in np.linspace(0.8, 0, 5) * feed:
+                rows.append((iac, feed, comp, iac * comp / feed))
+    curves = datasheet.grid_curves(np.array(rows))
+    keys = [value for feed, comp, _, _ in curves for value in (feed, comp)]
+    assert keys == pytest.approx([40e-6, 20e-6, 40e-6, 0, 10e-6, 20e-6, 10e-6, 0])
+    assert np.all(np.diff(curves[0][2]) > 0)
+
+
+# synthetic runs
+
+def write_columns(path, columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = np.column_stack(columns)
+    path.write_text("".join(" " + "  ".join(f"{value: .10e}" for value in line) + " \n"
+                            for line in rows))
+
+
+def write_grid(path, error=0.05 * UA):
+    columns = []
+    for feed in FEEDS:
+        for comp in np.linspace(20e-6, 0, 5):
+            iac = np.linspace(0, 0.8, 11) * feed
+            iout = iac * comp / feed - error * iac / feed
+            columns.append(np.column_stack((iac, np.full_like(iac, feed),
+                                            np.full_like(iac, comp), iout)))
+    write_columns(path, np.vstack(columns).T)
+
+
+def write_loop(folder):
+    frequency = np.logspace(1, 9, 161)
+    for share in SHARES:
+        gain = 1e4 / (1 + 1j * frequency / 1e3) / (1 + 1j * frequency / 50e6)
+        # equal voltage and current ratios of 2T + 1 combine to exactly T
+        ratio = 2 * gain + 1
+        for kind in ("v", "i"):
+            write_columns(folder / f"loop_{kind}_{share}.txt", (frequency, ratio.real, ratio.imag))
+
+
+def write_gds(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("ota")
+    for (layer, datatype), box in (((1, 0), (0, 0, 4, 2)), ((8, 0), (-1, -1, 5, 10)),
+                                   ((31, 0), (0, 5, 4, 9))):
+        cell.shapes(layout.layer(layer, datatype)).insert(db.DBox(*box))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+
+
+def spec_rows():
+    rows = []
+    for name in ("lunmd.limits.toml", "lunmd.toml"):
+        rows += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
+    return rows
+
+
+def inside(spec):
+    if "min" in spec and "max" in spec:
+        return (spec["min"] + spec["max"]) / 2
+    if "max" in spec:
+        return spec["max"] / 2
+    return spec["min"] * 2
+
+
+def make_run(base, with_model=True, figures=None):
+    run = base / "lunmd"
+    lines = [HEADER]
+    for spec in spec_rows():
+        if spec["name"] in MODEL_ROWS and not with_model:
+            continue
+        for corner in spec.get("corners", CORNERS):
+            lines.append(f"{spec['name']},{corner},{inside(spec)},{spec['unit']},schematic\n")
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("".join(lines))
+    (run / "report.json").write_text(json.dumps({
+        "version": "1", "name": "lunmd", "top": None, "verdict": "OPEN", "release": False,
+        "not_run": [], "figures": figures or {}, "checks": {}, "inputs": {}}))
+
+    spec = run / "spec"
+    for corner in CORNERS:
+        write_grid(spec / "dc_grid" / corner / "dc_grid.txt")
+    time = np.linspace(0, 5e-4, 5001)
+    phase = 2 * np.pi * 10e3 * time
+    write_columns(spec / "thd" / "tt" / "thd.txt",
+                  (time, 8 * UA + 7 * UA * np.sin(phase) + 0.01 * UA * np.sin(2 * phase)))
+    write_loop(spec / "loop" / "tt_iff_40u")
+    if with_model:
+        time = np.linspace(0, 10e-3, 501)
+        iac = 7.5 * UA * np.abs(np.sin(2 * np.pi * 50 * time))
+        write_columns(spec / "cycle" / "tt_iff_10u" / "cycle.txt", (time, iac, iac))
+        write_grid(spec / "model" / "tt" / "grid_model" / "dc_grid.txt", 0.04 * UA)
+        write_grid(spec / "model" / "tt" / "grid_transistor" / "dc_grid.txt", 0.06 * UA)
+
+    core = base / "ota"
+    (core / "spec").mkdir(parents=True)
+    (core / "spec" / "values.csv").write_text(
+        HEADER + "".join(f"tanh_error,{corner},3.5,%,layout\n" for corner in CORNERS))
+    (core / "report.json").write_text(json.dumps({"name": "ota", "verdict": "PASS",
+                                                  "figures": {"spec.tanh_error": 3.5}}))
+    write_gds(base / "ota.gds")
+    return run, core, base / "ota.gds"
+
+
+def run_main(capsys, base, *extra, with_model=True, figures=None):
+    run, core, gds = make_run(base, with_model, figures)
+    code = datasheet.main(["--run", str(run), "--core", str(core), "--gds", str(gds),
+                           "--out", str(base / "doc"), *extra])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def test_smoke(tmp_path, capsys):
+    code, out, err = run_main(capsys, tmp_path)
+    assert code == 0, err
+    assert err == ""
+
+    written = [Path(line) for line in out.splitlines()]
+    names = {path.name for path in written}
+    assert names == {"datasheet.md", "transfer.png", "transfer_error.png", "thd_spectrum.png",
+                     "loop.png", "cycle.png", "model.png", "ota_layout.png"}
+    for path in written:
+        path = path if path.is_absolute() else Path.cwd() / path
+        assert path.is_file()
+        if path.suffix == ".png":
+            assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+            assert path.stat().st_size < 80_000
+
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    first = text.splitlines()[0]
+    assert first.startswith("Generated by doc/datasheet.py from signoff run signoff/lunmd.toml")
+    assert "verdict OPEN" in first and "verdict PASS" in first
+    assert "no figure" not in text
+    assert "| transfer_error | " in text and "| tanh_error | " in text
+    assert "| cycle_thd | " in text and "| stretch, met | model |" in text
+    assert "| model_agreement | " in text and "| met | model against extracted core |" in text
+    assert "extracted ota core, other blocks schematic" in text
+    assert "| 3.5 % | tt | met | extracted |" in text
+    assert "| datasheet | the datasheet and its plots are not built yet |" in text
+    assert "6.0 by 11.0 um (66 um²)" in text
+    assert text.count("![") == 7
+
+
+def test_missing_model_fails_by_default(tmp_path, capsys):
+    code, out, err = run_main(capsys, tmp_path, with_model=False)
+    assert code == 1
+    assert "cycle/tt_iff_10u/cycle.txt: file not found" in err
+    assert "model_agreement has no figure" in err
+    assert out == ""
+    assert not (tmp_path / "doc").exists()
+
+
+def test_missing_model_allowed(tmp_path, capsys):
+    code, out, err = run_main(capsys, tmp_path, "--allow-missing-model", with_model=False)
+    assert code == 0, err
+    assert "cycle_thd has no figure" in err and "model_agreement has no figure" in err
+    assert "grid_model/dc_grid.txt not found" in err
+
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "| no figure | model against extracted core |" in text
+    assert "| stretch, no figure | model |" in text
+    assert "No plot, because the cycle bench has not run" in text
+    assert text.count("![") == 5
+    assert "cycle.png" not in out
+
+
+def test_garbled_model_fails_even_when_allowed(tmp_path, capsys):
+    run, core, gds = make_run(tmp_path)
+    (run / "spec" / "model" / "tt" / "grid_model" / "dc_grid.txt").write_text("1 2 3\n")
+    code = datasheet.main(["--run", str(run), "--core", str(core), "--gds", str(gds),
+                           "--out", str(tmp_path / "doc"), "--allow-missing-model"])
+    err = capsys.readouterr().err
+    assert code == 1
+    assert "grid_model/dc_grid.txt: line 1 has 3 columns" in err
+
+
+@pytest.mark.parametrize("victim, message", [
+    ("lunmd/spec/values.csv", "lunmd/spec/values.csv: file not found"),
+    ("lunmd/report.json", "lunmd/report.json: file not found"),
+    ("ota/spec/values.csv", "ota/spec/values.csv: file not found"),
+    ("lunmd/spec/dc_grid/ss_hot/dc_grid.txt", "ss_hot/dc_grid.txt: file not found"),
+    ("lunmd/spec/thd/tt/thd.txt", "thd/tt/thd.txt: file not found"),
+    ("lunmd/spec/loop/tt_iff_40u/loop_i_0.4.txt", "loop_i_0.4.txt: file not found"),
+    ("ota.gds", "ota.gds: file not found"),
+])
+def test_missing_input_fails(tmp_path, capsys, victim, message):
+    run, core, gds = make_run(tmp_path)
+    (tmp_path / victim).unlink()
+    code = datasheet.main(["--run", str(run), "--core", str(core), "--gds", str(gds),
+                           "--out", str(tmp_path / "doc"), "--allow-missing-model"])
+    out, err = capsys.readouterr()
+    assert code == 1
+    assert message in err
+    assert out == ""
+    assert not (tmp_path / "doc").exists()
+
+
+@pytest.mark.parametrize("victim, text, message", [
+    ("lunmd/spec/values.csv", HEADER + "thd,tt,1e-3x,%,schematic\n", "line 2 holds a non-number"),
+    ("lunmd/spec/dc_grid/tt/dc_grid.txt", "0 1e-5 2e-5\n", "line 1 has 3 columns"),
+    ("lunmd/report.json", "{", "lunmd/report.json: not valid JSON"),
+    ("ota/report.json", '{"name": "lunmd", "verdict": "PASS", "figures": {}}',
+     "report of lunmd, expected ota"),
+    ("ota.gds", "not a gds", "ota.gds: cannot read"),
+])
+def test_garbled_input_fails(tmp_path, capsys, victim, text, message):
+    run, core, gds = make_run(tmp_path)
+    (tmp_path / victim).write_text(text)
+    code = datasheet.main(["--run", str(run), "--core", str(core), "--gds", str(gds),
+                           "--out", str(tmp_path / "doc")])
+    err = capsys.readouterr().err
+    assert code == 1
+    assert message in err
+    assert str(tmp_path) in err
+
+
+def test_report_disagreeing_with_values_fails(tmp_path, capsys):
+    code, out, err = run_main(capsys, tmp_path, figures={"spec.transfer_error": 0.2})
+    assert code == 1
+    assert "worst transfer_error is 0.16, but" in err
+    assert "report.json gives 0.2" in err
+
+
+def test_report_figure_without_values_line_fails(tmp_path, capsys):
+    code, out, err = run_main(capsys, tmp_path, "--allow-missing-model", with_model=False,
+                              figures={"spec.model_agreement": 0.5})
+    assert code == 1
+    assert "no line for model_agreement" in err
