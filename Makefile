@@ -12,6 +12,7 @@ all: test signoff
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir numpy pytest
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir matplotlib
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir klayout
 	@command -v patch >/dev/null || (apt-get update -q && apt-get install -y -q patch)
 	@command -v tclsh >/dev/null || (apt-get update -q && apt-get install -y -q tcl)
@@ -89,5 +90,14 @@ cycle: setup extracted
 	test -s "$$run/cycle.txt" || { echo "make cycle: no cycle.txt under $(CYCLE_RUN)*" >&2; exit 1; }; \
 	echo "make cycle: record $$run/cycle.txt (time, i_ac, i_out), model card $$run/lunmd_fit.model"
 
-datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+RUN_VALUES := build/signoff/lunmd/spec/values.csv build/signoff/ota/spec/values.csv
+
+# a failed sign-off still leaves its figures, and the datasheet shows the verdict
+$(RUN_VALUES) &:
+	-$(MAKE) --no-print-directory signoff
+	@for file in $(RUN_VALUES); do \
+	  test -s $$file || { echo "make datasheet: no $$file after make signoff" >&2; exit 1; }; \
+	done
+
+datasheet: setup $(RUN_VALUES)
+	$(PYTHON) doc/datasheet.py
