@@ -4,6 +4,7 @@ import csv
 import io
 import json
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -39,6 +40,9 @@ CONFIGS = {"limits": "lunmd.limits.toml", "lunmd": "lunmd.toml", "ota": "ota.tom
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 MODEL_SOURCES = {"model": "model against extracted core", "cycle": "model"}
 
+# figures of the model bench that come from its block fits, not from the model itself
+FIT_SOURCES = {"ib_cancel": "input mirror schematic, fitted by the model bench"}
+
 # gds layer, datatype, name and fill colour of the kit's layer properties
 LAYERS = [
     (31, 0, "NWell", "#268c6b"),
@@ -59,8 +63,7 @@ anything is written, and a missing or unreadable input stops the run with a mess
 the file. The worst figure of each row must agree with the run's report.json.
 
 A [[spec]] row with no line in values.csv is shown as "no figure" in the tables, with a
-warning on stderr, because the model and cycle benches are not in every run yet. The plots of
-the model and cycle run folders are required, unless --allow-missing-model is given. Then a
+warning on stderr. The plots of the model and cycle run folders are required, unless --allow-missing-model is given. Then a
 missing folder is stated in the datasheet in place of its plot, with a warning.
 """
 
@@ -274,6 +277,8 @@ def status(row, figure):
 
 
 def source(row, entries, path, extracted):
+    if row.name in FIT_SOURCES:
+        return FIT_SOURCES[row.name]
     if row.bench in MODEL_SOURCES:
         return MODEL_SOURCES[row.bench]
     if not entries:
@@ -553,6 +558,11 @@ def plot_cycle(run, allow):
         return absent
     time, iac, iout = read_columns(path, 3).T
     measured(path, measure.require_increasing, time, "time")
+    conditions = path.parent / "cycle_conditions.spice"
+    found = re.search(r"\bline=([0-9.eE+-]+)", read_text(conditions))
+    if not found:
+        raise DatasheetError(f"{conditions}: no line voltage")
+    line = float(found.group(1))
 
     figure, axes = new_figure()
     axes.plot(time * 1e3, iac * MICRO, label="i_AC", linewidth=0.9)
@@ -561,8 +571,9 @@ def plot_cycle(run, allow):
     axes.set_ylabel("current (uA)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    caption = ("i_AC and I_OUT over a rectified 50 Hz half-sine on the model, I_FF = 10 uA, "
-               f"corner tt. Source: {shown(path)}, {describe(run)}.")
+    caption = (f"i_AC and I_OUT over two periods of a rectified {line:g} V rms, 50 Hz line on the "
+               "model, I_FF = 10 uA, i_COMP = 10 uA, corner tt. The output is zero while the line is "
+               f"below the xo level. Source: {shown(path)}, {describe(run)}.")
     return Plot("cycle", "Line cycle", caption, render(figure))
 
 

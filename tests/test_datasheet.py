@@ -269,6 +269,8 @@ def make_run(base, with_model=True, figures=None):
         time = np.linspace(0, 10e-3, 501)
         iac = 7.5 * UA * np.abs(np.sin(2 * np.pi * 50 * time))
         write_columns(spec / "cycle" / "tt_iff_10u" / "cycle.txt", (time, iac, iac))
+        (spec / "cycle" / "tt_iff_10u" / "cycle_conditions.spice").write_text(
+            ".param line=85.0 iffv=10u\n")
         write_grid(spec / "model" / "tt" / "grid_model" / "dc_grid.txt", 0.04 * UA)
         write_grid(spec / "model" / "tt" / "grid_transistor" / "dc_grid.txt", 0.06 * UA)
 

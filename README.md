@@ -34,8 +34,8 @@ Every figure below is from `signoff run signoff/lunmd.toml` of 2026-12-24 on the
 this commit. The ota is the extracted cell (layout/ota.tcl, DRC and LVS clean) in all three
 instances, with its drawn wiring capacitance. The bias, input mirror, follower, clamp and output
 mirror are schematics with estimated wire loads. The transfer_error and bandwidth rows, which
-the specification judges on the extracted core, come from that mix. Nothing is from a model
-yet, so model_agreement has no figure and is on the pending list.
+the specification judges on the extracted core, come from that mix. The model rows compare the Verilog-A model
+of model/lunmd.va with that mix.
 
 | Row | Limit | tt | ss | ff | ss_hot |
 |---|---|---|---|---|---|
@@ -54,6 +54,9 @@ yet, so model_agreement has no figure and is on the pending list.
 | overload_recovery (us) | at most 10 | 0.016 | 0.016 | 0.019 | 0.034 |
 | transfer_error_wide (uA), stretch | at most 0.16 | 0.231 | 0.277 | 0.198 | 0.269 |
 | transfer_error_mismatch (uA), stretch, mean + 3 sigma of 40 samples | at most 0.32 | 4.35 | | | |
+| model_agreement (%), Verilog-A model against the extracted core | at most 1 | 0.070 | 0.048 | 0.088 | 0.077 |
+| ib_cancel (%), tail3 against tail2 copy of I_B, from the model fit | -1 to 1 | -0.17 | -0.13 | -0.40 | -0.15 |
+| cycle_thd (%), stretch, model at 85 V rms, I_FF = 10 and 40 uA | at most 1 | 1.34, 0.95 | 1.54, 1.06 | 1.05, 0.74 | 1.37, 0.92 |
 
 The rows npn_vce, copy_error, overload_clip and overload_recovery are the project's own, beside
 the specification's. The phase margin combines voltage and current injection at xb. The
@@ -76,11 +79,15 @@ make mc         # 40 seeded mismatch samples of the offset bench
 make core       # draw the ota, check LU.b and wide-metal spacing, sign off signoff/ota.toml
 make signoff    # signoff run on every configuration in signoff/
 make crossings  # the crossing corners of doc/crossings.md, outside CI
+make model      # fit model/lunmd.va at each corner from block runs and compare it on the grid
+make cycle LINE=85 FF=10u   # the model over a rectified 50 Hz line, THD of the unfolded output
+make datasheet  # doc/datasheet.md and doc/plots from the last sign-off runs
 ```
 
 `make layout` draws build/layout/ota.gds alone, and `make extracted` writes the extracted
-netlist that the lunmd runs simulate (see Blocks). `make model`, `make cycle` and
-`make datasheet` are not built yet and stop with a message. The CI entry point is `.ci/run`,
+netlist that the lunmd runs simulate (see Blocks). The model and cycle rows, ib_cancel and
+the model's figures come from the sign-off run of 2026-12-24 14:43 UTC, the others from the run
+named above. The CI entry point is `.ci/run`,
 which runs `make test`, `make core` and `make signoff` and prints signoff/pending.
 
 ## Sign-off

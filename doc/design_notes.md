@@ -173,3 +173,34 @@ With the extracted ota the overload transient at tt stopped with timestep too sm
 ota1) named. A step limit of 20 ns in place of 50 ns lets it complete at every corner with the
 same clip and settling figures. The lowest phase margin with the extracted ota is 62.5 degrees
 (ss, I_FF = 40 uA), against 60.8 degrees from the schematic with its 5 fF estimates.
+
+## Model offsets referred to the wrong output level
+
+The first model run at tt agreed with the extracted core to 0.24 % of full scale, with a
+difference of -20 to -38 nA that grew with i_comp and not with I_FF, and the model output was
+zero at i_ac = i_comp = 0 where the transistors give 4.6 nA. The ota fit takes each class of
+output current as I_T (offset + conductance x V_out) with V_out in volts from ground, while
+lunmd.va still subtracted a 2.0 V centre from V_out. The offset term of ota2 and ota3 then drew
+about 2 nA per uA of tail from s. With the centre taken out of the Verilog-A, the agreement
+is 0.05 to 0.09 % of full scale at the four corners (make model, 2026-12-24).
+
+## Output mirror diode fit stalled
+
+The least-squares fit of the output mirror diode, V_SG = a + b sqrt(I + I_st), stopped at its
+starting slope and returned a 23 uA standing current where the cell has about 1 uA, because a
+and I_st trade against each other along a shallow valley. The standing current is now searched
+on a 400-step grid from 10 nA to 30 uA with a and b linear at each step. The fitted diode then
+matches the block run within 3.2 mV at tt.
+
+## Line-cycle distortion from the xo level
+
+The rectified line reaches xo through a resistor sized for 0.75 I_FF at the line peak, but xo
+sits about 2.05 V above ground, so V_xo / R of the current is lost and the output is zero
+near each zero crossing, where it cannot go negative. The bench's 50 MOhm at iac takes another
+41 nA. At 85 V rms the lost part is 1.7 % of the peak from the resistor and 0.55 % (I_FF =
+10 uA) or 0.14 % (40 uA) from the 50 MOhm, and the unfolded output carries a square wave of that
+height, which gives about 0.6 times its size in THD. The cycle bench reads 1.34 % at I_FF =
+10 uA and 0.95 % at 40 uA at tt (make cycle, 2026-12-24) against the stretch goal of 1 %. The
+dead zone scales with V_xo over the line peak, so it falls at high line. Closing the goal at
+low line needs the application to return V_xo / R into xo, or an xo level nearer ground, which
+the follower and the pair headroom do not allow.
