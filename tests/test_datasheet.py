@@ -318,7 +318,9 @@ def test_smoke(tmp_path, capsys):
     assert "| model_agreement | " in text and "| met | model against extracted core |" in text
     assert "extracted ota core, other blocks schematic" in text
     assert "| 3.5 % | tt | met | extracted |" in text
-    assert "| datasheet | the datasheet and its plots are not built yet |" in text
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip():
+            assert f"| {line.split()[0]} | " in text
     assert "6.0 by 11.0 um (66 um²)" in text
     assert text.count("![") == 7
 
