@@ -272,10 +272,9 @@ def settling_times(time, iout, reference, tolerance, windows):
 
 # file reading
 
-def read_columns(path, columns):
-    path = Path(path)
+def read_text(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
         raise MeasureError(f"{path}: file not found") from None
     except UnicodeDecodeError:
@@ -283,6 +282,10 @@ def read_columns(path, columns):
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
 
+
+def read_columns(path, columns):
+    path = Path(path)
+    text = read_text(path)
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()

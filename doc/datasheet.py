@@ -131,13 +131,9 @@ def shown(path):
 
 def read_text(path):
     try:
-        return Path(path).read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: file not found") from None
-    except UnicodeDecodeError:
-        raise DatasheetError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+        return measure.read_text(path)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_toml(path):

@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from measure import MeasureError, read_columns, transfer_error  # noqa: E402
+from measure import MeasureError, read_columns, read_text, transfer_error  # noqa: E402
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 ZERO_CELSIUS = 273.15
@@ -287,10 +287,7 @@ def read_block(folder, name):
 
 def read_printed(path, names):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError:
-        raise FitError(f"{path}: file not found or unreadable") from None
+    text = read_text(path)
     values = {}
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
