@@ -4,7 +4,11 @@ lunmd output during and after a 1.5 I_FF overload of i_ac, I_FF = 40 uA, i_comp 
 
 * i_ac steps from 0.5 to 1.5 I_FF for 100 us and back
 vdd vdd 0 {vdd}
-xdut iac icomp iff ib ibias out vdd 0 lunmd
+xdut iac icomp iff ib ibias iptat out vdd 0
++ t21_0 t21_1 t21_2 t21_3 t21_4 t21_5 t21_6
++ t32_0 t32_1 t32_2 t32_3 t32_4 t32_5 t32_6
++ gain_0 gain_1 gain_2 gain_3 gain_4 gain_5 gain_6 gain_7 lunmd
+.include benches/trim_code.spice
 iiac 0 iac dc 20u pwl(0 20u 20u 20u 20.2u 60u 120u 60u 120.2u 20u)
 iicomp 0 icomp 10u
 iiff 0 iff 40u

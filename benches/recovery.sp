@@ -5,7 +5,11 @@ lunmd recovery after power-up and after an i_ac overload, I_FF = 10 uA, i_comp =
 * dc values give the normal state, the pwl waveforms the power-up and the overload
 * i_ac arrives before the supply settles, I_FF and the bias ramp in from 5 to 7 us
 vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
-xdut iac icomp iff ib ibias out vdd 0 lunmd
+xdut iac icomp iff ib ibias iptat out vdd 0
++ t21_0 t21_1 t21_2 t21_3 t21_4 t21_5 t21_6
++ t32_0 t32_1 t32_2 t32_3 t32_4 t32_5 t32_6
++ gain_0 gain_1 gain_2 gain_3 gain_4 gain_5 gain_6 gain_7 lunmd
+.include benches/trim_code.spice
 iiac 0 iac dc 5u pwl(0 0 1u 5u 60u 5u 60.2u 15u 160u 15u 160.2u 5u)
 iicomp 0 icomp dc 10u pwl(0 0 5u 0 7u 10u)
 iiff 0 iff dc 10u pwl(0 0 5u 0 7u 10u)

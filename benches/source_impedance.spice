@@ -12,6 +12,11 @@ cib ib 0 0.5p
 ribias ibias 0 50meg
 cibias ibias 0 0.5p
 
+* ptat trim current, 1 uA at 27 C
+bptat 0 iptat i = 1u*(temper + 273.15)/300.15
+riptat iptat 0 50meg
+ciptat iptat 0 0.5p
+
 * output load, read through a 0 V source
 vout out load 0
 xrl load 0 0 rppd w=0.5u l=38.5u

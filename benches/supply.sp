@@ -5,7 +5,11 @@ lunmd supply current after power-up, I_FF = 20 uA, i_ac = i_comp = 10 uA
 
 * supply ramps up with every bench current already present
 vdd vdd 0 pwl(0 0 2u {vdd})
-xdut iac icomp iff ib ibias out vdd 0 lunmd
+xdut iac icomp iff ib ibias iptat out vdd 0
++ t21_0 t21_1 t21_2 t21_3 t21_4 t21_5 t21_6
++ t32_0 t32_1 t32_2 t32_3 t32_4 t32_5 t32_6
++ gain_0 gain_1 gain_2 gain_3 gain_4 gain_5 gain_6 gain_7 lunmd
+.include benches/trim_code.spice
 iiac 0 iac {iacv}
 iicomp 0 icomp {icompv}
 iiff 0 iff {iffv}

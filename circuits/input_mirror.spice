@@ -17,10 +17,11 @@ xnb2c tail2 vcasm nb2 vss sg13_hv_nmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
 xnb3 nb3 ib vss vss sg13_hv_nmos w=10u l=4u as=4p ad=4p ps=20.8u pd=20.8u
 xnb3c tail3 vcasm nb3 vss sg13_hv_nmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
 
-* i_comp into tail2
-xnci nci icomp vss vss sg13_hv_nmos w=20u l=1u as=8p ad=8p ps=40.8u pd=40.8u
+* i_comp into tail2, nine times the area of a w/l 20 pair for a third of its mismatch
+* the copy is 18/16 of the diode, and the gain dac takes 2/16 back out at its centre code
+xnci nci icomp vss vss sg13_hv_nmos w=60u l=3u ng=16 as=24p ad=24p ps=120.8u pd=120.8u
 xncic icomp vcasm nci vss sg13_hv_nmos w=20u l=1u as=8p ad=8p ps=40.8u pd=40.8u
-xnco nco icomp vss vss sg13_hv_nmos w=20u l=1u as=8p ad=8p ps=40.8u pd=40.8u
-xncoc tail2 vcasm nco vss sg13_hv_nmos w=20u l=1u as=8p ad=8p ps=40.8u pd=40.8u
+xnco nco icomp vss vss sg13_hv_nmos w=67.5u l=3u ng=18 as=27p ad=27p ps=135.8u pd=135.8u
+xncoc tail2 vcasm nco vss sg13_hv_nmos w=22.5u l=1u as=9p ad=9p ps=45.8u pd=45.8u
 
 .ends input_mirror

@@ -105,7 +105,10 @@ def build_model(folder):
     wrapper = folder / "lunmd_model.spice"
     wrapper.write_text(
         f".include {card}\n"
-        ".subckt lunmd xo icomp iff ib ibias out vdd vss\n"
+        ".subckt lunmd xo icomp iff ib ibias iptat out vdd vss\n"
+        "+ t21_0 t21_1 t21_2 t21_3 t21_4 t21_5 t21_6\n"
+        "+ t32_0 t32_1 t32_2 t32_3 t32_4 t32_5 t32_6\n"
+        "+ gain_0 gain_1 gain_2 gain_3 gain_4 gain_5 gain_6 gain_7\n"
         "nmodel xo icomp iff ib ibias out vdd vss lunmd_fit\n"
         ".ends lunmd\n")
     return parameters, compiled, wrapper
