@@ -6,7 +6,7 @@ SIM_BENCHES := dc_grid ac loop thd
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup sim mc test signoff crossings layout extracted rules core model cycle datasheet
+.PHONY: all setup sim mc trim test signoff crossings layout extracted rules core model cycle datasheet
 
 all: test signoff
 
@@ -24,6 +24,11 @@ sim: setup
 
 mc: setup
 	signoff sim $(CONFIG) offset --corner tt --samples 40
+
+# trim search over the 40 samples of the trimmed rows, then their mean, sigma and range
+trim: setup
+	signoff sim $(CONFIG) trim --corner tt --samples 40 -j $$(nproc) --out build/trim
+	$(PYTHON) benches/trim.py --summary build/trim/spec/trim --samples 40
 
 test: setup
 	$(PYTHON) -m pytest -q tests

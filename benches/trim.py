@@ -1,0 +1,484 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import measure  # noqa: E402
+import run as spice  # noqa: E402
+
+MICRO = 1e6
+NANO = 1e9
+
+CODE_NAMES = ("t21", "t32", "gain")
+PARAMETERS = ("t21code", "t32code", "gaincode")
+CENTRE = (64, 64, 128)
+TOP = (127, 127, 255)
+PROBE_STEPS = (8, 8, 16)
+NEWTON_STEPS = 3
+NEIGHBOUR_ROUNDS = 4
+MIN_INDEPENDENCE = 0.05
+
+# operating points are (i_ac, I_FF, i_comp), the column order of every run file
+# search points: X = 0.4 at two i_COMP as in the offset bench, then full scale
+SEARCH_POINTS = ((8e-6, 20e-6, 10e-6), (8e-6, 20e-6, 20e-6),
+                 (8e-6, 10e-6, 20e-6), (16e-6, 20e-6, 20e-6))
+MIN_SEARCH_OUTPUT = 0.5e-6
+
+SEARCH_TEMPERATURE = 27.0
+GRID_TEMPERATURES = {"cold": -40.0, "hot": 125.0}
+GRID_FEEDS = (40e-6, 20e-6, 10e-6)
+GRID_COMPS = (20e-6, 15e-6, 10e-6, 5e-6, 0.0)
+GRID_STEP = 0.04
+TEMPERATURE_STEP = 0.08
+GRID_TOP = 0.8
+
+THD_DC = 8e-6
+THD_PEAK = 7e-6
+THD_FEED = 20e-6
+THD_COMP = 10e-6
+THD_FREQUENCY = 10e3
+SWEEP_STEP = 0.1e-6
+MATCH_TOLERANCE = 1e-8
+RAMP_STEP = 4e-6
+
+
+class SearchError(Exception):
+    pass
+
+
+# codes
+
+def clamp(codes):
+    return tuple(int(min(max(code, 0), top)) for code, top in zip(codes, TOP))
+
+
+def codes_in_range(codes):
+    return all(0 < code < top for code, top in zip(codes, TOP))
+
+
+def describe(codes):
+    return ", ".join(f"{name} {code}" for name, code in zip(CODE_NAMES, codes))
+
+
+# search figures
+
+def ideal_outputs(points=SEARCH_POINTS):
+    return np.array([iac * icomp / iff for iac, iff, icomp in points])
+
+
+def search_features(errors):
+    """slope with i_COMP and intercept at X = 0.4, then the full-scale error, all in A"""
+    low, high, full_low_feed, full_high_feed = errors
+    slope = high - low
+    intercept = low - slope
+    return np.array([slope, intercept, (full_low_feed + full_high_feed) / 2])
+
+
+def cost(features):
+    return float(np.sum(np.square(features)))
+
+
+class TrimSearch:
+    """finds the codes from a callable that returns the search point outputs of a list of codes"""
+
+    def __init__(self, simulate):
+        self.simulate = simulate
+        self.outputs = {}
+        self.slopes = None
+        self.estimate = None
+
+    def simulate_fresh(self, code_sets):
+        fresh = [codes for codes in dict.fromkeys(code_sets) if codes not in self.outputs]
+        if fresh:
+            results = np.asarray(self.simulate(fresh), dtype=float)
+            if results.shape != (len(fresh), len(SEARCH_POINTS)):
+                raise SearchError(f"{results.shape} search outputs for {len(fresh)} code sets, "
+                                  f"expected {len(SEARCH_POINTS)} each")
+            for codes, outputs in zip(fresh, results):
+                self.outputs[codes] = outputs
+
+    def clipped(self, codes):
+        return bool(np.any(self.outputs[codes] < MIN_SEARCH_OUTPUT))
+
+    def evaluate(self, code_sets):
+        self.simulate_fresh(code_sets)
+        for codes in code_sets:
+            outputs = self.outputs[codes]
+            low = np.flatnonzero(outputs < MIN_SEARCH_OUTPUT)
+            if low.size:
+                iac, iff, icomp = SEARCH_POINTS[low[0]]
+                raise SearchError(
+                    f"output {outputs[low[0]] * MICRO:.4g} uA at i_ac {iac * MICRO:g}, "
+                    f"i_comp {icomp * MICRO:g}, I_FF {iff * MICRO:g} uA with {describe(codes)} "
+                    f"is below {MIN_SEARCH_OUTPUT * MICRO:g} uA and possibly clipped at zero")
+        return [search_features(self.outputs[codes] - ideal_outputs()) for codes in code_sets]
+
+    def probe(self, index, step):
+        codes = list(CENTRE)
+        codes[index] += step
+        return tuple(codes)
+
+    def read_slopes(self):
+        # a probe that clips the output is taken again on the other side of the centre
+        steps = list(PROBE_STEPS)
+        self.simulate_fresh([CENTRE] + [self.probe(index, step) for index, step in enumerate(steps)])
+        for index, step in enumerate(steps):
+            if self.clipped(self.probe(index, step)):
+                steps[index] = -step
+        features = self.evaluate([CENTRE] + [self.probe(index, step)
+                                             for index, step in enumerate(steps)])
+        slopes = np.column_stack([(features[index + 1] - features[0]) / step
+                                  for index, step in enumerate(steps)])
+
+        # every code must move the figures in its own direction
+        norms = np.linalg.norm(slopes, axis=0)
+        dead = np.flatnonzero(norms == 0)
+        if dead.size:
+            raise SearchError(f"the {CODE_NAMES[dead[0]]} code moves no search output")
+        independence = abs(np.linalg.det(slopes / norms))
+        if independence < MIN_INDEPENDENCE:
+            raise SearchError(f"the codes move the search figures alike (independence "
+                              f"{independence:.3g}, at least {MIN_INDEPENDENCE} needed)")
+        self.slopes = slopes
+        return features[0]
+
+    def newton(self, codes, features):
+        step = np.linalg.solve(self.slopes, -features)
+        return np.asarray(codes, dtype=float) + step
+
+    def run(self):
+        features = self.read_slopes()
+        self.estimate = self.newton(CENTRE, features)
+        codes = clamp(np.rint(self.estimate))
+
+        # the dac and the pairs are not linear over the whole range
+        for _ in range(NEWTON_STEPS):
+            features = self.evaluate([codes])[0]
+            better = clamp(np.rint(self.newton(codes, features)))
+            if better == codes:
+                break
+            codes = better
+
+        for _ in range(NEIGHBOUR_ROUNDS):
+            candidates = [codes]
+            for index in range(len(codes)):
+                for change in (-1, 1):
+                    moved = list(codes)
+                    moved[index] += change
+                    if clamp(moved) == tuple(moved):
+                        candidates.append(tuple(moved))
+            self.simulate_fresh(candidates)
+            candidates = [codes] + [moved for moved in candidates[1:] if not self.clipped(moved)]
+            costs = [cost(features) for features in self.evaluate(candidates)]
+            best = candidates[int(np.argmin(costs))]
+            if best == codes:
+                break
+            codes = best
+        return codes
+
+    def code_steps(self):
+        """change of each code's own figure per code, in A"""
+        return np.diag(self.slopes)
+
+
+# quasi-static distortion
+
+def quasi_static_distortion(iac, iout, dc=THD_DC, peak=THD_PEAK, frequency=THD_FREQUENCY):
+    measure.require_points(iac, 2, "sweep")
+    measure.require_increasing(iac, "swept i_ac")
+    low, high = dc - peak, dc + peak
+    slack = measure.BOUND_TOLERANCE * peak
+    if iac[0] > low + slack or iac[-1] < high - slack:
+        raise measure.MeasureError(f"sweep {iac[0] * MICRO:g} to {iac[-1] * MICRO:g} uA does not "
+                                   f"cover the sine, {low * MICRO:g} to {high * MICRO:g} uA")
+
+    count = measure.POINTS_PER_PERIOD
+    time = np.arange(count + 1) / (count * frequency)
+    drive = np.clip(dc + peak * np.sin(2 * np.pi * frequency * time), iac[0], iac[-1])
+    return measure.harmonic_distortion(time, np.interp(drive, iac, iout), frequency, 1)
+
+
+# run plans, as (i_ac, I_FF, i_comp) rows in the order that ngspice writes them
+
+def grid_fractions(step):
+    return step * np.arange(round(GRID_TOP / step) + 1)
+
+
+# i_ac runs up and down in turn, so each condition starts where the last one ended
+def grid_points(step):
+    points = []
+    conditions = [(feed, comp) for feed in GRID_FEEDS for comp in GRID_COMPS]
+    for index, (feed, comp) in enumerate(conditions):
+        fractions = grid_fractions(step)
+        if index % 2:
+            fractions = fractions[::-1]
+        points += [(fraction * feed, feed, comp) for fraction in fractions]
+    return points
+
+
+def sweep_points():
+    count = round(2 * THD_PEAK / SWEEP_STEP) + 1
+    return [(THD_DC - THD_PEAK + index * SWEEP_STEP, THD_FEED, THD_COMP) for index in range(count)]
+
+
+class Route:
+    """measured points joined by ramps, swept as one dc source so that each point starts from
+    the last one's solution: a fresh operating point at every condition took seconds at -40 C"""
+
+    def __init__(self):
+        self.rows = []
+        self.measured = []
+        self.segments = {}
+
+    def add(self, name, points):
+        first = len(self.rows)
+        for point in points:
+            if self.rows:
+                start, end = np.array(self.rows[-1]), np.array(point, dtype=float)
+                count = max(int(np.ceil(np.max(np.abs(end - start)) / RAMP_STEP)), 1)
+                for step in range(1, count):
+                    self.rows.append(tuple(start + (end - start) * step / count))
+                    self.measured.append(False)
+            self.rows.append(tuple(float(value) for value in point))
+            self.measured.append(True)
+
+        # the sweep starts at the last segment's end and ramps from there
+        self.segments[name] = (max(first - 1, 0), first, len(self.rows) - 1)
+        return self
+
+    def plan(self, name):
+        first, own, last = self.segments[name]
+        measured = np.array(self.measured[first:last + 1])
+        measured[:own - first] = False
+        return np.array(self.rows[first:last + 1]), measured
+
+    def stimulus(self):
+        columns = [[row[index] for row in self.rows] for index in range(3)]
+        return "\n".join([
+            "vtrim_path trim_path 0 0",
+            f"btrim_ac trim_ac 0 v = pwl(v(trim_path), {table(columns[0])})",
+            f"btrim_ff trim_ff 0 v = pwl(v(trim_path), {table(columns[1])})",
+            f"btrim_comp trim_comp 0 v = pwl(v(trim_path), {table(columns[2])})",
+            "biiac 0 iac i = v(trim_ac)",
+            "biicomp 0 icomp i = v(trim_comp)",
+            "biiff 0 iff i = v(trim_ff)",
+        ])
+
+    def job(self, codes, name, file_name):
+        first, _, last = self.segments[name]
+        return set_codes(codes) + [f"dc vtrim_path {first} {last} 1", write_out(file_name)]
+
+    def read(self, path, name):
+        rows, measured = self.plan(name)
+        iac, iff, icomp, iout = read_run(path, rows)
+        return iac[measured], iff[measured], icomp[measured], iout[measured]
+
+
+def read_run(path, plan):
+    data = measure.read_columns(path, 5)[:, 1:]
+    if len(data) != len(plan):
+        raise measure.MeasureError(f"{path}: {len(data)} lines, expected {len(plan)}")
+    wrong = np.any(np.abs(data[:, :3] - plan) > MATCH_TOLERANCE * np.max(np.abs(plan)), axis=1)
+    if wrong.any():
+        line = int(np.argmax(wrong))
+        raise measure.MeasureError(
+            f"{path}: line {line + 1} is at i_ac {data[line, 0] * MICRO:.6g}, I_FF "
+            f"{data[line, 1] * MICRO:.6g}, i_comp {data[line, 2] * MICRO:.6g} uA, expected "
+            f"{plan[line, 0] * MICRO:.6g}, {plan[line, 1] * MICRO:.6g}, {plan[line, 2] * MICRO:.6g}")
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+
+
+def grid_error(path, route):
+    return measure.measure_file(path, measure.transfer_error, *route.read(path, "grid"))
+
+
+def sweep_distortion(path, route):
+    iac, _, _, iout = route.read(path, "sweep")
+    return measure.measure_file(path, quasi_static_distortion, iac, iout)
+
+
+# decks
+
+def table(values):
+    pairs = [f"{index},{value:.12g}" for index, value in enumerate(values)]
+    pairs.append(f"{len(values)},{values[-1]:.12g}")
+    return ", ".join(pairs)
+
+
+def set_codes(codes):
+    lines = [f"alterparam {name} = {code}" for name, code in zip(PARAMETERS, codes)]
+    return lines + ["reset"]
+
+
+def write_out(name):
+    return f"wrdata {name} v(trim_ac) v(trim_ff) v(trim_comp) i(vout)"
+
+
+def with_temperature(text, temperature, path):
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if re.match(r"\s*\.temp\b", line, re.I)]
+    if len(found) != 1:
+        raise spice.RunError(f"{path}: {len(found)} .temp lines, expected one")
+    lines[found[0]] = f".temp {temperature:g}"
+    return "\n".join(lines) + "\n"
+
+
+class Bench:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = netlist
+        try:
+            self.header_text = self.header.read_text()
+        except OSError as error:
+            raise spice.RunError(f"{self.header}: cannot read ({error.strerror})") from None
+        self.count = 0
+
+    def simulate(self, label, temperature, route, jobs):
+        self.count += 1
+        folder = self.folder / f"{self.count:02d}_{label}"
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(with_temperature(self.header_text, temperature, self.header))
+        (folder / "stimulus.spice").write_text(route.stimulus() + "\n")
+
+        includes = [header, self.netlist, ROOT / "circuits" / "lunmd.spice",
+                    ROOT / "benches" / "fixture.spice", folder / "stimulus.spice"]
+
+        # a 1 TOhm shunt on every node, 3 pA at most, lets the operating point converge at
+        # -40 C with i_comp at zero, where many devices are off, on some samples
+        control = [".option rshunt=1e12", ".control", "set wr_singlescale"]
+        for job in jobs:
+            control += job
+        control += [".endc", ".end"]
+        title = f"lunmd trim search, {label} at {temperature:g} C"
+        spice.ngspice(folder, spice.deck(title, includes, "\n".join(control)))
+        return folder
+
+    def search_outputs(self, code_sets):
+        route = Route().add("search", SEARCH_POINTS)
+        jobs = [route.job(codes, "search", f"points_{index}.txt")
+                for index, codes in enumerate(code_sets)]
+        folder = self.simulate("search", SEARCH_TEMPERATURE, route, jobs)
+        return [route.read(folder / f"points_{index}.txt", "search")[3]
+                for index in range(len(code_sets))]
+
+
+def trim_sample(bench):
+    search = TrimSearch(bench.search_outputs)
+    codes = search.run()
+    figures = {name + "_code": code for name, code in zip(CODE_NAMES, codes)}
+    figures["in_range"] = int(codes_in_range(codes))
+
+    route = Route().add("grid", grid_points(GRID_STEP)).add("sweep", sweep_points())
+    jobs = [route.job(CENTRE, "grid", "grid_centre.txt"),
+            route.job(codes, "grid", "grid_trimmed.txt"),
+            route.job(CENTRE, "sweep", "sweep_centre.txt"),
+            route.job(codes, "sweep", "sweep_trimmed.txt")]
+    folder = bench.simulate("typical", SEARCH_TEMPERATURE, route, jobs)
+    figures["transfer_error_untrimmed_ua"] = grid_error(folder / "grid_centre.txt", route)[
+        "transfer_error_ua"]
+    figures["transfer_error_trimmed_ua"] = grid_error(folder / "grid_trimmed.txt", route)[
+        "transfer_error_ua"]
+    distortion = {"untrimmed": sweep_distortion(folder / "sweep_centre.txt", route),
+                  "trimmed": sweep_distortion(folder / "sweep_trimmed.txt", route)}
+
+    route = Route().add("grid", grid_points(TEMPERATURE_STEP))
+    for name, temperature in GRID_TEMPERATURES.items():
+        jobs = [route.job(CENTRE, "grid", "grid_centre.txt"),
+                route.job(codes, "grid", "grid_trimmed.txt")]
+        folder = bench.simulate(name, temperature, route, jobs)
+        for state, file_name in (("untrimmed", "grid_centre.txt"), ("trimmed", "grid_trimmed.txt")):
+            error = grid_error(folder / file_name, route)
+            figures[f"transfer_error_{state}_{name}_ua"] = error["transfer_error_ua"]
+    for state in ("untrimmed", "trimmed"):
+        figures[f"transfer_error_{state}_temp_ua"] = max(
+            figures[f"transfer_error_{state}_{name}_ua"] for name in GRID_TEMPERATURES)
+    for name, figure in distortion.items():
+        figures[f"thd_{name}_pct"] = figure["thd_pct"]
+
+    for name, step in zip(CODE_NAMES, search.code_steps()):
+        figures[f"{name}_step_na"] = step * NANO
+    figures["search_code_sets"] = len(search.outputs)
+    return figures
+
+
+# summary of a sampled run
+
+def read_figures(path):
+    figures = {}
+    for number, line in enumerate(measure.read_text(path).splitlines(), start=1):
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError:
+            raise measure.MeasureError(f"{path}: line {number} holds a non-number: "
+                                       f"{line.strip()!r}") from None
+    return figures
+
+
+SUMMARY_FIGURES = ("t21_code", "t32_code", "gain_code", "in_range",
+                   "transfer_error_untrimmed_ua", "transfer_error_trimmed_ua",
+                   "transfer_error_untrimmed_cold_ua", "transfer_error_trimmed_cold_ua",
+                   "transfer_error_untrimmed_hot_ua", "transfer_error_trimmed_hot_ua",
+                   "transfer_error_untrimmed_temp_ua", "transfer_error_trimmed_temp_ua",
+                   "thd_untrimmed_pct", "thd_trimmed_pct")
+
+
+def summarise(folder, samples):
+    logs = sorted(Path(folder).glob("*_sample_*/command.log"),
+                  key=lambda path: int(path.parent.name.rpartition("_")[2]))
+    if len(logs) != samples:
+        raise measure.MeasureError(f"{folder}: {len(logs)} sample logs, expected {samples}")
+    values = {name: [] for name in SUMMARY_FIGURES}
+    for path in logs:
+        figures = read_figures(path)
+        missing = [name for name in SUMMARY_FIGURES if name not in figures]
+        if missing:
+            raise measure.MeasureError(f"{path}: no {missing[0]}")
+        for name in SUMMARY_FIGURES:
+            values[name].append(figures[name])
+
+    lines = [f"{'figure':32s} {'mean':>9s} {'sigma':>9s} {'min':>9s} {'max':>9s}"]
+    for name, column in values.items():
+        column = np.array(column)
+        lines.append(f"{name:32s} {column.mean():9.4g} {column.std(ddof=1):9.4g} "
+                     f"{column.min():9.4g} {column.max():9.4g}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="trim.py",
+                                     description="trim search of one mismatch sample of lunmd")
+    parser.add_argument("--summary", metavar="FOLDER",
+                        help="print mean, sigma, min and max over the sample logs in FOLDER")
+    parser.add_argument("--samples", type=int, default=40, help="samples expected (default 40)")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.summary:
+            print(summarise(args.summary, args.samples))
+            return 0
+        bench = Bench(spice.environment("SIGNOFF_DIR"), spice.environment("SIGNOFF_HEADER"),
+                      spice.environment("SIGNOFF_NETLIST"))
+        figures = trim_sample(bench)
+    except (spice.RunError, measure.MeasureError, SearchError) as error:
+        print(f"benches/trim.py: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,211 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import trim  # noqa: E402
+
+UA = 1e-6
+TWO_VT = 2 * 0.02585
+BIAS = 2.5e-6
+OFFSET_STEP = 0.25e-3
+GAIN_STEP = 1e-3
+
+
+# a part with known input offsets and gain error, trimmed as the dacs would trim it
+def synthetic_part(offsets, gain_error, curvature=0.0):
+    first, second, third = offsets
+
+    def outputs(codes):
+        t21, t32, gain = codes
+        second_trimmed = second + (t21 - trim.CENTRE[0]) * OFFSET_STEP
+        third_trimmed = third + (t32 - trim.CENTRE[1]) * OFFSET_STEP
+        gain_trimmed = gain_error + (gain - trim.CENTRE[2]) * GAIN_STEP
+        values = []
+        for iac, iff, icomp in trim.SEARCH_POINTS:
+            x = iac / iff
+            offset = (icomp * (first - second_trimmed) + BIAS * (third_trimmed - second_trimmed))
+            offset /= TWO_VT
+            offset *= 1 + curvature * (first - second_trimmed) / TWO_VT
+            values.append(icomp * x * (1 + gain_trimmed) + (1 - x * x) * offset)
+        return values
+
+    return lambda code_sets: [outputs(codes) for codes in code_sets]
+
+
+def planted(codes):
+    t21, t32, gain = codes
+    second = -(t21 - trim.CENTRE[0]) * OFFSET_STEP
+    third = -(t32 - trim.CENTRE[1]) * OFFSET_STEP
+    gain_error = -(gain - trim.CENTRE[2]) * GAIN_STEP
+    return (0.0, second, third), gain_error
+
+
+@pytest.mark.parametrize("codes", [(80, 50, 140), (64, 64, 128), (20, 110, 70), (14, 114, 200)])
+def test_search_returns_planted_codes(codes):
+    offsets, gain_error = planted(codes)
+    search = trim.TrimSearch(synthetic_part(offsets, gain_error))
+    assert search.run() == codes
+    assert trim.codes_in_range(codes)
+
+
+def test_search_with_a_curved_pair_still_lands_on_the_planted_codes():
+    codes = (100, 40, 170)
+    offsets, gain_error = planted(codes)
+    search = trim.TrimSearch(synthetic_part(offsets, gain_error, curvature=0.3))
+    assert search.run() == codes
+
+
+def test_offset_beyond_the_range_ends_at_the_edge_and_out_of_range():
+    offsets, gain_error = planted((64, 64, 128))
+    offsets = (offsets[0], offsets[1] - 80 * OFFSET_STEP, offsets[2] - 80 * OFFSET_STEP)
+    codes = trim.TrimSearch(synthetic_part(offsets, gain_error)).run()
+    assert codes[0] == trim.TOP[0]
+    assert not trim.codes_in_range(codes)
+
+
+def test_search_refuses_a_clipped_output():
+    offsets, gain_error = planted((64, 64, 128))
+    part = synthetic_part((-0.2, 0.0, 0.0), gain_error)
+    with pytest.raises(trim.SearchError, match="possibly clipped"):
+        trim.TrimSearch(part).run()
+
+
+def test_search_refuses_a_code_that_moves_nothing():
+    def part(code_sets):
+        return [[4 * UA, 8 * UA, 16 * UA, 16 * UA] for _ in code_sets]
+
+    with pytest.raises(trim.SearchError, match="moves no search output"):
+        trim.TrimSearch(part).run()
+
+
+# quasi-static distortion
+
+def sweep(second_harmonic):
+    iac = np.arange(1.0, 15.0 + 1e-9, 0.1) * UA
+    position = (iac - trim.THD_DC) / trim.THD_PEAK
+    fundamental = 3.5 * UA
+    # cos(2 theta) = 1 - 2 sin(theta)^2 for the sine drive
+    iout = 4 * UA + fundamental * position + second_harmonic * fundamental * (1 - 2 * position ** 2)
+    return iac, iout
+
+
+def test_planted_second_harmonic_reads_one_percent():
+    figures = trim.quasi_static_distortion(*sweep(0.01))
+    assert figures["thd_pct"] == pytest.approx(1.0, abs=0.005)
+
+
+def test_straight_line_reads_no_distortion():
+    figures = trim.quasi_static_distortion(*sweep(0.0))
+    assert figures["thd_pct"] < 1e-3
+
+
+def test_sweep_short_of_the_sine_fails():
+    iac, iout = sweep(0.0)
+    with pytest.raises(measure.MeasureError, match="does not cover the sine"):
+        trim.quasi_static_distortion(iac[5:], iout[5:])
+
+
+# simulator output
+
+def write_run(path, plan, outputs, garble=None):
+    lines = []
+    for index, ((iac, iff, icomp), iout) in enumerate(zip(plan, outputs)):
+        values = [index, iac, iff, icomp, iout]
+        line = " ".join(f"{value:.10e}" for value in values)
+        lines.append("x1e-6 " + line[line.index(" ") + 1:] if index == garble else line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_run_file_is_read_back(tmp_path):
+    plan = np.array(trim.SEARCH_POINTS)
+    outputs = trim.ideal_outputs()
+    path = write_run(tmp_path / "points.txt", plan, outputs)
+    iac, iff, icomp, iout = trim.read_run(path, plan)
+    assert np.allclose(iout, outputs)
+
+
+def test_missing_run_file_names_the_file(tmp_path):
+    path = tmp_path / "grid_trimmed.txt"
+    with pytest.raises(measure.MeasureError, match="grid_trimmed.txt: file not found"):
+        trim.read_run(path, np.array(trim.SEARCH_POINTS))
+
+
+def test_garbled_run_file_names_the_file(tmp_path):
+    plan = np.array(trim.SEARCH_POINTS)
+    path = write_run(tmp_path / "points_0.txt", plan, trim.ideal_outputs(), garble=2)
+    with pytest.raises(measure.MeasureError, match="points_0.txt: line 3"):
+        trim.read_run(path, plan)
+
+
+def test_short_run_file_names_the_file(tmp_path):
+    plan = np.array(trim.SEARCH_POINTS)
+    path = write_run(tmp_path / "points_1.txt", plan[:3], trim.ideal_outputs()[:3])
+    with pytest.raises(measure.MeasureError, match="points_1.txt: 3 lines, expected 4"):
+        trim.read_run(path, plan)
+
+
+def test_run_file_at_other_points_names_the_file(tmp_path):
+    plan = np.array(trim.SEARCH_POINTS)
+    moved = plan.copy()
+    moved[1, 2] *= 1.5
+    path = write_run(tmp_path / "points_2.txt", moved, trim.ideal_outputs())
+    with pytest.raises(measure.MeasureError, match="points_2.txt: line 2"):
+        trim.read_run(path, plan)
+
+
+def test_header_needs_exactly_one_temperature_line(tmp_path):
+    header = ".option seed=3\n.temp 27\n.param vdd=3.3\n"
+    assert ".temp -40\n" in trim.with_temperature(header, -40, tmp_path / "header.spice")
+    with pytest.raises(trim.spice.RunError, match="header.spice: 0 .temp lines"):
+        trim.with_temperature(".param vdd=3.3\n", -40, tmp_path / "header.spice")
+
+
+def test_summary_names_the_log_without_a_figure(tmp_path):
+    for sample in (1, 2):
+        folder = tmp_path / f"tt_sample_{sample}"
+        folder.mkdir()
+        names = trim.SUMMARY_FIGURES if sample == 1 else trim.SUMMARY_FIGURES[:-1]
+        (folder / "command.log").write_text("".join(f"{name} = 1\n" for name in names))
+    with pytest.raises(measure.MeasureError, match="tt_sample_2/command.log: no thd_trimmed_pct"):
+        trim.summarise(tmp_path, 2)
+
+
+def test_summary_counts_the_samples(tmp_path):
+    folder = tmp_path / "tt_sample_1"
+    folder.mkdir()
+    (folder / "command.log").write_text("".join(f"{name} = 1\n" for name in trim.SUMMARY_FIGURES))
+    with pytest.raises(measure.MeasureError, match="1 sample logs, expected 40"):
+        trim.summarise(tmp_path, 40)
+
+
+# routes through the operating points
+
+def test_route_ramps_between_far_points_and_reads_only_the_measured_ones(tmp_path):
+    route = trim.Route().add("grid", [(0.0, 40 * UA, 20 * UA), (0.0, 40 * UA, 0.0)])
+    route.add("sweep", [(1 * UA, 20 * UA, 10 * UA), (2 * UA, 20 * UA, 10 * UA)])
+    rows, measured = route.plan("grid")
+    assert len(rows) == 6 and measured.tolist() == [True, False, False, False, False, True]
+    rows, measured = route.plan("sweep")
+    assert measured.tolist() == [False] * 5 + [True, True]
+    assert np.max(np.abs(np.diff(rows, axis=0))) <= trim.RAMP_STEP * (1 + 1e-9)
+
+    outputs = rows[:, 0] * 3
+    path = write_run(tmp_path / "sweep.txt", rows, outputs)
+    iac, iff, icomp, iout = route.read(path, "sweep")
+    assert np.allclose(iac, [1 * UA, 2 * UA]) and np.allclose(iout, [3 * UA, 6 * UA])
+    assert route.job((64, 64, 128), "sweep", "sweep.txt")[-2] == "dc vtrim_path 5 11 1"
+
+
+def test_grid_runs_every_condition_up_and_down():
+    points = np.array(trim.grid_points(trim.GRID_STEP))
+    count = round(trim.GRID_TOP / trim.GRID_STEP) + 1
+    assert len(points) == count * len(trim.GRID_FEEDS) * len(trim.GRID_COMPS)
+    assert points[count - 1, 0] == pytest.approx(trim.GRID_TOP * 40 * UA)
+    assert points[count, 0] == pytest.approx(trim.GRID_TOP * 40 * UA)

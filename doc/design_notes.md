@@ -204,3 +204,12 @@ height, which gives about 0.6 times its size in THD. The cycle bench reads 1.34 
 dead zone scales with V_xo over the line peak, so it falls at high line. Closing the goal at
 low line needs the application to return V_xo / R into xo, or an xo level nearer ground, which
 the follower and the pair headroom do not allow.
+
+## Gain DAC operating point lost when cold
+
+The first gain DAC had one PMOS switch a bit, in series with its copy. With a bit off, the
+node between the copy and its switch floated between two off devices, and at -40 C with
+i_comp at zero and gain code 118 the operating point was not found (trim bench, sample 1,
+2026-12-24). Each bit now steers its copy: a PMOS to tail2 on with the bit at vss and an
+NMOS to vss on with the bit at vdd, so every unit keeps conducting and no node is left
+without a dc path. The copy currents and the centre code are unchanged.
