@@ -17,6 +17,9 @@ DRIFT_SLACK = 0.5
 POINTS_PER_PERIOD = 1024
 MIN_SAMPLES_PER_PERIOD = 40
 HIGHEST_HARMONIC = 20
+OFFSET_CODES = 128
+GAIN_CODES = 256
+GAIN_CENTRE = 128
 
 
 class MeasureError(Exception):
@@ -270,6 +273,54 @@ def settling_times(time, iout, reference, tolerance, windows):
     return figures
 
 
+# trim dacs
+
+def require_codes(code, count, name):
+    if code.size != count or np.any(code != np.arange(count)):
+        raise MeasureError(f"{name} codes are not 0 to {count - 1} in order")
+
+
+def step_ratios(level):
+    steps = np.diff(level)
+    nominal = (level[-1] - level[0]) / steps.size
+    if nominal == 0:
+        raise MeasureError("no change from the first code to the last")
+
+    # a dac that runs the wrong way shows as steps of about -1
+    return nominal, steps / abs(nominal)
+
+
+def worst_code(ratios):
+    return int(np.argmax(np.abs(ratios - 1))) + 1
+
+
+def offset_dac_steps(code, current_a, current_b, resistance):
+    require_codes(code, OFFSET_CODES, "offset dac")
+    if resistance <= 0:
+        raise MeasureError(f"trim resistance {resistance:.4g} Ohm is not positive")
+    nominal, ratios = step_ratios(current_a - current_b)
+    return {
+        "offset_step": (ratios.min(), ratios.max()),
+        "offset_step_mv": nominal * resistance * 1e3,
+        "offset_worst_code": worst_code(ratios),
+    }
+
+
+def gain_dac_steps(code, dac, mirror):
+    require_codes(code, GAIN_CODES, "gain dac")
+    copy = mirror - dac
+    centre = copy[GAIN_CENTRE]
+    if centre <= 0:
+        raise MeasureError(f"i_comp copy {centre * MICRO:.4g} uA at code {GAIN_CENTRE} "
+                           "is not positive")
+    nominal, ratios = step_ratios(copy)
+    return {
+        "gain_step": (ratios.min(), ratios.max()),
+        "gain_step_pct": 100 * nominal / centre,
+        "gain_worst_code": worst_code(ratios),
+    }
+
+
 # file reading
 
 def read_text(path):
@@ -433,6 +484,16 @@ def run_settle(folder, args):
     return measure_file(path, settling_times, *data.T, reference, args.tol, args.window)
 
 
+def run_trim(folder, args):
+    path = folder / "trim_offset.txt"
+    code, current_a, current_b, resistance = read_columns(path, 4).T
+    figures = measure_file(path, offset_dac_steps, code, current_a, current_b, resistance[0])
+
+    path = folder / "trim_gain.txt"
+    figures.update(measure_file(path, gain_dac_steps, *read_columns(path, 3).T))
+    return figures
+
+
 def parse_window(text):
     try:
         start, stop = (float(part) for part in text.split(":"))
@@ -468,6 +529,7 @@ def build_parser():
     settle.add_argument("--tol", type=float, default=0.32e-6, help="band in A (default 0.32e-6)")
     settle.add_argument("--window", type=parse_window, action="append", required=True,
                         metavar="START:END", help="settling window in s, repeatable")
+    add("trim", run_trim, "dac steps from trim_offset.txt and trim_gain.txt")
     return parser
 
 
@@ -489,8 +551,10 @@ def main(argv=None):
         print(f"measure.py {args.kind}: {error}", file=sys.stderr)
         return 1
 
+    # a pair is printed as two values of one figure, its smallest and largest
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for number in np.atleast_1d(value):
+            print(f"{name} = {number:.6g}")
     return 0
 
 

@@ -576,6 +576,93 @@ def test_settle_reference_off_ideal_fails(tmp_path):
     assert "recovery_ref.txt" in result.stderr and "normal state" in result.stderr
 
 
+# trim dacs
+
+UNIT = 62.5e-9
+TRIM_RESISTANCE = 2000.0
+
+
+def offset_dac(top_weight=64):
+    code = np.arange(measure.OFFSET_CODES)
+    top = code >= 64
+    units_a = code - 64 * top + top_weight * top
+    units_b = (63 - code % 64) + top_weight * ~top + 1
+    return code, units_a * UNIT, units_b * UNIT
+
+
+def gain_dac(copy=11.25e-6, unit=10e-6 / 1024):
+    code = np.arange(measure.GAIN_CODES)
+    return code, (256 - code) * unit, np.full(code.size, copy)
+
+
+def write_trim(folder, offset=None, gain=None):
+    code, current_a, current_b = offset or offset_dac()
+    write(folder / "trim_offset.txt",
+          np.column_stack((code, current_a, current_b, np.full(code.size, TRIM_RESISTANCE))))
+    write(folder / "trim_gain.txt", np.column_stack(gain or gain_dac()))
+
+
+def test_trim_ideal_dacs(tmp_path):
+    write_trim(tmp_path)
+    result = run_cli("trim", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = [line.split(" = ") for line in result.stdout.splitlines()]
+    values = {}
+    for name, value in lines:
+        values.setdefault(name, []).append(float(value))
+
+    assert values["offset_step"] == pytest.approx([1, 1], rel=1e-5)
+    assert values["gain_step"] == pytest.approx([1, 1], rel=1e-5)
+    assert values["offset_step_mv"] == pytest.approx([2 * UNIT * TRIM_RESISTANCE * 1e3], rel=1e-5)
+
+    # the copy at the centre code is 11.25 - 1.25 = 10 uA, and a step is 1/1024 of it
+    assert values["gain_step_pct"] == pytest.approx([100 / 1024], rel=1e-5)
+
+
+def test_trim_top_bit_at_half_weight():
+    figures = measure.offset_dac_steps(*offset_dac(top_weight=32), TRIM_RESISTANCE)
+    smallest, largest = figures["offset_step"]
+
+    # the full range shrinks from 254 to 190 units and 63 to 64 falls by 62
+    assert smallest == pytest.approx(-62 / (190 / 127), rel=1e-9)
+    assert largest == pytest.approx(2 / (190 / 127), rel=1e-9)
+    assert figures["offset_worst_code"] == 64
+
+
+def test_trim_missing_code_shows():
+    code, dac, copy = gain_dac()
+    dac[200:] += 10e-6 / 1024
+    smallest, largest = measure.gain_dac_steps(code, dac, copy)["gain_step"]
+    assert smallest == pytest.approx(0, abs=0.01)
+    assert largest == pytest.approx(1, rel=0.01)
+
+
+def test_trim_reversed_dac_shows_negative_steps():
+    code, current_a, current_b = offset_dac()
+    smallest, largest = measure.offset_dac_steps(code, current_b, current_a,
+                                                 TRIM_RESISTANCE)["offset_step"]
+    assert smallest == pytest.approx(-1) and largest == pytest.approx(-1)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: tuple(column[:-1] for column in data), "not 0 to 127"),
+    (lambda data: (data[0][::-1], data[1], data[2]), "in order"),
+    (lambda data: (data[0], data[2] * 0 + UNIT, data[2] * 0), "no change"),
+])
+def test_trim_bad_offset_data_fails(change, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.offset_dac_steps(*change(offset_dac()), TRIM_RESISTANCE)
+
+
+def test_trim_file_missing_fails(tmp_path):
+    write_trim(tmp_path)
+    (tmp_path / "trim_gain.txt").unlink()
+    result = run_cli("trim", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "trim_gain.txt" in result.stderr
+
+
 # command line
 
 def test_cli_reads_signoff_dir(tmp_path):
