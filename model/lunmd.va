@@ -63,7 +63,16 @@ module lunmd(xo, icomp, iff, ib, ibias, out, vdd, vss);
 
     parameter real quiescent_current = 100e-6 from [0:inf);
 
-    real vt, scale;
+    // mismatch and trim of one part, zero in the fit
+    // an input offset is the level of xb above vref at which that pair balances, at 27 C,
+    // and scales with absolute temperature as an npn pair's offset does
+    (* type="instance" *) parameter real ota1_input_offset = 0;
+    (* type="instance" *) parameter real ota2_input_offset = 0;
+    (* type="instance" *) parameter real ota3_input_offset = 0;
+    // the copies' gain errors lumped on the i_comp copy into tail2, where the gain trim acts
+    (* type="instance" *) parameter real gain_error = 0 from (-1:inf);
+
+    real vt, scale, offset_scale, offset1, offset2, offset3;
     real i_ff, i_b, i_comp, i_bias;
     real tail1, tail2, tail3;
     real d, share1, share2, share3;
@@ -108,6 +117,10 @@ module lunmd(xo, icomp, iff, ib, ibias, out, vdd, vss);
 
     analog begin
         vt = $vt;
+        offset_scale = $temperature / (27 + `P_CELSIUS0);
+        offset1 = ota1_input_offset * offset_scale;
+        offset2 = ota2_input_offset * offset_scale;
+        offset3 = ota3_input_offset * offset_scale;
 
         i_ff = diode(V(iff, vss), iff_spec, iff_vth, iff_n, vt);
         i_b = diode(V(ib, vss), ib_spec, ib_vth, ib_n, vt);
@@ -116,23 +129,23 @@ module lunmd(xo, icomp, iff, ib, ibias, out, vdd, vss);
         scale = i_bias / ibias_nominal;
 
         tail1 = tail1_ratio * i_ff + tail1_offset;
-        tail2 = tail2_ratio * i_b + tail2_comp_ratio * i_comp + tail2_offset;
+        tail2 = tail2_ratio * i_b + (1 + gain_error) * tail2_comp_ratio * i_comp + tail2_offset;
         tail3 = tail3_ratio * i_b + tail3_offset;
 
         // xb above vref, through the follower
         d = V(xo, vss) - follower_vbe - vref;
-        share1 = pair_share(d, 2 * pair_n * vt, pair_re * tail1);
-        share2 = pair_share(d, 2 * pair_n * vt, pair_re * tail2);
-        share3 = pair_share(d, 2 * pair_n * vt, pair_re * tail3);
+        share1 = pair_share(d - offset1, 2 * pair_n * vt, pair_re * tail1);
+        share2 = pair_share(d - offset2, 2 * pair_n * vt, pair_re * tail2);
+        share3 = pair_share(d - offset3, 2 * pair_n * vt, pair_re * tail3);
 
         // bases on xb load the follower, and their current shifts its V_BE
         base_xb = (tail1 * (1 + share1) + tail2 * (1 + share2) + tail3 * (1 + share3))
                   / (2 * (pair_beta + 1));
         vbe = follower_vbe + vt * ln(1 + base_xb / (scale * follower_current));
         d = V(xo, vss) - vbe - vref;
-        share1 = pair_share(d, 2 * pair_n * vt, pair_re * tail1);
-        share2 = pair_share(d, 2 * pair_n * vt, pair_re * tail2);
-        share3 = pair_share(d, 2 * pair_n * vt, pair_re * tail3);
+        share1 = pair_share(d - offset1, 2 * pair_n * vt, pair_re * tail1);
+        share2 = pair_share(d - offset2, 2 * pair_n * vt, pair_re * tail2);
+        share3 = pair_share(d - offset3, 2 * pair_n * vt, pair_re * tail3);
 
         // xo: ota1 sinks, the follower base, leakage and the clamp
         i_follower = (scale * follower_current + base_xb) / (follower_beta + 1);

@@ -18,6 +18,7 @@ TOP_INCLUDE = ".include circuits/lunmd.spice"
 SIMULATION_MINUTES = 20
 LINE_FREQUENCY = 50.0
 CYCLE_PERIODS = 2
+PART_PARAMETERS = ["ota1_input_offset", "ota2_input_offset", "ota3_input_offset", "gain_error"]
 
 
 class RunError(Exception):
@@ -103,15 +104,25 @@ def build_model(folder):
         raise RunError(f"openvaf failed on model/lunmd.va: {result.stderr.strip()[-400:]}")
 
     wrapper = folder / "lunmd_model.spice"
-    wrapper.write_text(
+    wrapper.write_text(model_wrapper(card))
+    return parameters, compiled, wrapper
+
+
+# the trim pins are not modelled. A part's mismatch and trim are given as offsets and a gain
+# error on its instance (xdut ... lunmd ota2_input_offset=0.4m), and a plain instance is the fit.
+def model_wrapper(card):
+    defaults = " ".join(f"{name}=0" for name in PART_PARAMETERS)
+    passed = " ".join(f"{name}={{{name}}}" for name in PART_PARAMETERS)
+    return (
+        "* lunmd model wrapper, written by model/run.py\n"
         f".include {card}\n"
         ".subckt lunmd xo icomp iff ib ibias iptat out vdd vss\n"
         "+ t21_0 t21_1 t21_2 t21_3 t21_4 t21_5 t21_6\n"
         "+ t32_0 t32_1 t32_2 t32_3 t32_4 t32_5 t32_6\n"
         "+ gain_0 gain_1 gain_2 gain_3 gain_4 gain_5 gain_6 gain_7\n"
-        "nmodel xo icomp iff ib ibias out vdd vss lunmd_fit\n"
+        f"+ {defaults}\n"
+        f"nmodel xo icomp iff ib ibias out vdd vss lunmd_fit {passed}\n"
         ".ends lunmd\n")
-    return parameters, compiled, wrapper
 
 
 def grid_deck(top):

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import fit  # noqa: E402
 import measure  # noqa: E402
+import run  # noqa: E402
 
 UA = 1e-6
 TEMPERATURE = 27.0
@@ -269,3 +271,138 @@ def test_cycle_shorter_than_one_cycle_fails():
     iout = np.abs(np.sin(2 * np.pi * 50 * time))
     with pytest.raises(measure.MeasureError, match="shorter"):
         measure.cycle_distortion(time, iout, 50, 1)
+
+
+# the verilog-a model, compiled with openvaf and run in ngspice
+
+IB = 2.5 * UA
+FULL_SCALE_IFF = 20 * UA
+FULL_SCALE_ICOMP = 20 * UA
+
+# clamp, leakage and base currents off and xo_conductance zero, so that ota1's share follows
+# from i_ac directly and the output has a closed form
+CARD = dict(PAIRS, pair_beta=1e9, xo_conductance=0.0)
+CARD.update(MIRRORS)
+CARD.update(FOLLOWER, follower_beta=1e9, xo_leakage=0.0, clamp_current=0.0)
+CARD.update(OUTPUT)
+for port, (spec, vth, slope) in DIODES.items():
+    CARD.update({f"{port}_spec": spec, f"{port}_vth": vth, f"{port}_n": slope})
+CARD.update(vref=VREF, ibias_nominal=10 * UA, quiescent_current=100 * UA, floor_width=1e-9)
+
+IDEAL = dict(CARD, pair_n=1.0, pair_re=0.0, xo_gain=1.0, xo_offset=0.0, s_gain=1.0, s_offset=0.0,
+             s_conductance=0.0, mirror_gain=1.0, mirror_square=0.0, mirror_offset=0.0,
+             mirror_conductance=0.0, tail1_ratio=1.0, tail1_offset=0.0, tail2_ratio=1.0,
+             tail2_comp_ratio=1.0, tail2_offset=0.0, tail3_ratio=1.0, tail3_offset=0.0)
+
+
+def expected_output(card, iac, iff, icomp, temperature=TEMPERATURE, part=None):
+    part = part or {}
+    vt = fit.thermal_voltage(temperature)
+    ptat = (temperature + fit.ZERO_CELSIUS) / (27 + fit.ZERO_CELSIUS)
+    offsets = [part.get(f"ota{number}_input_offset", 0) * ptat for number in (1, 2, 3)]
+    tail1 = card["tail1_ratio"] * iff + card["tail1_offset"]
+    tail2 = (card["tail2_ratio"] * IB + (1 + part.get("gain_error", 0)) * card["tail2_comp_ratio"]
+             * icomp + card["tail2_offset"])
+    tail3 = card["tail3_ratio"] * IB + card["tail3_offset"]
+    vt2 = 2 * card["pair_n"] * vt
+
+    # ota1 sinks i_ac, which sets its share and so the level of xb
+    share1 = (iac + tail1 * card["xo_offset"]) / (card["xo_gain"] * tail1)
+    level = vt2 * np.arctanh(share1) + card["pair_re"] * tail1 * share1 + offsets[0]
+    share2 = fit.pair_share(level - offsets[1], vt2, card["pair_re"] * tail2)
+    share3 = fit.pair_share(level - offsets[2], vt2, card["pair_re"] * tail3)
+
+    width = card["floor_width"]
+    drawn = card["s_gain"] * (tail2 * share2 - tail3 * share3)
+    vs = VDD - card["diode_vsg"] - card["diode_slope"] * np.sqrt(
+        width * fit.softplus(drawn / width) + card["standing_current"])
+    drawn = drawn - (tail2 + tail3) * (card["s_offset"] + card["s_conductance"] * vs)
+    iout = fit.mirror_output(drawn, 0.0, card["mirror_gain"], card["mirror_square"],
+                             card["mirror_offset"], card["mirror_conductance"])
+    return width * fit.softplus(iout / width)
+
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    path = tmp_path_factory.mktemp("openvaf") / "lunmd.osdi"
+    result = subprocess.run(["openvaf", str(ROOT / "model" / "lunmd.va"), "-o", str(path)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0 and path.is_file(), result.stderr
+    return path
+
+
+def simulate(folder, compiled, card, part=None, temperature=TEMPERATURE,
+             iff=FULL_SCALE_IFF, icomp=FULL_SCALE_ICOMP):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lunmd_fit.model").write_text(fit.model_card(card))
+    (folder / "lunmd_model.spice").write_text(run.model_wrapper(folder / "lunmd_fit.model"))
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{compiled}'\n")
+
+    trim = " ".join(["0"] * 22)
+    given = " ".join(f"{name}={value}" for name, value in (part or {}).items())
+    stop = 0.8 * iff
+    (folder / "run.sp").write_text(f"""lunmd model at one part
+.include lunmd_model.spice
+.option reltol=1e-7 abstol=1e-16 vntol=1e-10
+.temp {temperature}
+vdd vdd 0 {VDD}
+xdut xo icomp iff ib ibias 0 out vdd 0 {trim} lunmd {given}
+iiac 0 xo 0
+iicomp 0 icomp {icomp}
+iiff 0 iff {iff}
+iib 0 ib {IB}
+iibias 0 ibias {10 * UA}
+vout out 0 0
+.control
+dc iiac 0 {stop} {stop / 20}
+wrdata model.txt i(vout)
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=120)
+    errors = [line for line in result.stdout.splitlines() + result.stderr.splitlines()
+              if line.lower().startswith(("error", "fatal"))]
+    assert result.returncode == 0 and not errors, errors or result.stderr[-400:]
+    iac, iout = measure.read_columns(folder / "model.txt", 2).T
+    return iac, iout
+
+
+@pytest.mark.parametrize("part", [None, {name: 0 for name in run.PART_PARAMETERS}])
+def test_model_without_part_parameters_is_the_fit(tmp_path, compiled, part):
+    iac, iout = simulate(tmp_path, compiled, CARD, part)
+    expected = expected_output(CARD, iac, FULL_SCALE_IFF, FULL_SCALE_ICOMP)
+    assert iout == pytest.approx(expected, rel=1e-6, abs=1e-13)
+
+
+def test_model_gain_error_raises_full_scale(tmp_path, compiled):
+    _, plain = simulate(tmp_path / "plain", compiled, CARD)
+    _, raised = simulate(tmp_path / "raised", compiled, CARD, {"gain_error": 0.01})
+    assert raised[-1] / plain[-1] == pytest.approx(1.01, abs=2e-4)
+
+
+@pytest.mark.parametrize("temperature", [27.0, 125.0])
+def test_model_offset_of_ota1_against_ota2(tmp_path, compiled, temperature):
+    offset = 0.5e-3
+    iac, shifted = simulate(tmp_path, compiled, IDEAL, {"ota1_input_offset": offset},
+                            temperature=temperature)
+    x = iac / FULL_SCALE_IFF
+    change = shifted - FULL_SCALE_ICOMP * x
+
+    # i_comp (V1 - V2) / 2 V_T at i_ac = 0, the same at every temperature because the offset
+    # and V_T are both proportional to absolute temperature
+    at_zero = FULL_SCALE_ICOMP * np.tanh(offset / (2 * VT))
+    assert change[0] == pytest.approx(at_zero, rel=1e-5)
+
+    # first order in the offset, so within X (V1 - V2) / 2 V_T, below 1 %, of the shape
+    assert change == pytest.approx(at_zero * (1 - x ** 2), rel=0.01)
+    expected = expected_output(IDEAL, iac, FULL_SCALE_IFF, FULL_SCALE_ICOMP, temperature,
+                               {"ota1_input_offset": offset})
+    assert shifted == pytest.approx(expected, rel=1e-6, abs=1e-13)
+
+
+def test_model_offsets_of_ota2_and_ota3(tmp_path, compiled):
+    part = {"ota2_input_offset": -0.3e-3, "ota3_input_offset": 0.2e-3, "gain_error": -0.02}
+    iac, iout = simulate(tmp_path, compiled, CARD, part)
+    expected = expected_output(CARD, iac, FULL_SCALE_IFF, FULL_SCALE_ICOMP, part=part)
+    assert iout == pytest.approx(expected, rel=1e-6, abs=1e-13)
