@@ -204,3 +204,19 @@ height, which gives about 0.6 times its size in THD. The cycle bench reads 1.34 
 dead zone scales with V_xo over the line peak, so it falls at high line. Closing the goal at
 low line needs the application to return V_xo / R into xo, or an xo level nearer ground, which
 the follower and the pair headroom do not allow.
+
+## Trim step bench in gmin stepping
+
+The first trim_step deck stepped the offset DAC over its 128 codes and then the gain DAC over
+its 256, one operating point a code, and took 42 s at tt. Every operating point began with a
+failed Newton attempt and ended in dynamic gmin stepping. Copies of the deck with one cell at a
+time showed that the offset DAC and the trim bias converge directly, while the bias cell and the
+input mirror's cascoded i_comp diode, which the gain DAC needs, do not. The two DACs share only
+the supply, so the deck now steps both in one loop of 256 codes, and `.option noopiter` skips
+the Newton attempt that always fails. The run takes 21 s at tt, and the DAC currents agree with
+the first deck's within 5 fA.
+
+The same deck also lost its trim resistance on the first run, because a vector made by `let`
+after an operating point belongs to that point's plot and cannot be read from the constant plot
+where the results are collected. The resistance is now computed in the constant plot from the
+second operating point's branch current.
