@@ -213,8 +213,8 @@ failed Newton attempt and ended in dynamic gmin stepping. Copies of the deck wit
 time showed that the offset DAC and the trim bias converge directly, while the bias cell and the
 input mirror's cascoded i_comp diode, which the gain DAC needs, do not. The two DACs share only
 the supply, so the deck now steps both in one loop of 256 codes, and `.option noopiter` skips
-the Newton attempt that always fails. The run takes 21 s at tt, and the DAC currents agree with
-the first deck's within 5 fA.
+the Newton attempt that always fails. The run takes 21 s at tt, and the DAC currents agree
+within 5 fA with a run of the same loop that keeps the Newton attempt.
 
 The same deck also lost its trim resistance on the first run, because a vector made by `let`
 after an operating point belongs to that point's plot and cannot be read from the constant plot
