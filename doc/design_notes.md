@@ -213,3 +213,19 @@ i_comp at zero and gain code 118 the operating point was not found (trim bench, 
 2026-12-24). Each bit now steers its copy: a PMOS to tail2 on with the bit at vss and an
 NMOS to vss on with the bit at vdd, so every unit keeps conducting and no node is left
 without a dc path. The copy currents and the centre code are unchanged.
+
+## Trim step bench in gmin stepping
+
+The first trim_step deck stepped the offset DAC over its 128 codes and then the gain DAC over
+its 256, one operating point a code, and took 42 s at tt. Every operating point began with a
+failed Newton attempt and ended in dynamic gmin stepping. Copies of the deck with one cell at a
+time showed that the offset DAC and the trim bias converge directly, while the bias cell and the
+input mirror's cascoded i_comp diode, which the gain DAC needs, do not. The two DACs share only
+the supply, so the deck now steps both in one loop of 256 codes, and `.option noopiter` skips
+the Newton attempt that always fails. The run takes 21 s at tt, and the DAC currents agree
+within 5 fA with a run of the same loop that keeps the Newton attempt.
+
+The same deck also lost its trim resistance on the first run, because a vector made by `let`
+after an operating point belongs to that point's plot and cannot be read from the constant plot
+where the results are collected. The resistance is now computed in the constant plot from the
+second operating point's branch current.
