@@ -6,7 +6,7 @@ SIM_BENCHES := dc_grid ac loop thd
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup sim mc trim test signoff crossings layout extracted rules core model cycle datasheet
+.PHONY: all setup sim mc trim test signoff crossings layout extracted rules core model cycle datasheet budget
 
 all: test signoff
 
@@ -84,6 +84,13 @@ model: setup extracted
 	done
 	@echo "make model: fitted cards $(MODEL_RUNS)/{$$(echo $(MODEL_CORNERS) | tr ' ' ,)}/lunmd_fit.model"
 	@echo "make model: grids $(MODEL_RUNS)/CORNER/grid_model/dc_grid.txt and grid_transistor/dc_grid.txt"
+
+# mismatch budget by device group, outside CI, about half an hour on two cores
+BUDGET_DIR ?= build/budget
+BUDGET_JOBS ?= 2
+
+budget: setup extracted
+	$(PYTHON) scripts/budget.py run --root $(BUDGET_DIR) --jobs $(BUDGET_JOBS)
 
 LINE ?= 85
 FF ?= 10u
