@@ -17,7 +17,9 @@ iib 0 ib 2.5u
 iibias 0 ibias 10u
 .include benches/source_impedance.spice
 
-.tran 10n 60u 0 20n
+* uic starts every node at zero, as at a real power-up; the dc point at vdd = 0 is not found
+* at ss once the mirrors are larger
+.tran 10n 60u 0 20n uic
 .meas tran idd_ua avg par('-i(vdd)*1e6') from=50u to=60u
 .meas tran iout_end_ua avg par('i(vout)*1e6') from=50u to=60u
 .end

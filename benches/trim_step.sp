@@ -12,7 +12,7 @@ iibias 0 ibias 10u
 .include benches/source_impedance.spice
 
 * offset dac from the trim bias, a and b held at the tt level of ref1 and ref2
-xtrim iptat hold vpt vdd 0 trim_bias
+xtrim iptat hold vpt hold hold vdd 0 trim_bias
 xoffset top a b vpt d0 d1 d2 d3 d4 d5 d6 vdd 0 offset_dac
 vhold hold 0 {hold}
 vtop top hold 0

@@ -3,9 +3,12 @@
 .subckt input_mirror iff ib icomp tail1 tail2 tail3 vcasm vss
 
 * i_ff to tail1, w/l 40 for 0.15 V V_DS,sat at 40 uA
-xnfi nfi iff vss vss sg13_hv_nmos w=40u l=1u as=16p ad=16p ps=80.8u pd=80.8u
+* nine times the area of a 40 by 1 um pair for a third of its delta V_T: the copy's error is
+* delta V_T gm/I, which moves with I_FF and temperature where one gain code cannot follow
+* the cascodes stay at 40 by 1 um, their mismatch divides by the mirror's gm r_o
+xnfi nfi iff vss vss sg13_hv_nmos w=120u l=3u ng=16 as=48p ad=48p ps=240.8u pd=240.8u
 xnfic iff vcasm nfi vss sg13_hv_nmos w=40u l=1u as=16p ad=16p ps=80.8u pd=80.8u
-xnfo nfo iff vss vss sg13_hv_nmos w=40u l=1u as=16p ad=16p ps=80.8u pd=80.8u
+xnfo nfo iff vss vss sg13_hv_nmos w=120u l=3u ng=16 as=48p ad=48p ps=240.8u pd=240.8u
 xnfoc tail1 vcasm nfo vss sg13_hv_nmos w=40u l=1u as=16p ad=16p ps=80.8u pd=80.8u
 
 * i_b to tail2 and tail3

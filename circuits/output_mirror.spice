@@ -2,9 +2,11 @@
 
 .subckt output_mirror in out vcasp vbn vcasm vdd vss
 
-* same devices as the ota load, so one vcasp serves both
-xpti pi in vdd vdd sg13_hv_pmos w=40u l=1u as=16p ad=16p ps=80.8u pd=80.8u
-xpto po in vdd vdd sg13_hv_pmos w=40u l=1u as=16p ad=16p ps=80.8u pd=80.8u
+* w/l 40 as the ota load, so one vcasp serves both
+* four times the area of a 40 by 1 um pair, half its delta V_T; the gate capacitance sits
+* at s in the signal path, and nine times the area would bring its pole near the bandwidth
+xpti pi in vdd vdd sg13_hv_pmos w=80u l=2u ng=8 as=32p ad=32p ps=160.8u pd=160.8u
+xpto po in vdd vdd sg13_hv_pmos w=80u l=2u ng=8 as=32p ad=32p ps=160.8u pd=160.8u
 xpci in vcasp pi vdd sg13_hv_pmos w=20u l=0.5u as=8p ad=8p ps=40.8u pd=40.8u
 xpco out vcasp po vdd sg13_hv_pmos w=20u l=0.5u as=8p ad=8p ps=40.8u pd=40.8u
 

@@ -229,3 +229,23 @@ The same deck also lost its trim resistance on the first run, because a vector m
 after an operating point belongs to that point's plot and cannot be read from the constant plot
 where the results are collected. The resistance is now computed in the constant plot from the
 second operating point's branch current.
+
+## t32 range half of the planned one
+
+In the first trim search over 40 samples at tt (2026-12-24, before the mirrors were
+re-sized), the t32 code was at 0 or 127 in three samples, and its spread was 30 codes σ.
+t32 moves ref3 alone against ref2, and ref2 is lifted at the centre code by the 64 t21 units
+in its 2 kOhm, 8 mV; a code of t32 moves ref3 by one unit, 0.125 mV, so its range was
+±8 mV and not the ±16 mV planned, about ±2σ of the measured 3.7 mV. trim_bias now lifts ref1
+and ref2 by 64 more units each, and the t32 resistors are twice as long, so ref3's centre
+current still matches ref2's lift: t32 has 0.25 mV steps and ±16 mV, t21 keeps its 0.25 mV
+step. The trim bias sink grows from 16 to 24 uA to take the lifts back off vref.
+
+## Power-up operating point lost at ss
+
+With the I_FF copy at 120 by 3 um or the output mirror at 80 by 2 um, each alone, the supply
+bench at ss stopped before its first step: the dc operating point at vdd = 0, with every bench
+current already present, was not found (signoff sim supply --corner ss, 2026-12-24). That point
+is not a state the part passes through, since at power-up every node starts from zero. The bench
+now runs with `uic`, as the recovery bench does, and completes at the four corners; its supply
+current at ss is 195.9 uA, 6 uA more than before, the trim bias lifts included.
