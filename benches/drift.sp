@@ -1,4 +1,4 @@
-lunmd output from -40 to 125 C at i_ac = i_comp = 10 uA, I_FF = 20 uA
+lunmd output and iac pin voltage from -40 to 125 C at i_ac = i_comp = 10 uA, I_FF = 20 uA
 
 .include circuits/lunmd.spice
 .include benches/fixture.spice
@@ -12,6 +12,7 @@ iiff 0 iff {iffv}
 set wr_singlescale
 dc temp -40 125 5
 let iout = i(vout)
-wrdata drift.txt iout
+let viac = v(iac)
+wrdata drift.txt iout viac
 .endc
 .end

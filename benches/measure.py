@@ -100,6 +100,20 @@ def temperature_drift(temperature, iout):
     return {"drift_pct": 100 * np.max(np.abs(iout / reference - 1))}
 
 
+# the iac pin voltage, xo, over the same sweep: its 27 C level, its lowest and highest, and
+# the slope of a straight-line fit, which a line resistor's application sees
+def iac_level(temperature, viac):
+    require_points(temperature, 2, "temperature")
+    require_increasing(temperature, "temperature")
+    if not temperature[0] <= DRIFT_REFERENCE <= temperature[-1]:
+        raise MeasureError(f"{DRIFT_REFERENCE:g} C is outside the sweep "
+                           f"{temperature[0]:g} to {temperature[-1]:g} C")
+    slope = np.polyfit(temperature, viac, 1)[0]
+    return {"iac_v": float(np.interp(DRIFT_REFERENCE, temperature, viac)),
+            "iac_v_low": float(np.min(viac)), "iac_v_high": float(np.max(viac)),
+            "iac_tc_mv_k": 1e3 * slope}
+
+
 # distortion
 
 def harmonic_spectrum(time, iout, frequency=10e3, periods=4):
@@ -270,6 +284,11 @@ def settling_times(time, iout, reference, tolerance, windows):
     figures = {"settle_us": max(times) * MICRO}
     for number, value in enumerate(times, start=1):
         figures[f"settle_{number}_us"] = value * MICRO
+
+    # the record starts at power-up, so its largest output up to the end of the earliest
+    # window is the power-up peak that the datasheet states
+    first_stop = min(stop for _, stop in windows)
+    figures["powerup_peak_ua"] = float(np.max(iout[time <= first_stop])) * MICRO
     return figures
 
 
@@ -387,8 +406,10 @@ def run_offset(folder, args):
 
 def run_drift(folder, args):
     path = folder / "drift.txt"
-    data = read_columns(path, 2)
-    return measure_file(path, temperature_drift, *data.T)
+    temperature, iout, viac = read_columns(path, 3).T
+    figures = measure_file(path, temperature_drift, temperature, iout)
+    figures.update(measure_file(path, iac_level, temperature, viac))
+    return figures
 
 
 def run_thd(folder, args):

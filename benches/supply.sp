@@ -22,4 +22,6 @@ iibias 0 ibias 10u
 .tran 10n 60u 0 20n uic
 .meas tran idd_ua avg par('-i(vdd)*1e6') from=50u to=60u
 .meas tran iout_end_ua avg par('i(vout)*1e6') from=50u to=60u
+* the output's largest value during and after the supply ramp
+.meas tran iout_peak_ua max par('i(vout)*1e6') from=0 to=40u
 .end

@@ -137,11 +137,28 @@ def drift_sweep(start=-40.0):
     return temperature, 4e-6 * (1 + 2e-4 * (temperature - 27))
 
 
+def iac_sweep(temperature):
+    return 2.0 - 3e-3 * (temperature - 27)
+
+
 def test_drift_known(tmp_path, capsys):
-    write(tmp_path / "drift.txt", np.column_stack(drift_sweep()))
+    temperature, iout = drift_sweep()
+    write(tmp_path / "drift.txt", np.column_stack([temperature, iout, iac_sweep(temperature)]))
     code, out, err = run_main(capsys, "drift", "--dir", tmp_path)
     assert code == 0, err
-    assert parse(out)["drift_pct"] == pytest.approx(1.96, rel=1e-6)
+    figures = parse(out)
+    assert figures["drift_pct"] == pytest.approx(1.96, rel=1e-6)
+    assert figures["iac_v"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["iac_tc_mv_k"] == pytest.approx(-3.0, rel=1e-6)
+    assert figures["iac_v_low"] == pytest.approx(2.0 - 3e-3 * 98, rel=1e-6)
+    assert figures["iac_v_high"] == pytest.approx(2.0 + 3e-3 * 67, rel=1e-6)
+
+
+def test_drift_without_iac_column_fails(tmp_path, capsys):
+    write(tmp_path / "drift.txt", np.column_stack(drift_sweep()))
+    code, out, err = run_main(capsys, "drift", "--dir", tmp_path)
+    assert code != 0
+    assert "drift.txt" in err
 
 
 def test_drift_worst_when_cold():
@@ -552,6 +569,7 @@ def test_settle_exponential(tmp_path, capsys, windows):
     assert figures["settle_us"] == pytest.approx(second, rel=1e-3)
     assert figures["settle_1_us"] == pytest.approx(expected[0], rel=1e-3)
     assert figures["settle_2_us"] == pytest.approx(expected[1], rel=1e-3)
+    assert figures["powerup_peak_ua"] == pytest.approx(8.0, rel=1e-3)
 
 
 def test_settle_quiet_window_is_zero():
@@ -686,8 +704,8 @@ def test_cli_without_folder_fails():
     ("drift", "drift.txt", " -4.0e+01  4.0e-06 \n 2.7e+01  4.1e-06  1.0e+00 \n", "columns"),
     ("loop", "loop_v_0.txt", " 1.0e+01  1.0e+03  abc \n", "non-number"),
     ("thd", "thd.txt", " 0.0e+00  nan \n 1.0e-06  1.0e-06 \n", "nan"),
-    ("drift", "drift.txt", " -4.0e+01  4.0e-06 \n 1.2e+02  4.1e-06 \n 2.7e+01  4.0e-06 \n",
-     "not increasing"),
+    ("drift", "drift.txt", " -4.0e+01  4.0e-06  2.2 \n 1.2e+02  4.1e-06  1.7 \n"
+     " 2.7e+01  4.0e-06  2.0 \n", "not increasing"),
     ("bandwidth", "ac_1.txt", " 1.0e+03  1.0e+00  0.0e+00 \n", "at least 2"),
 ])
 def test_cli_bad_files_fail(tmp_path, kind, name, text, message):
