@@ -1,11 +1,15 @@
 lunmd model over a rectified 50 Hz line at i_comp = 10 uA
 
-.include benches/fixture.spice
+* the block without the bench current source at iac: the sense resistor is iac's source
+.include benches/bench_dut.spice
 .param icompv=10u
+.param rsensev={sqrt(2)*line/(0.75*iffv)}
 
-* line through the bridge and the sense resistor, sized for 0.75 I_FF at the line peak
+* rectified line through the sense resistor, sized for 0.75 I_FF at the line peak. The bridge
+* conducts only forward, so i_AC is the resistor's current while the line is above the iac
+* pin and zero below it, never negative.
 bline line 0 v = abs(sqrt(2)*{line}*sin(2*pi*50*time))
-rsense line sense {sqrt(2)*line/(0.75*iffv)}
+bsense 0 sense i = max(v(line) - v(sense), 0)/{rsensev}
 vsense sense iac 0
 
 iicomp 0 icomp {icompv}

@@ -25,6 +25,7 @@ iiff 0 iff {iff}
 iib 0 ib 2.5u
 iibias 0 ibias 10u
 .include benches/source_impedance.spice
+.include benches/iac_source.spice
 
 .control
 * worst phase margin over i_ac = 0, 0.4 and 0.8 I_FF

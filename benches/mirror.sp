@@ -20,6 +20,7 @@ iiff 0 iff {iffv}
 iib 0 ib 2.5u
 iibias 0 ibias 10u
 .include benches/source_impedance.spice
+.include benches/iac_source.spice
 
 .control
 * I_FF 10 to 40 uA and i_comp 0 to 20 uA, i_ac at 0.4 I_FF

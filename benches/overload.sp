@@ -15,6 +15,7 @@ iiff 0 iff 40u
 iib 0 ib 2.5u
 iibias 0 ibias 10u
 .include benches/source_impedance.spice
+.include benches/iac_source.spice
 
 .control
 * reference from the normal state at 0.5 I_FF

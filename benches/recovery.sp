@@ -16,6 +16,7 @@ iiff 0 iff dc 10u pwl(0 0 5u 0 7u 10u)
 iib 0 ib dc 2.5u pwl(0 0 5u 0 7u 2.5u)
 iibias 0 ibias dc 10u pwl(0 0 5u 0 7u 10u)
 .include benches/source_impedance.spice
+.include benches/iac_source.spice
 
 .control
 * reference from the normal state

@@ -1,8 +1,7 @@
 * source impedance of the bench currents and the output load
 
-* every input sees 50 MOhm and 0.5 pF
-riac iac 0 50meg
-ciac iac 0 0.5p
+* every input sees 50 MOhm and 0.5 pF; iac's are in iac_source.spice, which the cycle bench
+* leaves out because its sense resistor is the source
 ricomp icomp 0 50meg
 cicomp icomp 0 0.5p
 riff iff 0 50meg

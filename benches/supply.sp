@@ -16,6 +16,7 @@ iiff 0 iff {iffv}
 iib 0 ib 2.5u
 iibias 0 ibias 10u
 .include benches/source_impedance.spice
+.include benches/iac_source.spice
 
 * uic starts every node at zero, as at a real power-up; the dc point at vdd = 0 is not found
 * at ss once the mirrors are larger

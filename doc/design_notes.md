@@ -249,3 +249,15 @@ current already present, was not found (signoff sim supply --corner ss, 2026-12-
 is not a state the part passes through, since at power-up every node starts from zero. The bench
 now runs with `uic`, as the recovery bench does, and completes at the four corners; its supply
 current at ss is 195.9 uA, 6 uA more than before, the trim bias lifts included.
+
+## Cycle bench drove iac below zero and through the fixture's 50 MOhm
+
+The cycle bench took the fixture, so the bench's 50 MOhm sat beside the sense resistor at iac,
+and the sense resistor ran from the rectified line straight into iac, so while the line was
+below the iac pin the current flowed back out of it. In the application the sense resistor is
+iac's whole source and the bridge conducts forward only. The bench now takes the block without
+the iac source (benches/bench_dut.spice) and drives iac through the sense resistor and an ideal
+forward-only bridge, so i_AC is never negative. At 85 V rms the model's THD is 0.79 to 1.19 %
+at I_FF = 10 uA and 0.69 to 0.98 % at 40 uA over the four corners (signoff sim cycle at each
+corner, 2026-12-24, with the re-sized mirrors), against 1.34 and 0.95 % at tt before; the
+dead zone below the xo level remains, and the line input cell is to close it.
