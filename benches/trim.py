@@ -434,7 +434,7 @@ SUMMARY_FIGURES = ("t21_code", "t32_code", "gain_code", "in_range",
                    "thd_untrimmed_pct", "thd_trimmed_pct")
 
 
-def summarise(folder, samples):
+def collect(folder, samples):
     logs = sorted(Path(folder).glob("*_sample_*/command.log"),
                   key=lambda path: int(path.parent.name.rpartition("_")[2]))
     if len(logs) != samples:
@@ -447,10 +447,12 @@ def summarise(folder, samples):
             raise measure.MeasureError(f"{path}: no {missing[0]}")
         for name in SUMMARY_FIGURES:
             values[name].append(figures[name])
+    return {name: np.array(column) for name, column in values.items()}
 
+
+def summarise(folder, samples):
     lines = [f"{'figure':32s} {'mean':>9s} {'sigma':>9s} {'min':>9s} {'max':>9s}"]
-    for name, column in values.items():
-        column = np.array(column)
+    for name, column in collect(folder, samples).items():
         lines.append(f"{name:32s} {column.mean():9.4g} {column.std(ddof=1):9.4g} "
                      f"{column.min():9.4g} {column.max():9.4g}")
     return "\n".join(lines)

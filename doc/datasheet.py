@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+import trim  # noqa: E402
 
 MICRO = 1e6
 FIGURE_SIZE = (6.4, 4.2)
@@ -701,7 +702,11 @@ PORTS = [
     ("iff", "current in", "10 to 40 uA"),
     ("ib", "current in", "2.5 uA"),
     ("ibias", "current in", "10 uA"),
+    ("iptat", "current in", "1 uA at 27 C, proportional to absolute temperature"),
     ("out", "current out", "0 to 16 uA into 20 kOhm rppd"),
+    ("t21_0 to t21_6", "static level", "vdd or vss, offset trim t21, centre code 64"),
+    ("t32_0 to t32_6", "static level", "vdd or vss, offset trim t32, centre code 64"),
+    ("gain_0 to gain_7", "static level", "vdd or vss, gain trim, centre code 128"),
 ]
 
 DESCRIPTION = """\
@@ -726,7 +731,121 @@ three instances and the schematics of the other blocks. values.csv gives their n
 schematic because the top level is a schematic."""
 
 
-def datasheet(runs, corner_list, tables, pending, plots):
+IAC_TEXT = """\
+The iac pin is OTA1's node xo. It sits one V_BE above xb, so its level follows vref, the
+npn V_BE and 2V_T·atanh(i_AC / I_FF). The table gives it at i_AC = 10 uA and I_FF = 20 uA,
+at 27 C and over -40 to 125 C at each corner's process and supply, with the slope of a
+straight-line fit over that range."""
+
+LINE_TEXT = """\
+When i_AC is taken from the rectified line through a sense resistor R, the current is
+(v_line - V_iac) / R. It is short by V_iac / R at every point of the cycle, and no current
+flows while the line is below V_iac, so the output is zero for a short time at each zero
+crossing. The resistor is sized for 0.75 I_FF at the line peak. At 85 V rms the pin level is
+about 1.7 % of the peak, and the resulting step and dead zone give the THD of the cycle_thd
+row. The application can return a current of V_iac / R into iac to remove the offset part,
+and at high line the error falls with V_iac / V_peak. A low-voltage line input that removes
+both is planned and is not part of this block yet."""
+
+TRIM_TEXT = """\
+The npn13G2 area mismatch gives each OTA an input offset that is proportional to absolute
+temperature, and it sets the untrimmed error of a real part. Two offset trims act on the
+reference inputs. t21 moves OTA2's against OTA1's and removes the term that scales with
+i_COMP, and t32 moves OTA3's against OTA2's and removes the term in I_B. Each is a 2 kOhm
+(t21) or 4 kOhm (t32) rppd resistor in series with the reference input, fed by a 7-bit
+current DAC of binary copies of iptat / 16. The trim voltage is therefore proportional to
+absolute temperature, as the offset is. A gain trim steers binary copies of i_COMP / 16 out
+of the i_COMP copy into OTA2's tail. The total DAC current does not depend on the code, and
+the centre codes (64, 64, 128) give zero trim, so an untrimmed part keeps every figure of the
+characteristics above.
+
+The codes are found once at 27 C and typical supply from static points whose outputs stay well
+above zero, and are then held. The trim testbench does this for each mismatch sample and then
+reads the grid error at 27, -40 and 125 C and the THD of the thd row's input, quasi-static from
+a DC sweep over the sine's range, with the centre codes and with the found codes."""
+
+
+def iac_rows(run, names):
+    rows = []
+    for name in names:
+        path = run.folder / "spec" / "drift" / name / "drift.txt"
+        temperature, _, viac = read_columns(path, 3).T
+        level = measured(path, measure.iac_level, temperature, viac)
+        rows.append((name, f"{level['iac_v']:.3f}",
+                     f"{level['iac_v_low']:.3f} to {level['iac_v_high']:.3f}",
+                     f"{level['iac_tc_mv_k']:.2f}"))
+    return rows
+
+
+def powerup_rows(run, config, config_path, names):
+    args = bench_arguments(config, config_path, "recovery")
+    rows = []
+    for name in names:
+        folder = run.folder / "spec" / "recovery" / name
+        reference_path = folder / "recovery_ref.txt"
+        try:
+            reference, _ = measure.read_line(reference_path, 2)
+        except measure.MeasureError as error:
+            raise DatasheetError(str(error)) from None
+        path = folder / "recovery.txt"
+        time, iout = read_columns(path, 2).T
+        figures = measured(path, measure.settling_times, time, iout, reference, args.tol,
+                           args.window)
+        rows.append((name, f"{figures['powerup_peak_ua']:.2f}", f"{reference * MICRO:.2f}",
+                     f"{figures['settle_1_us']:.2f}"))
+    return rows
+
+
+def step_rows(run, names):
+    rows = []
+    for name in names:
+        folder = run.folder / "spec" / "trim_step" / name
+        path = folder / "trim_offset.txt"
+        code, current_a, current_b, resistance = read_columns(path, 4).T
+        offset = measured(path, measure.offset_dac_steps, code, current_a, current_b,
+                          resistance[0])
+        path = folder / "trim_gain.txt"
+        gain = measured(path, measure.gain_dac_steps, *read_columns(path, 3).T)
+        rows.append((name, f"{offset['offset_step_mv']:.4f}", f"{gain['gain_step_pct']:.4f}"))
+    return rows
+
+
+TRIM_SAMPLES = 40
+TRIM_FIGURES = [
+    ("grid error at 27 C (uA)", "transfer_error_untrimmed_ua", "transfer_error_trimmed_ua"),
+    ("grid error, worse of -40 and 125 C (uA)", "transfer_error_untrimmed_temp_ua",
+     "transfer_error_trimmed_temp_ua"),
+    ("THD of the thd row's input (%)", "thd_untrimmed_pct", "thd_trimmed_pct"),
+]
+TRIM_CODES = [("t21", "t21_code", 0, 127), ("t32", "t32_code", 0, 127),
+              ("gain", "gain_code", 0, 255)]
+
+
+def trim_tables(run):
+    folder = run.folder / "spec" / "trim"
+    try:
+        values = trim.collect(folder, TRIM_SAMPLES)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+
+    def spread(column):
+        return (f"{column.mean():.3g}", f"{column.std(ddof=1):.3g}",
+                f"{column.mean() + 3 * column.std(ddof=1):.3g}", f"{column.max():.3g}")
+
+    figures = []
+    for title, centre, found in TRIM_FIGURES:
+        figures.append((title, "centre", *spread(values[centre])))
+        figures.append((title, "found", *spread(values[found])))
+    codes = []
+    for name, key, low, high in TRIM_CODES:
+        column = values[key]
+        codes.append((name, f"{low} to {high}", f"{column.mean():.1f}",
+                      f"{column.std(ddof=1):.1f}", f"{column.min():.0f} to {column.max():.0f}"))
+    inside = int(values["in_range"].sum())
+    return figures, codes, inside, folder
+
+
+def datasheet(runs, corner_list, tables, pending, plots, extra):
     lunmd, ota = runs
     lines = [
         f"Generated by doc/datasheet.py from {describe(lunmd)} ({shown(lunmd.folder)}) and "
@@ -758,6 +877,46 @@ def datasheet(runs, corner_list, tables, pending, plots):
     for title, intro, rows in tables:
         lines += [f"### {title}", "", intro, "", table(header, figure_rows(rows)), ""]
 
+    iac, powerup, steps, (trim_figures, codes, inside, trim_folder) = extra
+    lines += [
+        "## iac pin", "", IAC_TEXT, "",
+        table(("Corner", "V_iac at 27 C (V)", "V_iac, -40 to 125 C (V)", "Slope (mV/K)"), iac),
+        "",
+        f"Source: drift.txt of the drift testbench at each corner, {describe(lunmd)}.", "",
+        "### Driving iac from the line", "", LINE_TEXT, "",
+        "## Power-up", "",
+        "At power-up the output rises above its final value for a short time before it "
+        "settles. The recovery testbench ramps vdd in 2 us with i_AC present from 1 us, and I_FF, "
+        "i_COMP and the bias in from 5 to 7 us, at I_FF = i_COMP = 10 uA and i_AC = 5 uA. The "
+        "table gives the highest output before the first settling window ends, the settled "
+        "value and the settling time after the ramp.", "",
+        table(("Corner", "Peak (uA)", "Settled (uA)", "Settling (us)"), powerup), "",
+        f"Source: recovery.txt of the recovery testbench, {describe(lunmd)}.", "",
+        "## Trim", "", TRIM_TEXT, "",
+        table(("Trim", "Codes", "Acts on", "Step at 27 C", "Range at 27 C"), [
+            ("t21", "0 to 127, centre 64", "OTA2's reference input against OTA1's",
+             "0.25 mV", "±16 mV"),
+            ("t32", "0 to 127, centre 64", "OTA3's reference input against OTA2's",
+             "0.25 mV", "±16 mV"),
+            ("gain", "0 to 255, centre 128", "i_COMP copy into OTA2's tail", "0.1 %",
+             "±12.8 %"),
+        ]), "",
+        "The steps are judged on the DAC cells alone by the trim_step_offset and trim_step_gain "
+        "rows. The offset step below is t21's at the corner's own temperature, and t32 has the "
+        "same step from twice the resistance on one side.", "",
+        table(("Corner", "Offset step (mV)", "Gain step (%)"), steps), "",
+        f"Source: trim_offset.txt and trim_gain.txt of the trim_step testbench, "
+        f"{describe(lunmd)}.", "",
+        f"Over {TRIM_SAMPLES} mismatch samples at tt, with the codes at their centre and with "
+        f"the codes found for each sample:", "",
+        table(("Figure", "Codes", "Mean", "Sigma", "Mean + 3 sigma", "Worst sample"),
+              trim_figures), "",
+        f"{inside} of {TRIM_SAMPLES} samples have every code strictly inside its range. The "
+        "found codes spread as follows.", "",
+        table(("Trim", "Range", "Mean", "Sigma", "Lowest to highest"), codes), "",
+        f"Source: the trim testbench's sample logs in {shown(trim_folder)}, {describe(lunmd)}.",
+        "",
+    ]
     lines += ["## Open items", "",
               "The following items of signoff/pending are not met or not built yet.", "",
               table(("Item", "Reason"), pending), "", "## Plots", ""]
@@ -803,7 +962,10 @@ def build(args):
         plot_model(lunmd, args.allow_missing_model),
         plot_layout(Path(args.gds), core),
     ]
-    return datasheet((lunmd, core), corner_list, tables, pending, plots), plots
+    extra = (iac_rows(lunmd, names),
+             powerup_rows(lunmd, configs["lunmd"], paths["lunmd"], names),
+             step_rows(lunmd, names), trim_tables(lunmd))
+    return datasheet((lunmd, core), corner_list, tables, pending, plots, extra), plots
 
 
 def main(argv=None):

@@ -4,8 +4,10 @@ Design review
 The plan of lunmd was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. They reported only faults that they could show
 with a failing case. A second review of the plan later added the cases R8 and R9, and the
-review of the first transistor-level cut added R10 to R15. The table keeps each case, its
-severity, the fix, and the test or run that covers it.
+review of the first transistor-level cut added R10 to R15. R16 onward come from the review of
+the signed-off design (R16 to R21) and of the trim and line input plan (R22 to R26). The table
+keeps each case, its severity, the fix, and the test or run that covers it. The line input cell
+is not built yet, so for the findings on it the fix is the plan and the case is still pending.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +144,128 @@ severity, the fix, and the test or run that covers it.
        comes from a replica branch, so it sits 0.57 to 0.67 V above vref. The follower's V_CE is 0.50 to 0.67 V,
        and every npn lies between 0.49 and 0.95 V over the corners.
      - npn_vce project row at every corner
+   * - R16
+     - With the kit's mismatch at tt one sample read 15.2 % on the thd bench, its output at
+       zero for about 28 % of the period, and a quasi-static estimate put 12 of 15 samples
+       above 0.5 %. The offset between OTA2 and OTA1 adds a term in 1 - x^2 at the output,
+       which clips at zero where it is negative. The thd row ran on nominal devices only, and
+       the datasheet gave its 0.057 % as the figure of a part.
+     - serious
+     - The t21 offset trim of R17 removes the term. The trim bench reads the quasi-static THD
+       of the thd row's input on 40 samples at tt with the centre codes and with the found
+       codes, and the datasheet prints both.
+     - thd_trimmed row, 0.30 % in the worst sample against 0.5 %
+   * - R17
+     - Every sample is worst at I_FF = 10 uA, i_comp = 20 uA, i_ac = 0. Applied to the 40
+       recorded grids, an output offset correction alone left 2.7 uA (mean + 3 sigma) and one
+       input-referred correction between OTA2 and OTA1 left 0.85 uA. Only both input-referred
+       corrections with a gain correction came to 0.22 uA. The offset is proportional to
+       absolute temperature, so a correction that is flat in temperature leaves 22 % of it at
+       -40 C and 33 % at 125 C. The pending list and the datasheet said that the offset trim
+       to come would close the untrimmed 4.35 uA.
+     - serious
+     - The offset_dac, gain_dac and trim_bias cells are built. t21 is a 2 kOhm rppd R_T in
+       series with OTA2's reference input, fed by a 7-bit current DAC of binary copies of the
+       iptat pin current (1 uA at 27 C), with 0.25 mV steps over +-16 mV. t32 acts on OTA3's
+       reference input through resistors twice as long, and trim_bias lifts ref1 and ref2 by
+       64 units so that t32 also has 0.25 mV steps over +-16 mV. The DAC current is the same
+       at every code. It is sourced on the vref side and taken back by a sink in trim_bias.
+       The centre code gives zero trim, and the bits switch sg13_hv MOS devices. The gain trim
+       is an 8-bit DAC on the i_comp copy into tail2 with 0.1 % steps (about +-12.8 %). The
+       codes are found at 27 C and held at -40 and 125 C. The pending list and the datasheet
+       now say that transfer_error_mismatch (3.93 uA untrimmed) is met only trimmed.
+     - transfer_error_trimmed (0.212 uA against 0.32 uA), transfer_error_trimmed_temp
+       (0.273 uA) and trim_in_range (40 of 40) from make trim over 40 samples at tt, the
+       trim_step_offset and trim_step_gain rows at every corner, and the planted fault
+       offset_dac_top_half, which trim_step_offset catches
+   * - R18
+     - The iac pin is OTA1's node xo, at 1.76 V (ff) to 2.26 V (ss). Fed from the line through
+       a resistor, it takes no current while the line is below that level (about +-60 us at
+       each crossing at 85 V rms) and is short by V_xo / R at the peak (1.9 %). This is the
+       cause of the cycle_thd miss and, with the bench's 50 MOhm at xo, of most of the
+       transfer_error_wide miss. Neither the README nor the datasheet gave the pin voltage.
+     - serious
+     - The datasheet gives the pin voltage from the drift bench (2.07 V at tt and 27 C, 1.80
+       to 2.27 V over the corners from -40 to 125 C at i_ac = 0.5 I_FF, about -1.7 mV/K). The
+       README does not give it yet. The line_input cell of the lunmd architecture, section
+       Line input, will take i_ac at a pin held at 0.8 V or below for 0 to 1.5 I_FF at every
+       corner. It is not built yet.
+     - iac_pin_v row not built yet, pending. cycle_thd (0.69 to 1.19 %) and
+       transfer_error_wide stay stretch misses until the line input cell is built.
+   * - R19
+     - At power-up the output reached 17 to 21 uA for under 1 us before it settled, and the
+       datasheet did not say so.
+     - minor
+     - The datasheet gives the power-up peak of the output from the recovery bench, about 5.35
+       to 5.47 uA against a final 5 uA at I_FF = 10 uA. The 17 to 21 uA spike does not appear
+       in the recovery run of the present design.
+     - recovery bench, power-up peak
+   * - R20
+     - The cycle bench kept the fixture's 50 MOhm from iac to ground beside the sense
+       resistor, which took about 41 nA, and it drove the model at i_ac below zero, where the
+       model was not fitted.
+     - minor
+     - The cycle bench drives iac through the sense resistor alone and a forward-only bridge,
+       so i_ac is never negative.
+     - cycle bench. cycle_thd is still a stretch miss (0.69 to 1.19 % against 1 %) and stays
+       pending until the line input cell.
+   * - R21
+     - The committed datasheet carried a FAIL verdict from an earlier run, while CI
+       regenerates it with PASS, and the README did not say which of the two it is.
+     - minor
+     - Not done yet. The committed datasheet still names a sign-off run with a FAIL verdict.
+     - not covered yet
+   * - R22
+     - A MOS copy's error is dV_T gm/I, and gm/I moves with the current and the temperature.
+       The 40 by 1 um I_FF copy has gm/I of 18.0, 14.6 and 11.5 /V at 10, 20 and 40 uA (tt), so
+       a gain code found at 20 uA leaves 0.53 % sigma at 10 uA (85 nA at full scale). A line
+       input at 0.8 V runs in weak inversion, where the error goes as 1/T. The modelled
+       trimmed mean + 3 sigma was 0.40 uA at -40 C and 0.36 uA at 125 C without a line input,
+       and 0.68 and 0.61 uA with one, against 0.32 uA.
+     - serious
+     - The I_FF copy is now 120 by 3 um, nine times its former gate area, the i_comp copy was
+       at nine times already, and the output mirror is at four times (80 by 2 um). No npn
+       instances were added, and that item stays open in the pending list (npn_instances).
+       make budget splits the untrimmed error and the gain error left by the code by device
+       group, before and after the re-sizing, as given in the design notes, section Mismatch
+       budget and trimmed residual, before and after the re-sizing. The trimmed offset
+       residual is not split by group. Sizing the line input for its change over temperature
+       is part of the line input plan and is not built yet.
+     - transfer_error_trimmed (0.212 uA) and transfer_error_trimmed_temp (0.273 uA against
+       0.32 uA), without a line input. The line input's share is not built yet, pending.
+   * - R23
+     - One 820-point dc_grid run took 292 s on one thread, so 160 grids would take about 97
+       minutes on 8 cores.
+     - not upheld
+     - None needed. On an idle machine the dc_grid bench with 40 samples (41 runs) took 95 s
+       on 8 cores at tt, about 18 s a run. The 292 s run had shared its machine with a
+       mismatch run. The lunmd architecture, section Trim, gives the added CI time of about 5
+       minutes.
+     - no row
+   * - R24
+     - With the bench's 0.5 pF on the new pin, the diode's gm at i_ac = 1 uA puts the pole at
+       8.8 MHz at 27 C and 6.4 MHz at 125 C before any device capacitance, so the planned
+       20 MHz cannot be reached. A standing current of about 2 uA would reach it, but would
+       add about 150 nA sigma at the output (an estimate).
+     - minor
+     - Planned for the line input cell. There is no 20 MHz target and no standing current.
+       The ac bench will drive the new pin, and the bandwidth row must hold there with the
+       cell's pole at i_ac = 0.1 I_FF counted.
+     - not built yet, pending
+   * - R25
+     - With 40 fF at xo in place of the bench's 0.5 pF, the loop bench read 58.0 against 61.4
+       degrees at ss, -40 C, I_FF = 40 uA, and 59.5 against 63.4 degrees at tt.
+     - minor
+     - Planned for the line input cell. Cc grows by 0.46 pF, so xo keeps its signed-off
+       capacitance when the bench's 0.5 pF moves to the new pin.
+     - not built yet, pending
+   * - R26
+     - At ss, 3.0 V, -40 C, I_FF = 40 uA and i_ac = 60 uA, xo sits at 2.734 V, 0.27 V below
+       vdd, while a 40 by 1 um sg13_hv PMOS needs about 0.29 V of overdrive at 60 uA. A
+       cascoded PMOS output would drop out, and the overload rows would no longer reach
+       1.5 I_FF.
+     - minor
+     - Planned for the line input cell. Its output compliance will be stated, and the overload
+       and recovery rows will drive the new pin. The reversed single-mirror option has no PMOS
+       output.
+     - not built yet, pending

@@ -228,6 +228,31 @@ def write_gds(path):
     layout.write(str(path))
 
 
+def write_bench_records(spec):
+    temperature = np.linspace(-40, 125, 34)
+    time = np.arange(0, 2201) * 1e-7
+    iout = np.where(time < 7e-6, 0.0, np.where(time < 7.5e-6, 5.4 * UA, 5 * UA))
+    code = np.arange(256)
+    for corner in CORNERS:
+        write_columns(spec / "drift" / corner / "drift.txt",
+                      (temperature, np.full(temperature.size, 4 * UA),
+                       2.0 - 1.7e-3 * (temperature - 27)))
+        write_columns(spec / "recovery" / corner / "recovery.txt", (time, iout))
+        write_columns(spec / "recovery" / corner / "recovery_ref.txt", ([5 * UA], [5 * UA]))
+        offset = code[:128]
+        write_columns(spec / "trim_step" / corner / "trim_offset.txt",
+                      (offset, offset * 62.5e-9, (128 - offset) * 62.5e-9,
+                       np.full(offset.size, 2000.0)))
+        write_columns(spec / "trim_step" / corner / "trim_gain.txt",
+                      (code, (256 - code) * 10e-6 / 1024, np.full(code.size, 11.25e-6)))
+    for sample in range(1, 41):
+        folder = spec / "trim" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        lines = [f"{name} = {1 if name == 'in_range' else 0.1 + 0.001 * sample}"
+                 for name in datasheet.trim.SUMMARY_FIGURES]
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
 def spec_rows():
     rows = []
     for name in ("lunmd.limits.toml", "lunmd.toml"):
@@ -265,6 +290,7 @@ def make_run(base, with_model=True, figures=None):
     write_columns(spec / "thd" / "tt" / "thd.txt",
                   (time, 8 * UA + 7 * UA * np.sin(phase) + 0.01 * UA * np.sin(2 * phase)))
     write_loop(spec / "loop" / "tt_iff_40u")
+    write_bench_records(spec)
     if with_model:
         time = np.linspace(0, 10e-3, 501)
         iac = 7.5 * UA * np.abs(np.sin(2 * np.pi * 50 * time))
@@ -322,6 +348,10 @@ def test_smoke(tmp_path, capsys):
         if line.strip():
             assert f"| {line.split()[0]} | " in text
     assert "6.0 by 11.0 um (66 um²)" in text
+    assert "| tt | 2.000 | 1.833 to 2.114 | -1.70 |" in text
+    assert "| ss_hot | 5.40 | 5.00 |" in text
+    assert "| ff | 0.2500 | 0.0977 |" in text
+    assert "40 of 40 samples have every code" in text
     assert text.count("![") == 7
 
 

@@ -261,3 +261,65 @@ forward-only bridge, so i_AC is never negative. At 85 V rms the model's THD is 0
 at I_FF = 10 uA and 0.69 to 0.98 % at 40 uA over the four corners (signoff sim cycle at each
 corner, 2026-12-24, with the re-sized mirrors), against 1.34 and 0.95 % at tt before; the
 dead zone below the xo level remains, and the line input cell is to close it.
+
+## Mismatch budget and trimmed residual, before and after the re-sizing
+
+The untrimmed grid error over 40 samples at tt, 3.93 uA mean + 3σ after the re-sizing (the
+transfer_error_mismatch row, signoff sim dc_grid at tt, 2026-12-24), comes almost all from the
+npn pairs, whose area mismatch of 10 % σ an instance does not shrink with their size. The
+budget below gives the error σ a group causes alone, with mm_ok = 0 on every other group, over
+40 samples a group (make budget, scripts/budget.py; before at the commit that added it, after
+at the commit that re-sized the mirrors, both 2026-12-24). Points are (I_FF, i_AC, i_COMP) in
+uA: A (10, 0, 20), B (10, 8, 20), C (20, 8, 10), D (20, 16, 20), E (40, 32, 20), F (10, 4, 20).
+
+Error σ in nA at 27 C, before → after:
+
+| Group | A | B | C | D | E | F |
+|---|---|---|---|---|---|---|
+| npn of OTA1 | 690 → 687 | 342 → 342 | 400 → 400 | 339 → 339 | 337 → 338 | 797 → 797 |
+| npn of OTA2 and OTA3 | 376 → 373 | 419 → 418 | 517 → 517 | 413 → 413 | 407 → 407 | 933 → 933 |
+| MOS of the otas | 89 → 86 | 101 → 101 | 114 → 115 | 98 → 98 | 96 → 96 | 177 → 177 |
+| input mirror | 0 → 0 | 468 → 186 | 99 → 49 | 382 → 165 | 302 → 148 | 230 → 92 |
+| output mirror | 1 → 0 | 210 → 105 | 95 → 52 | 211 → 105 | 212 → 105 | 138 → 71 |
+| trim DACs and trim bias | 0 → 0 | 53 → 52 | 18 → 18 | 53 → 52 | 53 → 52 | 28 → 30 |
+| every device | 866 → 857 | 712 → 601 | 655 → 647 | 671 → 592 | 638 → 584 | 1253 → 1232 |
+
+The follower, clamp and bias give under 2 nA. At -40 and 125 C the npn terms are the same to
+within 1 %, and the MOS terms scale with gm/I (input mirror at B, after: 211 nA at -40 C,
+151 nA at 125 C).
+
+A gain code found at I_FF = 20 uA and 27 C removes a fixed gain error, and leaves what moves
+with I_FF and temperature. Gain error σ at full scale in %, and what the code leaves, before →
+after:
+
+| Term | 10 uA, 27 C | 40 uA, 27 C | 10 uA, -40 C | 40 uA, 125 C |
+|---|---|---|---|---|
+| I_FF copy, untrimmed | 2.83 → 0.90 | 1.76 → 0.57 | 3.25 → 1.03 | 1.46 → 0.48 |
+| I_FF copy, left by the code | 0.56 → 0.18 | 0.53 → 0.16 | 0.97 → 0.31 | 0.83 → 0.26 |
+| i_COMP copy, left by the code | 0 → 0 | 0 → 0 | 0.08 → 0.08 | 0.12 → 0.12 |
+| output mirror, untrimmed | 1.32 → 0.65 | 1.32 → 0.66 | 1.50 → 0.75 | 1.11 → 0.55 |
+| output mirror, left by the code | 0.00 → 0.00 | 0.00 → 0.00 | 0.20 → 0.10 | 0.23 → 0.12 |
+| every device, left by the code | 0.46 → 0.15 | 0.44 → 0.14 | 0.82 → 0.29 | 0.73 → 0.28 |
+
+The I_FF copy at nine times its gate area leaves a third of its residual, as planned, and the
+output mirror at four times leaves half. The i_COMP copy was at nine times already. The budget
+splits only the untrimmed error and the gain residual by group; the trimmed offset residual was
+not run group by group. The whole trimmed residual comes from the trim bench over 40 samples at
+tt (signoff sim trim --samples 40, 2026-12-24), mean + 3σ:
+
+| Figure | before | after |
+|---|---|---|
+| grid error, centre codes, 27 C | 3.71 uA | 3.73 uA |
+| grid error, found codes, 27 C | 0.355 uA | 0.212 uA |
+| grid error, found codes, worse of -40 and 125 C | 0.455 uA | 0.273 uA |
+| THD of the thd row's input, found codes, worst sample | 0.36 % | 0.30 % |
+| samples with every code inside its range | 37 of 40 | 40 of 40 |
+| gain code spread, σ | 27.6 codes | 12.9 codes |
+
+The "before" trim run also had the t32 range of ±8 mV (see t32 range half of the planned one).
+
+No npn instances were added. With one npn a side the trimmed rows are met with 0.05 uA of
+margin at the worse temperature; the npn offsets are proportional to absolute temperature, as
+the trim is, and a second instance a side would halve the range the trims cover but change the
+drawn ota, its extraction and its phase margin. It stays open in the pending list until the
+cells are drawn.
