@@ -8,6 +8,11 @@ iiac 0 iac {iacv}
 iicomp 0 icomp {icompv}
 iiff 0 iff {iffv}
 
+* at ss, -40 c and i_comp = 0 a sweep point may take more than the default 50 newton
+* steps, and a mismatch sample's first point was not found even by source stepping; 1 tohm
+* from every node to ground moves the output by at most 71 pA at ss and solves both
+.option itl2=200 rshunt=1e12
+
 .control
 * i_ac in steps of 0.02 I_FF, so the worst point lies within 1 % of the range
 set wr_singlescale

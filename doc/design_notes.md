@@ -250,6 +250,24 @@ is not a state the part passes through, since at power-up every node starts from
 now runs with `uic`, as the recovery bench does, and completes at the four corners; its supply
 current at ss is 195.9 uA, 6 uA more than before, the trim bias lifts included.
 
+## DC grid sweep stalled at ss and -40 C
+
+The full sign-off of 2026-12-24 (make signoff, 21:48 UTC) ended SIGNOFF FAIL for lunmd: at
+corner ss (3.0 V, -40 C) the dc_grid sweep at I_FF = 40 uA and i_comp = 0 stopped at
+i_ac = 4.8 uA with 'Timestep too small' on a pair device of ota1, so transfer_error and the
+model bench's grid had no value at ss. The same sweep alone stopped at the same point, and
+ran to its end with a step of half the size or with up to 200 newton steps a point
+(.option itl2=200) rather than ngspice's 50; the two gave the same output to within 0.2 pA.
+`signoff sim dc_grid --corner ss` then ran its 40 mismatch samples at ss as well, a run the
+sign-off does not make, and samples 2 and 4 stopped at the first point of the same sweep,
+after gmin stepping, source stepping and the transient operating point had all failed. With
+i_comp = 0 the icomp diode, its cascodes and the gain DAC's units carry no current, and cold
+at ss their nodes are held by little more than gmin. rshunt = 1e12, 1 TOhm from every node
+to ground, solved both samples' full grids, and on the nominal ss grid it moved the output by
+at most 71 pA against itl2 = 200 alone (ngspice runs of the signoff sim decks, 2026-12-25).
+dc_grid.sp now sets both, which the model bench takes with the deck; the trim bench already
+ran with rshunt = 1e12.
+
 ## Cycle bench drove iac below zero and through the fixture's 50 MOhm
 
 The cycle bench took the fixture, so the bench's 50 MOhm sat beside the sense resistor at iac,
