@@ -44,6 +44,9 @@ MODEL_SOURCES = {"model": "model against extracted core", "cycle": "model"}
 # figures of the model bench that come from its block fits, not from the model itself
 FIT_SOURCES = {"ib_cancel": "input mirror schematic, fitted by the model bench"}
 
+# benches that simulate a cell alone, without the ota
+CELL_SOURCES = {"trim_step": "trim DAC cells alone, schematic"}
+
 # gds layer, datatype, name and fill colour of the kit's layer properties
 LAYERS = [
     (31, 0, "NWell", "#268c6b"),
@@ -278,6 +281,8 @@ def source(row, entries, path, extracted):
         return FIT_SOURCES[row.name]
     if row.bench in MODEL_SOURCES:
         return MODEL_SOURCES[row.bench]
+    if row.bench in CELL_SOURCES:
+        return CELL_SOURCES[row.bench]
     if not entries:
         return ""
     netlists = {entry.netlist for entry in entries}

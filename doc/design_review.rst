@@ -213,8 +213,11 @@ is not built yet, so for the findings on it the fix is the plan and the case is 
      - The committed datasheet carried a FAIL verdict from an earlier run, while CI
        regenerates it with PASS, and the README did not say which of the two it is.
      - minor
-     - Not done yet. The committed datasheet still names a sign-off run with a FAIL verdict.
-     - not covered yet
+     - doc/datasheet.md is generated from make signoff of 2026-12-25, whose two runs end in
+       SIGNOFF PASS, and names that run in its first line and under each table; the README's
+       Results name the same run. The first full run after the re-sizing, of 2026-12-24,
+       ended SIGNOFF FAIL at ss (design notes, DC grid sweep stalled at ss and -40 C).
+     - make datasheet, which reads the verdict from each run's report
    * - R22
      - A MOS copy's error is dV_T gm/I, and gm/I moves with the current and the temperature.
        The 40 by 1 um I_FF copy has gm/I of 18.0, 14.6 and 11.5 /V at 10, 20 and 40 uA (tt), so
