@@ -18,15 +18,15 @@ setup:
 	@command -v tclsh >/dev/null || (apt-get update -q && apt-get install -y -q tcl)
 	@command -v magic >/dev/null || (apt-get update -q && apt-get install -y -q magic)
 
-sim: setup
+sim: setup extracted
 	@corner=$$(tclsh scripts/corner.tcl $(LIMITS) $(CORNER) "$(TEMP)") || exit 1; \
 	for bench in $(SIM_BENCHES); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done
 
-mc: setup
+mc: setup extracted
 	signoff sim $(CONFIG) offset --corner tt --samples 40
 
 # trim search over the 40 samples of the trimmed rows, then their mean, sigma and range
-trim: setup
+trim: setup extracted
 	signoff sim $(CONFIG) trim --corner tt --samples 40 -j $$(nproc) --out build/trim
 	$(PYTHON) benches/trim.py --summary build/trim/spec/trim --samples 40
 
