@@ -39,13 +39,12 @@ CYCLE_FOLDER = "tt_iff_10u"
 SPECTRUM_FLOOR_DB = -140.0
 CONFIGS = {"limits": "lunmd.limits.toml", "lunmd": "lunmd.toml", "ota": "ota.toml"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-MODEL_SOURCES = {"model": "model against extracted core", "cycle": "model"}
+# benches whose figures do not come from the whole circuit with the extracted ota
+BENCH_SOURCES = {"model": "model against extracted core", "cycle": "model",
+                 "trim_step": "trim DAC cells alone, schematic"}
 
 # figures of the model bench that come from its block fits, not from the model itself
 FIT_SOURCES = {"ib_cancel": "input mirror schematic, fitted by the model bench"}
-
-# benches that simulate a cell alone, without the ota
-CELL_SOURCES = {"trim_step": "trim DAC cells alone, schematic"}
 
 # gds layer, datatype, name and fill colour of the kit's layer properties
 LAYERS = [
@@ -279,10 +278,8 @@ def status(row, figure):
 def source(row, entries, path, extracted):
     if row.name in FIT_SOURCES:
         return FIT_SOURCES[row.name]
-    if row.bench in MODEL_SOURCES:
-        return MODEL_SOURCES[row.bench]
-    if row.bench in CELL_SOURCES:
-        return CELL_SOURCES[row.bench]
+    if row.bench in BENCH_SOURCES:
+        return BENCH_SOURCES[row.bench]
     if not entries:
         return ""
     netlists = {entry.netlist for entry in entries}
