@@ -207,6 +207,7 @@ The following items of signoff/pending are not met or not built yet.
 | transfer_error_mismatch | stretch row, gates nothing: 3.74 uA (mean + 3 sigma of 40 samples at tt, make signoff of 2026-12-25) against 0.32 uA, untrimmed with every trim code at its centre; the npn13G2 area mismatch, 10 % sigma an instance at any size, sets it, and n instances a side would divide it by about the square root of n, so no sizing closes it; the part meets 0.32 uA trimmed, in the rows transfer_error_trimmed (0.21 uA) and transfer_error_trimmed_temp (0.27 uA) of the same run |
 | npn_instances | not built: more npn instances a side, which the trim plan asks for where the bandwidth and phase margin rows keep their margin; the trimmed rows are met with one a side, and a second would change the drawn ota, so it waits for the drawing of every cell |
 | line_input | not built: the low-voltage line input cell that the plan puts ahead of xo, with its row iac_pin_v (at most 0.8 V, every corner, 0 to 1.5 I_FF) and the growth of Cc that it needs |
+| leaf_cell_layouts | not built: only the ota is drawn; bias, input_mirror, follower, clamp, output_mirror, trim_bias, offset_dac and gain_dac are schematics with estimated wire loads, and drawing and extracting them is the work of the issue on every leaf cell drawn |
 
 ## Plots
 
