@@ -17,7 +17,8 @@ iiff 0 iff {iffv}
 
 .control
 set wr_singlescale
-tran 5u 40m 0 5u
+* a 2 us step leaves a few samples in the shortest dead zone, about 7 us at 265 V
+tran 2u 40m 0 2u
 let iac_a = i(vsense)
 let iout = i(vout)
 wrdata cycle.txt iac_a iout

@@ -17,6 +17,7 @@ DRIFT_SLACK = 0.5
 POINTS_PER_PERIOD = 1024
 MIN_SAMPLES_PER_PERIOD = 40
 HIGHEST_HARMONIC = 20
+DEAD_LEVEL = 1e-12
 OFFSET_CODES = 128
 GAIN_CODES = 256
 GAIN_CENTRE = 128
@@ -161,6 +162,50 @@ def cycle_distortion(time, iout, frequency=50.0, periods=2):
     """THD of the output with alternate half-cycles inverted, the line current it commands"""
     line_sign = np.where(np.sin(2 * np.pi * frequency * np.asarray(time)) >= 0, 1.0, -1.0)
     return harmonic_distortion(time, iout * line_sign, frequency, periods)
+
+
+def zone_edge(time_live, iac_live, time_far, iac_far, time_dead):
+    if iac_far > iac_live:
+        edge = time_live - iac_live * (time_far - time_live) / (iac_far - iac_live)
+    else:
+        edge = time_live
+    return min(max(edge, min(time_live, time_dead)), max(time_live, time_dead))
+
+
+# i_ac leaves zero with a kink, so each edge is extrapolated from the two samples on its live
+# side rather than interpolated across the kink. A zone cut by the record's ends is left out.
+def dead_zone(time, iac, frequency=50.0):
+    """longest time around a line zero crossing with i_ac at zero"""
+    time = np.asarray(time, dtype=float)
+    iac = np.asarray(iac, dtype=float)
+    require_points(time, 4, "time")
+    require_increasing(time, "time")
+    half = 0.5 / frequency
+    dead = iac <= DEAD_LEVEL
+
+    widths = []
+    for crossing in half * np.arange(np.ceil(time[0] / half), np.floor(time[-1] / half) + 1):
+        after = min(np.searchsorted(time, crossing), time.size - 1)
+        inside = [index for index in (after - 1, after) if index >= 0 and dead[index]]
+        if not inside:
+            widths.append(0.0)
+            continue
+        first = last = inside[0]
+        while first > 0 and dead[first - 1]:
+            first -= 1
+        while last < time.size - 1 and dead[last + 1]:
+            last += 1
+        if first < 2 or last > time.size - 3:
+            continue
+        start = zone_edge(time[first - 1], iac[first - 1], time[first - 2], iac[first - 2],
+                          time[first])
+        stop = zone_edge(time[last + 1], iac[last + 1], time[last + 2], iac[last + 2],
+                         time[last])
+        widths.append(stop - start)
+
+    if not widths:
+        raise MeasureError(f"no whole zero crossing of a {frequency:g} Hz line in the record")
+    return {"dead_zone_us": max(widths) * MICRO}
 
 
 # small-signal

@@ -22,6 +22,9 @@ iibias 0 ibias 10u
 .include benches/source_impedance.spice
 .include benches/iac_source.spice
 
+* at ss and -40 C one operating point was lost once the line input was in, as in dc_grid
+.option rshunt=1e12
+
 .control
 * I_FF 10 to 40 uA and i_comp 0 to 20 uA, i_ac at 0.4 I_FF
 let worst = 0

@@ -6,9 +6,10 @@
 xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
 xin iffm ibm icompm tail1 tail2 tail3 vcasm 0 input_mirror
 xgain icompm tail2 gain_0 gain_1 gain_2 gain_3 gain_4 gain_5 gain_6 gain_7 vcasm vdd 0 gain_dac
-xota1 ref1 xbi iac tail1o vcasn vcasp vdd 0 ota
-xfol iac xb vbn vbp vcasm vcasf vdd 0 follower
-xclamp iac xbi vclamp vcasn vcasf vbn vbp vdd 0 clamp
+xline iac xo vcasm vcasp vbp vdd 0 line_input
+xota1 ref1 xbi xo tail1o vcasn vcasp vdd 0 ota
+xfol xo xb vbn vbp vcasm vcasf vdd 0 follower
+xclamp xo xbi vclamp vcasn vcasf vbn vbp vdd 0 clamp
 xota2 ref2 xbi s tail2o vcasn vcasp vdd 0 ota
 xota3 xbi ref3 s tail3o vcasn vcasp vdd 0 ota
 xout s out vcasp vbn vcasm vdd 0 output_mirror
@@ -17,7 +18,7 @@ xt21 vref ref2 ref1 vpt t21_0 t21_1 t21_2 t21_3 t21_4 t21_5 t21_6 vdd 0 offset_d
 xt32 vref ref3 dump32 vpt t32_0 t32_1 t32_2 t32_3 t32_4 t32_5 t32_6 vdd 0 offset_dac rl=30.6u
 .include benches/trim_code.spice
 
-xwxo iac 0 cparasitic c=30f
+xwxo xo 0 cparasitic c=30f
 xwxb xbi 0 cparasitic c=40f
 xwvref vref 0 cparasitic c=40f
 xws s 0 cparasitic c=30f

@@ -26,6 +26,8 @@ setscale reference
 wrdata recovery_ref.txt ideal
 
 set wr_singlescale
+save i(vout) v(xdut.xb) v(xdut.vref) v(xdut.xo)
+save @n.xdut.xline.xpoc.nsg13_hv_pmos[ids] @n.xdut.xline.xnsc.nsg13_hv_nmos[ids]
 * with the extracted ota a 50 ns step limit stopped at the overload edge at tt (timestep too small)
 tran 20n 180u 0 20n
 * output over the last 20 us of the overload, and how far the clamp lets xb rise
@@ -34,6 +36,15 @@ let clip_ua = clip_a*1e6
 print clip_ua
 let xb_over_vref_mv = 1000*(v(xdut.xb) - v(xdut.vref))
 meas tran xb_peak_mv max xb_over_vref_mv from=20u to=120u
+
+* what the line input pushes into xo at the overload's xo level, in % of i_ac, its output
+* pmos less the sink that takes the standing current back off
+let line_out = @n.xdut.xline.xpoc.nsg13_hv_pmos[ids] - @n.xdut.xline.xnsc.nsg13_hv_nmos[ids]
+meas tran line_out_a avg line_out from=100u to=120u
+let line_push_pct = 100*line_out_a/60u
+print line_push_pct
+meas tran xo_peak_v max v(xdut.xo) from=20u to=120u
+print xo_peak_v
 let iout = i(vout)
 wrdata recovery.txt iout
 .endc

@@ -27,8 +27,10 @@ setscale reference
 wrdata recovery_ref.txt ideal
 
 * uic, so the run starts from every node at zero and not from the dc operating point
+* steps of at most 20 ns: with 50 ns the bias ramp at 6 us, where the line input's cascode
+* gate comes up and the pin falls from about 1.3 V, stopped on a timestep too small at tt
 set wr_singlescale
-tran 20n 220u 0 50n uic
+tran 20n 220u 0 20n uic
 let iout = i(vout)
 wrdata recovery.txt iout
 .endc

@@ -46,7 +46,9 @@ THD_COMP = 10e-6
 THD_FREQUENCY = 10e3
 SWEEP_STEP = 0.1e-6
 MATCH_TOLERANCE = 1e-8
-RAMP_STEP = 4e-6
+# ramps of 2 uA at most: with 4 uA the -40 C grid of one sample stopped at the ramp from
+# i_comp = 0 at I_FF = 40 uA to the next condition
+RAMP_STEP = 2e-6
 
 
 class SearchError(Exception):
@@ -354,12 +356,21 @@ class Bench:
 
         # a 1 TOhm shunt on every node, 3 pA at most, lets the operating point converge at
         # -40 C with i_comp at zero, where many devices are off, on some samples
-        control = [".option rshunt=1e12", ".control", "set wr_singlescale"]
+        options = ".option rshunt=1e12"
+        body = [".control", "set wr_singlescale"]
         for job in jobs:
-            control += job
-        control += [".endc", ".end"]
+            body += job
+        body += [".endc", ".end"]
         title = f"lunmd trim search, {label} at {temperature:g} C"
-        spice.ngspice(folder, spice.deck(title, includes, "\n".join(control)))
+        try:
+            spice.ngspice(folder, spice.deck(title, includes, "\n".join([options] + body)))
+        except spice.RunError as error:
+            # a sweep point at -40 C may need more than the default 50 newton steps, as in
+            # dc_grid; 200 on every run doubled the bench's time, so only a failed run repeats
+            print(f"benches/trim.py: {label} run again with itl2=200 after: {error}",
+                  file=sys.stderr)
+            options += " itl2=200"
+            spice.ngspice(folder, spice.deck(title, includes, "\n".join([options] + body)))
         return folder
 
     def search_outputs(self, code_sets):
@@ -377,7 +388,10 @@ def trim_sample(bench):
     figures = {name + "_code": code for name, code in zip(CODE_NAMES, codes)}
     figures["in_range"] = int(codes_in_range(codes))
 
-    route = Route().add("grid", grid_points(GRID_STEP)).add("sweep", sweep_points())
+    # the sweep starts again from the grid's first point, whose operating point is found from
+    # scratch; a fresh one at the grid's last point failed on a sample with the line input
+    grid = grid_points(GRID_STEP)
+    route = Route().add("grid", grid).add("lead", grid[:1]).add("sweep", sweep_points())
     jobs = [route.job(CENTRE, "grid", "grid_centre.txt"),
             route.job(codes, "grid", "grid_trimmed.txt"),
             route.job(CENTRE, "sweep", "sweep_centre.txt"),

@@ -18,6 +18,8 @@ xnsc xb vcasm sn vss sg13_hv_nmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
 xwcf cf vss cparasitic c=5f
 
 * dominant pole of the ota1 loop
-xcc xo vss cap_cmim w=33u l=33u
+* 2.10 pF: 1.64 pF for the loop, and 0.46 pF for the bench's 0.5 pF that moved from xo to the
+* line input's pin, so the xo capacitance and the phase margin keep their signed-off values
+xcc xo vss cap_cmim w=37.35u l=37.35u
 
 .ends follower

@@ -1,7 +1,7 @@
 * lunmd: the multiplier-divider, three ota cells around the follower
 
-* the i_ac port is the ota1 output node xo
-.subckt lunmd xo icomp iff ib ibias iptat out vdd vss
+* the i_ac port is the low-voltage pin of the line input, which pushes i_ac into xo
+.subckt lunmd iac icomp iff ib ibias iptat out vdd vss
 + t21_0 t21_1 t21_2 t21_3 t21_4 t21_5 t21_6
 + t32_0 t32_1 t32_2 t32_3 t32_4 t32_5 t32_6
 + gain_0 gain_1 gain_2 gain_3 gain_4 gain_5 gain_6 gain_7
@@ -9,6 +9,9 @@
 xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd vss bias
 xin iff ib icomp tail1 tail2 tail3 vcasm vss input_mirror
 xgain icomp tail2 gain_0 gain_1 gain_2 gain_3 gain_4 gain_5 gain_6 gain_7 vcasm vdd vss gain_dac
+
+* i_ac from the low-voltage pin into ota1's output xo
+xline iac xo vcasm vcasp vbp vdd vss line_input
 
 * ota1 and the follower form the grounded resistor that absorbs i_ac
 xota1 ref1 xb xo tail1 vcasn vcasp vdd vss ota

@@ -36,6 +36,12 @@ TRANSFER_LIMIT = 0.32e-6
 TRANSFER_COMP = 20e-6
 LOOP_FOLDER = "tt_iff_40u"
 CYCLE_FOLDER = "tt_iff_10u"
+TYPICAL_CORNER = "tt"
+# the iac_pin testbench prints one pin_zero_v and one pin_peak_v for each I_FF, in this order
+PIN_FEEDS = (10e-6, 40e-6)
+LINE_VOLTAGES = (85.0, 265.0)
+LINE_FREQUENCY = 50.0
+LINE_PEAK_SHARE = 0.75
 SPECTRUM_FLOOR_DB = -140.0
 CONFIGS = {"limits": "lunmd.limits.toml", "lunmd": "lunmd.toml", "ota": "ota.toml"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -66,8 +72,9 @@ anything is written, and a missing or unreadable input stops the run with a mess
 the file. The worst figure of each row must agree with the run's report.json.
 
 A [[spec]] row with no line in values.csv is shown as "no figure" in the tables, with a
-warning on stderr. The plots of the model and cycle run folders are required, unless --allow-missing-model is given. Then a
-missing folder is stated in the datasheet in place of its plot, with a warning.
+warning on stderr. The model and cycle run folders are required, unless --allow-missing-model
+is given. Then a missing folder is stated in the datasheet in place of its plot or figures,
+with a warning.
 """
 
 
@@ -572,7 +579,7 @@ def plot_cycle(run, allow):
     axes.legend(fontsize=8)
     caption = (f"i_AC and I_OUT over two periods of a rectified {line:g} V rms, 50 Hz line on the "
                "model, I_FF = 10 uA, i_COMP = 10 uA, corner tt. The output is zero while the line is "
-               f"below the xo level. Source: {shown(path)}, {describe(run)}.")
+               f"below the iac pin voltage. Source: {shown(path)}, {describe(run)}.")
     return Plot("cycle", "Line cycle", caption, render(figure))
 
 
@@ -699,7 +706,7 @@ def corner_rows(found):
 PORTS = [
     ("vdd", "supply", "3.0 to 3.6 V"),
     ("vss", "ground, substrate", "0 V"),
-    ("iac (xo inside)", "current in", "0 to 0.8 I_FF"),
+    ("iac", "current in, low-voltage pin", "0 to 0.8 I_FF"),
     ("icomp", "current in", "0 to 20 uA"),
     ("iff", "current in", "10 to 40 uA"),
     ("ib", "current in", "2.5 uA"),
@@ -714,9 +721,10 @@ PORTS = [
 DESCRIPTION = """\
 lunmd is the current-mode multiplier-divider of a boost power-factor-correction controller,
 made on IHP SG13G2. It delivers the inductor-current reference I_OUT = i_AC · i_COMP / I_FF.
-Three identical npn13G2 OTAs form a ratio of transconductances. OTA1, whose tail is I_FF,
-holds xo with an npn emitter follower and absorbs i_AC there, so its input voltage grows with
-atanh(i_AC / I_FF). OTA2 (tail I_B + i_COMP) and OTA3 (tail I_B, inputs crossed) share that
+Three identical npn13G2 OTAs form a ratio of transconductances. A line input cell takes i_AC
+at the low-voltage pin iac and pushes it into xo, the output node of OTA1. OTA1, whose tail is
+I_FF, holds xo with an npn emitter follower and absorbs i_AC there, so its input voltage grows
+with atanh(i_AC / I_FF). OTA2 (tail I_B + i_COMP) and OTA3 (tail I_B, inputs crossed) share that
 input voltage, and the difference of their outputs is i_AC · i_COMP / I_FF with I_B cancelled.
 A pmos cascode mirror sources this current into the load.
 
@@ -734,20 +742,205 @@ schematic because the top level is a schematic."""
 
 
 IAC_TEXT = """\
-The iac pin is OTA1's node xo. It sits one V_BE above xb, so its level follows vref, the
-npn V_BE and 2V_T·atanh(i_AC / I_FF). The table gives it at i_AC = 10 uA and I_FF = 20 uA,
-at 27 C and over -40 to 125 C at each corner's process and supply, with the slope of a
-straight-line fit over that range."""
+i_AC enters the iac pin through an nmos diode (300 by 1.35 um). A cascoded nmos copy of the
+diode draws i_AC from a pmos mirror, and the mirror's cascoded copy pushes it into xo. Both
+nmos cascodes are biased one V_GS of a wide nmos above the pin, so the diode and its copy sit
+at the same V_DS. A 2 uA standing current from a pmos source enters the pin through the wide
+nmos and flows round both mirrors with i_AC. It holds the diode's gm up at a low i_AC, where
+the bandwidth row is judged, and a matched source with a 1:1 nmos mirror takes it back off at
+xo. The pin voltage V_iac is the V_GS of the diode at i_AC + 2 uA, and it falls as the
+temperature rises.
+
+The testbenches drive iac through the fixture's 50 MOhm and 0.5 pF to ground, and the cycle
+testbench through its line resistor alone. In the table, Typ is the tt corner at 27 C, and Min
+and Max are taken over the four corners. The drift testbench sweeps -40 to 125 C at each
+corner's process and supply, and the temperature coefficient is the slope of a straight-line
+fit over that sweep. The iac_pin testbench sweeps i_AC from 0 to 1.5 I_FF at i_COMP = 10 uA and
+at each corner's own temperature."""
+
+COMPLIANCE_TEXT = """\
+The output compliance is read in the overload testbench at every corner. During the last 20 us
+of a 1.5 I_FF step at I_FF = 40 uA, xo sits at its highest level, and the line input's output
+pmos less the sink that takes the standing current back off gives the current that reaches
+xo, in % of i_AC. The line_push row holds it at 99 % or more."""
+
+
+def overload_levels(run, names):
+    levels = {}
+    for name in names:
+        path = run.folder / "spec" / "overload" / name / "run.log"
+        found = log_values(path)
+        level = {}
+        for key in ("line_push_pct", "xo_peak_v"):
+            values = found.get(key, [])
+            if len(values) != 1 or not math.isfinite(values[0]):
+                raise DatasheetError(f"{path}: {len(values)} finite lines of {key}, expected one")
+            level[key] = values[0]
+        levels[name] = level
+    return levels
+
 
 LINE_TEXT = """\
-When i_AC is taken from the rectified line through a sense resistor R, the current is
-(v_line - V_iac) / R. It is short by V_iac / R at every point of the cycle, and no current
-flows while the line is below V_iac, so the output is zero for a short time at each zero
-crossing. The resistor is sized for 0.75 I_FF at the line peak. At 85 V rms the pin level is
-about 1.7 % of the peak, and the resulting step and dead zone give the THD of the cycle_thd
-row. The application can return a current of V_iac / R into iac to remove the offset part,
-and at high line the error falls with V_iac / V_peak. A low-voltage line input that removes
-both is planned and is not part of this block yet."""
+When i_AC is taken from the rectified line through a resistor R, the current is
+(v_line - V_iac) / R. R is sized for 0.75 I_FF at the line peak, R = √2 · V_line / (0.75 I_FF),
+and the current then falls short of v_line / R by V_iac / R. While the line is below the pin
+voltage at no input, no current flows into the pin, so the output is zero for
+t = asin(V_iac / (√2 · V_line)) / (2π · 50 Hz) on each side of every zero crossing of a 50 Hz
+line. The table gives R and t at 85 and 265 V rms for both ends of the I_FF range, with V_iac
+at no input from the iac_pin testbench.
+
+Near the zero crossing a plain resistor reverses the current, down to -V_iac / R, and the pin
+sources it from its standing current. With R below 50 MOhm this is more than any testbench
+applies. The fixture's 50 MOhm draws V_iac / 50 MOhm from the pin at i_AC = 0, and the cycle
+testbench's line source conducts forward only."""
+
+CYCLE_TEXT = """\
+The cycle testbench runs the model from a rectified 50 Hz line through R sized as above, at
+i_COMP = 10 uA. It gives the THD of the output, which the cycle_thd row judges, and the width
+of the dead zone, both sides of a zero crossing together. The last column is 2t from the pin
+voltage at no input at the same corner and I_FF, for comparison."""
+
+
+def log_values(path):
+    values = {}
+    for line in read_text(path).splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            continue
+        values.setdefault(match[1].lower(), []).append(value)
+    return values
+
+
+def drift_levels(run, names):
+    levels = {}
+    for name in names:
+        path = run.folder / "spec" / "drift" / name / "drift.txt"
+        temperature, _, viac = read_columns(path, 3).T
+        levels[name] = measured(path, measure.iac_level, temperature, viac)
+    return levels
+
+
+def pin_levels(run, names):
+    levels = {}
+    for name in names:
+        path = run.folder / "spec" / "iac_pin" / name / "run.log"
+        found = log_values(path)
+        level = {}
+        for key in ("pin_zero_v", "pin_peak_v"):
+            values = found.get(key, [])
+            if len(values) != len(PIN_FEEDS):
+                raise DatasheetError(f"{path}: {len(values)} lines of {key}, expected "
+                                     f"{len(PIN_FEEDS)}, one for each I_FF")
+            if not all(map(math.isfinite, values)):
+                raise DatasheetError(f"{path}: {key} holds nan or inf")
+            level[key] = values
+        levels[name] = level
+    return levels
+
+
+def spread_row(parameter, conditions, levels, typical, unit, digits):
+    values = list(levels.values())
+    return (parameter, conditions, f"{min(values):.{digits}f}", f"{levels[typical]:.{digits}f}",
+            f"{max(values):.{digits}f}", unit)
+
+
+def iac_rows(drift, pins, overload):
+    typical = TYPICAL_CORNER
+    sweep = "i_AC = 10 uA, I_FF = 20 uA, -40 to 125 C"
+    rows = [("Pin voltage V_iac", sweep,
+             f"{min(level['iac_v_low'] for level in drift.values()):.3f}",
+             f"{drift[typical]['iac_v']:.3f}",
+             f"{max(level['iac_v_high'] for level in drift.values()):.3f}", "V"),
+            spread_row("Temperature coefficient of V_iac", sweep,
+                       {name: level["iac_tc_mv_k"] for name, level in drift.items()},
+                       typical, "mV/K", 2)]
+    for key, parameter, conditions in (
+            ("pin_zero_v", "V_iac at no input", "i_AC = 0"),
+            ("pin_peak_v", "Highest V_iac", "i_AC 0 to 1.5 I_FF")):
+        for index, feed in enumerate(PIN_FEEDS):
+            rows.append(spread_row(parameter, f"{conditions}, I_FF = {feed * MICRO:g} uA",
+                                   {name: level[key][index] for name, level in pins.items()},
+                                   typical, "V", 3))
+    overload_step = "i_AC = 1.5 I_FF, I_FF = 40 uA, last 20 us of the step"
+    rows.append(spread_row("xo during the overload", overload_step,
+                           {name: level["xo_peak_v"] for name, level in overload.items()},
+                           typical, "V", 3))
+    rows.append(spread_row("Current the line input pushes into xo there", overload_step,
+                           {name: level["line_push_pct"] for name, level in overload.items()},
+                           typical, "% of i_AC", 2))
+    return rows
+
+
+def line_resistor(line, feed):
+    return math.sqrt(2) * line / (LINE_PEAK_SHARE * feed)
+
+
+def dead_time(pin, line, frequency=LINE_FREQUENCY):
+    peak = math.sqrt(2) * line
+    if not 0 <= pin < peak:
+        raise DatasheetError(f"pin voltage {pin:g} V is outside 0 to the line peak {peak:g} V")
+    return math.asin(pin / peak) / (2 * math.pi * frequency)
+
+
+def line_rows(pins):
+    rows = []
+    for line in LINE_VOLTAGES:
+        for index, feed in enumerate(PIN_FEEDS):
+            times = {name: dead_time(level["pin_zero_v"][index], line) * MICRO
+                     for name, level in pins.items()}
+            rows.append((f"{line:g}", f"{feed * MICRO:g}",
+                         f"{line_resistor(line, feed) / 1e6:.2f}",
+                         f"{times[TYPICAL_CORNER]:.1f}",
+                         f"{min(times.values()):.1f} to {max(times.values()):.1f}"))
+    return rows
+
+
+def cycle_line(path):
+    found = re.search(r"\bline=([0-9.eE+-]+)", read_text(path))
+    if not found:
+        raise DatasheetError(f"{path}: no line voltage")
+    return float(found.group(1))
+
+
+def cycle_figure(figures, key, path, absent):
+    values = figures.get(key)
+    if not values:
+        warn(f"{path} gives no {key}")
+        absent[key] = absent.get(key, 0) + 1
+        return "no figure"
+    if not math.isfinite(values[-1]):
+        raise DatasheetError(f"{path}: {key} holds nan or inf")
+    return values[-1]
+
+
+def cycle_rows(run, names, pins, allow):
+    rows, absent = [], {}
+    for name in names:
+        for index, feed in enumerate(PIN_FEEDS):
+            folder = run.folder / "spec" / "cycle" / f"{name}_iff_{feed * MICRO:g}u"
+            path = folder / "command.log"
+            if not path.exists():
+                if not allow:
+                    raise DatasheetError(f"{path}: file not found (the cycle bench has not run, "
+                                         "give --allow-missing-model to write the datasheet "
+                                         "without it)")
+                warn(f"{path} not found, its line of the cycle table reads not run")
+                rows.append((name, f"{feed * MICRO:g}", *["not run"] * 4))
+                continue
+            figures = log_values(path)
+            line = cycle_line(folder / "cycle_conditions.spice")
+            thd = cycle_figure(figures, "thd_pct", path, absent)
+            dead = cycle_figure(figures, "dead_zone_us", path, absent)
+            computed = 2 * dead_time(pins[name]["pin_zero_v"][index], line) * MICRO
+            rows.append((name, f"{feed * MICRO:g}", f"{line:g}",
+                         thd if isinstance(thd, str) else f"{thd:.3f}",
+                         dead if isinstance(dead, str) else f"{dead:.1f}", f"{computed:.1f}"))
+    return rows, absent
+
 
 TRIM_TEXT = """\
 The npn13G2 area mismatch gives each OTA an input offset that is proportional to absolute
@@ -765,18 +958,6 @@ The codes are found once at 27 C and typical supply from static points whose out
 above zero, and are then held. The trim testbench does this for each mismatch sample and then
 reads the grid error at 27, -40 and 125 C and the THD of the thd row's input, quasi-static from
 a DC sweep over the sine's range, with the centre codes and with the found codes."""
-
-
-def iac_rows(run, names):
-    rows = []
-    for name in names:
-        path = run.folder / "spec" / "drift" / name / "drift.txt"
-        temperature, _, viac = read_columns(path, 3).T
-        level = measured(path, measure.iac_level, temperature, viac)
-        rows.append((name, f"{level['iac_v']:.3f}",
-                     f"{level['iac_v_low']:.3f} to {level['iac_v_high']:.3f}",
-                     f"{level['iac_tc_mv_k']:.2f}"))
-    return rows
 
 
 def powerup_rows(run, config, config_path, names):
@@ -879,13 +1060,34 @@ def datasheet(runs, corner_list, tables, pending, plots, extra):
     for title, intro, rows in tables:
         lines += [f"### {title}", "", intro, "", table(header, figure_rows(rows)), ""]
 
-    iac, powerup, steps, (trim_figures, codes, inside, trim_folder) = extra
+    iac, line_table, (cycle, absent), powerup, steps, trim_tables_found = extra
+    trim_figures, codes, inside, trim_folder = trim_tables_found
     lines += [
         "## iac pin", "", IAC_TEXT, "",
-        table(("Corner", "V_iac at 27 C (V)", "V_iac, -40 to 125 C (V)", "Slope (mV/K)"), iac),
-        "",
-        f"Source: drift.txt of the drift testbench at each corner, {describe(lunmd)}.", "",
+        table(("Parameter", "Conditions", "Min", "Typ", "Max", "Unit"), iac), "",
+        "Sources: drift.txt of the drift testbench and run.log of the iac_pin testbench at each "
+        f"corner, {describe(lunmd)}.", "",
+        COMPLIANCE_TEXT, "",
         "### Driving iac from the line", "", LINE_TEXT, "",
+        table(("Line (V rms)", "I_FF (uA)", "R (MOhm)", "t, Typ (us)", "t, Min to Max (us)"),
+              line_table), "",
+        f"Source: run.log of the iac_pin testbench at each corner, {describe(lunmd)}.", "",
+        CYCLE_TEXT, "",
+    ]
+    if all(row[2] == "not run" for row in cycle):
+        lines += ["The cycle testbench has not run, so its THD and dead zone are missing.", ""]
+    else:
+        header = ("Corner", "I_FF (uA)", "Line (V rms)", "THD (%)",
+                  "Dead zone, cycle testbench (us)", "2t from V_iac at no input (us)")
+        lines += [table(header, cycle), ""]
+        logs = sum(row[2] != "not run" for row in cycle)
+        for key, title in (("thd_pct", "THD"), ("dead_zone_us", "dead zone")):
+            if key in absent:
+                lines += [f"The cycle testbench printed no {title} ({key}) in {absent[key]} of "
+                          f"its {logs} logs in this run, so that figure is missing.", ""]
+        lines += ["Source: command.log and cycle_conditions.spice of the cycle testbench at each "
+                  f"corner, on the model, {describe(lunmd)}.", ""]
+    lines += [
         "## Power-up", "",
         "At power-up the output rises above its final value for a short time before it "
         "settles. The recovery testbench ramps vdd in 2 us with i_AC present from 1 us, and I_FF, "
@@ -964,7 +1166,11 @@ def build(args):
         plot_model(lunmd, args.allow_missing_model),
         plot_layout(Path(args.gds), core),
     ]
-    extra = (iac_rows(lunmd, names),
+    if TYPICAL_CORNER not in names:
+        raise DatasheetError(f"{paths['limits']}: no [[corner]] named {TYPICAL_CORNER}")
+    pins = pin_levels(lunmd, names)
+    extra = (iac_rows(drift_levels(lunmd, names), pins, overload_levels(lunmd, names)), line_rows(pins),
+             cycle_rows(lunmd, names, pins, args.allow_missing_model),
              powerup_rows(lunmd, configs["lunmd"], paths["lunmd"], names),
              step_rows(lunmd, names), trim_tables(lunmd))
     return datasheet((lunmd, core), corner_list, tables, pending, plots, extra), plots

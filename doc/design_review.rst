@@ -7,7 +7,9 @@ with a failing case. A second review of the plan later added the cases R8 and R9
 review of the first transistor-level cut added R10 to R15. R16 onward come from the review of
 the signed-off design (R16 to R21) and of the trim and line input plan (R22 to R26). The table
 keeps each case, its severity, the fix, and the test or run that covers it. The line input cell
-is not built yet, so for the findings on it the fix is the plan and the case is still pending.
+has since been built, and the rows on it give the cell as built. Their design runs are single
+runs of a bench at the corner named (schematic cells, extracted ota), made while the cell was
+designed. No signoff run or make trim has been made with the cell yet.
 
 .. list-table::
    :header-rows: 1
@@ -188,10 +190,11 @@ is not built yet, so for the findings on it the fix is the plan and the case is 
      - The datasheet gives the pin voltage from the drift bench (2.07 V at tt and 27 C, 1.80
        to 2.27 V over the corners from -40 to 125 C at i_ac = 0.5 I_FF, about -1.7 mV/K). The
        README does not give it yet. The line_input cell of the lunmd architecture, section
-       Line input, will take i_ac at a pin held at 0.8 V or below for 0 to 1.5 I_FF at every
-       corner. It is not built yet.
-     - iac_pin_v row not built yet, pending. cycle_thd (0.69 to 1.19 %) and
-       transfer_error_wide stay stretch misses until the line input cell is built.
+       Line input, now takes i_ac at a low-voltage pin (R24 to R26), and the datasheet gives
+       that pin's voltage from the drift and iac_pin benches.
+     - iac_pin_v row, at most 0.8 V for 0 to 1.5 I_FF at every corner. cycle_thd (0.69 to
+       1.19 %) and transfer_error_wide were stretch misses in make signoff of 2026-12-25,
+       before the line input, and the next signoff run judges both with it.
    * - R19
      - At power-up the output reached 17 to 21 uA for under 1 us before it settled, and the
        datasheet did not say so.
@@ -207,8 +210,8 @@ is not built yet, so for the findings on it the fix is the plan and the case is 
      - minor
      - The cycle bench drives iac through the sense resistor alone and a forward-only bridge,
        so i_ac is never negative.
-     - cycle bench. cycle_thd is still a stretch miss (0.69 to 1.19 % against 1 %) and stays
-       pending until the line input cell.
+     - cycle bench. cycle_thd was a stretch miss (0.69 to 1.19 % against 1 %) in make signoff
+       of 2026-12-25, before the line input cell.
    * - R21
      - The committed datasheet carried a FAIL verdict from an earlier run, while CI
        regenerates it with PASS, and the README did not say which of the two it is.
@@ -232,10 +235,15 @@ is not built yet, so for the findings on it the fix is the plan and the case is 
        make budget splits the untrimmed error and the gain error left by the code by device
        group, before and after the re-sizing, as given in the design notes, section Mismatch
        budget and trimmed residual, before and after the re-sizing. The trimmed offset
-       residual is not split by group. Sizing the line input for its change over temperature
-       is part of the line input plan and is not built yet.
+       residual is not split by group. The line input is built and runs in weak inversion.
+       Its pin diode and copy are 200 by 0.9 um, at the W/L that holds the pin below 0.8 V and
+       four times the area of the 100 by 0.45 um minimum, for half its delta V_T. Both nmos
+       cascodes sit one V_GS of a wide nmos above the pin, so the diode and its copy have the
+       same V_DS at every current and corner.
      - transfer_error_trimmed (0.212 uA) and transfer_error_trimmed_temp (0.273 uA against
-       0.32 uA), without a line input. The line input's share is not built yet, pending.
+       0.32 uA) without a line input, make signoff of 2026-12-25. With the line input,
+       transfer_error_trimmed_temp over 40 samples at tt covers its share. make trim has not
+       run on the built cell yet, so that figure is still to come.
    * - R23
      - One 820-point dc_grid run took 292 s on one thread, so 160 grids would take about 97
        minutes on 8 cores.
@@ -251,24 +259,34 @@ is not built yet, so for the findings on it the fix is the plan and the case is 
        20 MHz cannot be reached. A standing current of about 2 uA would reach it, but would
        add about 150 nA sigma at the output (an estimate).
      - minor
-     - Planned for the line input cell. There is no 20 MHz target and no standing current.
-       The ac bench will drive the new pin, and the bandwidth row must hold there with the
-       cell's pole at i_ac = 0.1 I_FF counted.
-     - not built yet, pending
+     - The plan had no standing current. Simulated, the passive diode cell's own pole at
+       i_ac = 1 uA was 1.9 MHz at ff with the 200 by 0.9 um diode, and 2.5 MHz even at the
+       100 by 0.45 um minimum. The device capacitance put it well under the estimate, and the
+       bandwidth row would have failed. A 2 uA standing current from a pmos source on vbp
+       now enters the pin and flows round both mirrors with i_ac, and a matched source with a
+       1:1 nmos mirror takes it back off at xo. The bandwidth at i_ac = 0.1 I_FF is 3.65 MHz
+       at ff and 3.54 MHz at ss_hot in design runs of the ac bench, which drives the new pin.
+       The mismatch of the two sources and of the 1:1 mirror adds an offset to i_ac at xo.
+     - bandwidth row at every corner. The trim rows (transfer_error_trimmed and
+       transfer_error_trimmed_temp over 40 samples at tt) cover the standing current's
+       mismatch, with their figures from the next make trim.
    * - R25
      - With 40 fF at xo in place of the bench's 0.5 pF, the loop bench read 58.0 against 61.4
        degrees at ss, -40 C, I_FF = 40 uA, and 59.5 against 63.4 degrees at tt.
      - minor
-     - Planned for the line input cell. Cc grows by 0.46 pF, so xo keeps its signed-off
-       capacitance when the bench's 0.5 pF moves to the new pin.
-     - not built yet, pending
+     - Cc in the follower cell grew by 0.46 pF, from 33 by 33 um to 37.35 by 37.35 um
+       cap_cmim, so xo keeps its signed-off capacitance with the bench's 0.5 pF on the new
+       pin. The lowest phase margin in design runs of the loop bench is 67.2 degrees (ss,
+       I_FF = 40 uA).
+     - phase_margin row
    * - R26
      - At ss, 3.0 V, -40 C, I_FF = 40 uA and i_ac = 60 uA, xo sits at 2.734 V, 0.27 V below
        vdd, while a 40 by 1 um sg13_hv PMOS needs about 0.29 V of overdrive at 60 uA. A
        cascoded PMOS output would drop out, and the overload rows would no longer reach
        1.5 I_FF.
      - minor
-     - Planned for the line input cell. Its output compliance will be stated, and the overload
-       and recovery rows will drive the new pin. The reversed single-mirror option has no PMOS
-       output.
-     - not built yet, pending
+     - The pmos copy into xo is 80 by 1 um, cascoded on vcasp. In a DC run of the line_input
+       cell alone at ss, 3.0 V and -40 C it pushes 62 uA (1.5 I_FF at I_FF = 40 uA and the
+       2 uA standing current) into xo held at 2.73 V, within 1 %. The lunmd datasheet, section
+       iac pin, states this compliance. The overload and recovery benches drive the new pin.
+     - overload_clip, overload_recovery and recovery rows at every corner

@@ -22,6 +22,7 @@ FOLLOWER_TRACKING = 5e-3
 WORKING_RANGE = (-0.02, 0.1)
 MIRROR_FIT_LOW = 0.5e-6
 MATCH_TOLERANCE = 1e-9
+PIN_TOLERANCE = 10e-3
 
 COLUMNS = {
     "ota.txt": 8,
@@ -29,6 +30,8 @@ COLUMNS = {
     "follower.txt": 5,
     "output_mirror.txt": 5,
     "bias.txt": 5,
+    "line_input.txt": 5,
+    "line_input_temp.txt": 4,
 }
 
 
@@ -98,6 +101,14 @@ def diode_current(voltage, spec, threshold, slope, vt):
 
 def diode_voltage(current, spec, threshold, slope, vt):
     return threshold + 2 * slope * vt * np.log(np.expm1(np.sqrt(current / spec)))
+
+
+def pin_voltage(current, temperature, reference, spec, threshold, slope,
+                threshold_tc, slope_tc, exponent):
+    warming = temperature - reference
+    ratio = (temperature + ZERO_CELSIUS) / (reference + ZERO_CELSIUS)
+    return diode_voltage(current, spec * ratio ** exponent, threshold + threshold_tc * warming,
+                         slope + slope_tc * warming, thermal_voltage(temperature))
 
 
 def pair_share(d, vt2, drop):
@@ -268,6 +279,39 @@ def fit_output_mirror(data, vdd):
     }
 
 
+def fit_line_input(sweep, temperatures, temperature):
+    iac, standing, ixo, port, supply = sweep.T
+    if iac[0] != 0:
+        raise FitError(f"i_ac sweep starts at {iac[0]:.3g} A, not at 0")
+    diode = fit_diode(iac + standing, port, thermal_voltage(temperature))
+    gain, offset = linear_fit([iac, np.ones(iac.size)], ixo)
+
+    # the diode of the corner temperature is held, and only its drift is fitted to the others
+    level_iac, level_temperature, level_standing, level_port = temperatures.T
+    if np.unique(level_temperature).size < 3:
+        raise FitError("pin voltage at fewer than 3 temperatures")
+    fixed = (diode["spec"], diode["vth"], diode["n"])
+
+    def residual(p):
+        return pin_voltage(level_iac + level_standing, level_temperature, temperature, *fixed,
+                           *p) - level_port
+
+    drift = least_squares(residual, [-1e-3, 1e-3, 1.0])
+    worst = np.max(np.abs(residual(drift)))
+    if worst > PIN_TOLERANCE:
+        raise FitError(f"pin voltage fit over temperature misses by {worst * 1e3:.3g} mV")
+
+    parameters = {f"iac_{key}": value for key, value in diode.items()}
+    parameters.update({
+        "fit_temperature": temperature, "iac_standing": standing[0],
+        "iac_vth_tc": drift[0], "iac_n_tc": drift[1], "iac_spec_exponent": drift[2],
+        "line_gain": gain, "line_offset": offset,
+    })
+
+    # the standing current enters the pin from vdd, and the pin diode's copy is drawn from vdd
+    return parameters, supply[0] - ixo[0] - 2 * standing[0]
+
+
 def fit_bias(data, vt):
     ibias, vref, _, port, supply = data.T
     if not ibias[0] <= IBIAS_NOMINAL <= ibias[-1]:
@@ -327,12 +371,19 @@ def fit_blocks(folder, temperature, vdd):
     except FitError as error:
         raise FitError(f"{folder / 'bias.txt'}: {error}") from None
     parameters.update(bias)
+    try:
+        line, line_supply = fit_line_input(read_block(folder, "line_input.txt"),
+                                           read_block(folder, "line_input_temp.txt"), temperature)
+    except FitError as error:
+        raise FitError(f"{folder / 'line_input.txt'}: {error}") from None
+    parameters.update(line)
 
     # each block deck carries its own bias cell, so that is taken off once per block
     follower_supply = np.interp(parameters["follower_vbe"] + parameters["vref"], follower[:, 0],
                                 follower[:, 4])
     mirror_supply = mirror[0, 4]
-    parameters["quiescent_current"] = follower_supply + mirror_supply - bias_supply
+    parameters["quiescent_current"] = (follower_supply + mirror_supply + line_supply
+                                       - 2 * bias_supply)
     return {key: float(value) for key, value in parameters.items()}
 
 

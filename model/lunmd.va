@@ -1,9 +1,22 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module lunmd(xo, icomp, iff, ib, ibias, out, vdd, vss);
-    inout xo, icomp, iff, ib, ibias, out, vdd, vss;
-    electrical xo, icomp, iff, ib, ibias, out, vdd, vss;
+module lunmd(iac, icomp, iff, ib, ibias, out, vdd, vss);
+    inout iac, icomp, iff, ib, ibias, out, vdd, vss;
+    electrical iac, icomp, iff, ib, ibias, out, vdd, vss;
+    electrical xo;
+
+    // line input: the pin diode carries i_ac and the standing current, and its copy enters xo
+    parameter real fit_temperature = 27;
+    parameter real iac_spec = 1e-5 from (0:inf);
+    parameter real iac_vth = 0.6;
+    parameter real iac_n = 1.2 from (0:inf);
+    parameter real iac_vth_tc = 0;
+    parameter real iac_n_tc = 0;
+    parameter real iac_spec_exponent = 0;
+    parameter real iac_standing = 2e-6 from [0:inf);
+    parameter real line_gain = 1;
+    parameter real line_offset = 0;
 
     // input diodes, I = spec ln^2(1 + exp((V - vth) / 2 n V_T))
     parameter real iff_spec = 1e-6 from (0:inf);
@@ -73,6 +86,7 @@ module lunmd(xo, icomp, iff, ib, ibias, out, vdd, vss);
     (* type="instance" *) parameter real gain_error = 0 from (-1:inf);
 
     real vt, scale, offset_scale, offset1, offset2, offset3;
+    real warming, pin_spec, i_pin, i_ac, i_line;
     real i_ff, i_b, i_comp, i_bias;
     real tail1, tail2, tail3;
     real d, share1, share2, share3;
@@ -128,6 +142,14 @@ module lunmd(xo, icomp, iff, ib, ibias, out, vdd, vss);
         i_bias = diode(V(ibias, vss), ibias_spec, ibias_vth, ibias_n, vt);
         scale = i_bias / ibias_nominal;
 
+        // pin diode away from the fit temperature
+        warming = $temperature - (fit_temperature + `P_CELSIUS0);
+        pin_spec = iac_spec * pow($temperature / (fit_temperature + `P_CELSIUS0), iac_spec_exponent);
+        i_pin = diode(V(iac, vss), pin_spec, iac_vth + iac_vth_tc * warming,
+                      iac_n + iac_n_tc * warming, vt);
+        i_ac = i_pin - scale * iac_standing;
+        i_line = line_gain * i_ac + scale * line_offset;
+
         tail1 = tail1_ratio * i_ff + tail1_offset;
         tail2 = tail2_ratio * i_b + (1 + gain_error) * tail2_comp_ratio * i_comp + tail2_offset;
         tail3 = tail3_ratio * i_b + tail3_offset;
@@ -168,11 +190,14 @@ module lunmd(xo, icomp, iff, ib, ibias, out, vdd, vss);
                 + mirror_conductance * V(out, vss);
         i_out = floor_width * softplus(i_out / floor_width);
 
-        supply = scale * quiescent_current
+        supply = scale * quiescent_current + i_pin
                  + xo_gain * (tail1 * (1 - share1) + tail2 * (1 - share2))
                  + s_gain * tail3 * (1 + share3)
                  + floor_width * softplus(drawn / floor_width) + i_out;
 
+        I(vdd, iac) <+ scale * iac_standing;
+        I(iac, vss) <+ i_pin;
+        I(vdd, xo) <+ i_line;
         I(iff, vss) <+ i_ff;
         I(ib, vss) <+ i_b;
         I(icomp, vss) <+ i_comp;

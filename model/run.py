@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import fit  # noqa: E402
 import measure  # noqa: E402
 
-BLOCKS = ["bias", "input_mirror", "ota", "follower", "output_mirror"]
+BLOCKS = ["bias", "input_mirror", "ota", "follower", "output_mirror", "line_input"]
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 TOP_INCLUDE = ".include circuits/lunmd.spice"
 SIMULATION_MINUTES = 20
@@ -116,12 +116,12 @@ def model_wrapper(card):
     return (
         "* lunmd model wrapper, written by model/run.py\n"
         f".include {card}\n"
-        ".subckt lunmd xo icomp iff ib ibias iptat out vdd vss\n"
+        ".subckt lunmd iac icomp iff ib ibias iptat out vdd vss\n"
         "+ t21_0 t21_1 t21_2 t21_3 t21_4 t21_5 t21_6\n"
         "+ t32_0 t32_1 t32_2 t32_3 t32_4 t32_5 t32_6\n"
         "+ gain_0 gain_1 gain_2 gain_3 gain_4 gain_5 gain_6 gain_7\n"
         f"+ {defaults}\n"
-        f"nmodel xo icomp iff ib ibias out vdd vss lunmd_fit {passed}\n"
+        f"nmodel iac icomp iff ib ibias out vdd vss lunmd_fit {passed}\n"
         ".ends lunmd\n")
 
 
@@ -168,10 +168,12 @@ def run_cycle(folder, line):
     ngspice(folder / "cycle", text, compiled)
 
     path = folder / "cycle" / "cycle.txt"
-    time, _, iout = measure.read_columns(path, 3).T
+    time, iac, iout = measure.read_columns(path, 3).T
     (folder / "cycle.txt").write_bytes(path.read_bytes())
-    return measure.measure_file(path, measure.cycle_distortion, time, iout,
-                                LINE_FREQUENCY, CYCLE_PERIODS)
+    figures = measure.measure_file(path, measure.cycle_distortion, time, iout,
+                                   LINE_FREQUENCY, CYCLE_PERIODS)
+    figures.update(measure.measure_file(path, measure.dead_zone, time, iac, LINE_FREQUENCY))
+    return figures
 
 
 def main(argv=None):

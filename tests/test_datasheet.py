@@ -17,6 +17,10 @@ CORNERS = ("tt", "ss", "ff", "ss_hot")
 FEEDS = (40e-6, 20e-6, 10e-6, 5e-6)
 SHARES = ("0", "0.4", "0.8")
 MODEL_ROWS = ("model_agreement", "cycle_thd")
+PIN_ZERO = {"tt": 0.518, "ss": 0.636, "ff": 0.341, "ss_hot": 0.431}
+PIN_RISE = (0.08, 0.145)
+DRIFT_LEVEL = {"tt": (0.585, -1.0e-3), "ss": (0.66, -0.9e-3), "ff": (0.5, -1.2e-3),
+               "ss_hot": (0.66, -0.9e-3)}
 
 
 def row(minimum=None, maximum=None, stretch=False, name="row", unit="uA", bench="bench"):
@@ -187,6 +191,43 @@ def test_grid_curves_split_sweeps():
     assert np.all(np.diff(curves[0][2]) > 0)
 
 
+# line resistor and dead zone
+
+@pytest.mark.parametrize("line, feed, resistance", [
+    (85, 10e-6, 16.0277537e6),
+    (85, 40e-6, 4.00693843e6),
+    (265, 10e-6, 49.9688792e6),
+    (265, 40e-6, 12.4922198e6),
+])
+def test_line_resistor(line, feed, resistance):
+    assert datasheet.line_resistor(line, feed) == pytest.approx(resistance, rel=1e-8)
+
+
+@pytest.mark.parametrize("pin, line, time", [
+    (85 * 2 ** 0.5 / 2, 85, 1 / 600),
+    (0.518, 85, 13.7166263e-6),
+    (0.636, 85, 16.8412897e-6),
+    (0.341, 265, 2.89630100e-6),
+])
+def test_dead_time(pin, line, time):
+    assert datasheet.dead_time(pin, line) == pytest.approx(time, rel=1e-8)
+
+
+def test_dead_time_above_line_peak_fails():
+    with pytest.raises(datasheet.DatasheetError, match="outside 0 to the line peak"):
+        datasheet.dead_time(130.0, 85)
+
+
+def test_log_values(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+                    "pin_zero_v = 5.1794650902e-01\n"
+                    "Stack = 0 bytes.\n"
+                    "note = text\n"
+                    "PIN_ZERO_V = 0.52\n")
+    assert datasheet.log_values(path) == {"pin_zero_v": [0.51794650902, 0.52]}
+
+
 # synthetic runs
 
 def write_columns(path, columns):
@@ -228,15 +269,46 @@ def write_gds(path):
     layout.write(str(path))
 
 
+def write_pin_log(path, zero):
+    lines = ["Circuit: * run at corner", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    for rise in PIN_RISE:
+        lines += [f"pin_zero_v = {zero:.10e}", f"pin_peak_v = {zero + rise:.10e}"]
+    lines += [f"pin_max_v = {zero + max(PIN_RISE):.10e}", "Stack = 0 bytes."]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_overload_log(path, xo, push):
+    lines = ["Circuit: * run at corner", "clip_ua = 9.97", f"line_push_pct = {push:.10e}",
+             f"xo_peak_v = {xo:.10e}", "Stack = 0 bytes."]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_cycle_logs(spec, dead_zone=True):
+    for corner in CORNERS:
+        for feed in ("10u", "40u"):
+            folder = spec / "cycle" / f"{corner}_iff_{feed}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "cycle_conditions.spice").write_text(f".param line=85.0 iffv={feed}\n")
+            lines = ["thd_pct = 0.5", "fundamental_ua = 7.3", "dc_ua = 1e-9"]
+            if dead_zone:
+                lines.append("dead_zone_us = 27.0")
+            (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
 def write_bench_records(spec):
     temperature = np.linspace(-40, 125, 34)
     time = np.arange(0, 2201) * 1e-7
     iout = np.where(time < 7e-6, 0.0, np.where(time < 7.5e-6, 5.4 * UA, 5 * UA))
     code = np.arange(256)
     for corner in CORNERS:
+        level, slope = DRIFT_LEVEL[corner]
         write_columns(spec / "drift" / corner / "drift.txt",
                       (temperature, np.full(temperature.size, 4 * UA),
-                       2.0 - 1.7e-3 * (temperature - 27)))
+                       level + slope * (temperature - 27)))
+        write_pin_log(spec / "iac_pin" / corner / "run.log", PIN_ZERO[corner])
+        write_overload_log(spec / "overload" / corner / "run.log", 2.5 + PIN_ZERO[corner], 99.8)
         write_columns(spec / "recovery" / corner / "recovery.txt", (time, iout))
         write_columns(spec / "recovery" / corner / "recovery_ref.txt", ([5 * UA], [5 * UA]))
         offset = code[:128]
@@ -268,7 +340,7 @@ def inside(spec):
     return spec["min"] * 2
 
 
-def make_run(base, with_model=True, figures=None):
+def make_run(base, with_model=True, figures=None, dead_zone=True):
     run = base / "lunmd"
     lines = [HEADER]
     for spec in spec_rows():
@@ -294,9 +366,8 @@ def make_run(base, with_model=True, figures=None):
     if with_model:
         time = np.linspace(0, 10e-3, 501)
         iac = 7.5 * UA * np.abs(np.sin(2 * np.pi * 50 * time))
+        write_cycle_logs(spec, dead_zone)
         write_columns(spec / "cycle" / "tt_iff_10u" / "cycle.txt", (time, iac, iac))
-        (spec / "cycle" / "tt_iff_10u" / "cycle_conditions.spice").write_text(
-            ".param line=85.0 iffv=10u\n")
         write_grid(spec / "model" / "tt" / "grid_model" / "dc_grid.txt", 0.04 * UA)
         write_grid(spec / "model" / "tt" / "grid_transistor" / "dc_grid.txt", 0.06 * UA)
 
@@ -310,8 +381,8 @@ def make_run(base, with_model=True, figures=None):
     return run, core, base / "ota.gds"
 
 
-def run_main(capsys, base, *extra, with_model=True, figures=None):
-    run, core, gds = make_run(base, with_model, figures)
+def run_main(capsys, base, *extra, with_model=True, figures=None, dead_zone=True):
+    run, core, gds = make_run(base, with_model, figures, dead_zone)
     code = datasheet.main(["--run", str(run), "--core", str(core), "--gds", str(gds),
                            "--out", str(base / "doc"), *extra])
     out, err = capsys.readouterr()
@@ -348,7 +419,20 @@ def test_smoke(tmp_path, capsys):
         if line.strip():
             assert f"| {line.split()[0]} | " in text
     assert "6.0 by 11.0 um (66 um²)" in text
-    assert "| tt | 2.000 | 1.833 to 2.114 | -1.70 |" in text
+    assert "| iac | current in, low-voltage pin | 0 to 0.8 I_FF |" in text
+    assert ("| Pin voltage V_iac | i_AC = 10 uA, I_FF = 20 uA, -40 to 125 C "
+            "| 0.382 | 0.585 | 0.720 | V |") in text
+    assert "| -1.20 | -1.00 | -0.90 | mV/K |" in text
+    assert "| V_iac at no input | i_AC = 0, I_FF = 40 uA | 0.341 | 0.518 | 0.636 | V |" in text
+    assert ("| Highest V_iac | i_AC 0 to 1.5 I_FF, I_FF = 40 uA "
+            "| 0.486 | 0.663 | 0.781 | V |") in text
+    assert "| Current the line input pushes into xo there |" in text
+    assert "| xo during the overload |" in text
+    assert "| 85 | 10 | 16.03 | 13.7 | 9.0 to 16.8 |" in text
+    assert "| 265 | 40 | 12.49 | 4.4 | 2.9 to 5.4 |" in text
+    assert "| tt | 10 | 85 | 0.500 | 27.0 | 27.4 |" in text
+    assert "| ss | 40 | 85 | 0.500 | 27.0 | 33.7 |" in text
+    assert "that figure is missing" not in text
     assert "| ss_hot | 5.40 | 5.00 |" in text
     assert "| ff | 0.2500 | 0.0977 |" in text
     assert "40 of 40 samples have every code" in text
@@ -374,6 +458,7 @@ def test_missing_model_allowed(tmp_path, capsys):
     assert "| no figure | model against extracted core |" in text
     assert "| stretch, no figure | model |" in text
     assert "No plot, because the cycle bench has not run" in text
+    assert "The cycle testbench has not run, so its THD and dead zone are missing." in text
     assert text.count("![") == 5
     assert "cycle.png" not in out
 
@@ -396,6 +481,8 @@ def test_garbled_model_fails_even_when_allowed(tmp_path, capsys):
     ("lunmd/spec/thd/tt/thd.txt", "thd/tt/thd.txt: file not found"),
     ("lunmd/spec/loop/tt_iff_40u/loop_i_0.4.txt", "loop_i_0.4.txt: file not found"),
     ("ota.gds", "ota.gds: file not found"),
+    ("lunmd/spec/iac_pin/ss/run.log", "iac_pin/ss/run.log: file not found"),
+    ("lunmd/spec/drift/ff/drift.txt", "drift/ff/drift.txt: file not found"),
 ])
 def test_missing_input_fails(tmp_path, capsys, victim, message):
     run, core, gds = make_run(tmp_path)
@@ -416,6 +503,8 @@ def test_missing_input_fails(tmp_path, capsys, victim, message):
     ("ota/report.json", '{"name": "lunmd", "verdict": "PASS", "figures": {}}',
      "report of lunmd, expected ota"),
     ("ota.gds", "not a gds", "ota.gds: cannot read"),
+    ("lunmd/spec/iac_pin/tt/run.log", "pin_zero_v = 0.5\npin_peak_v = 0.6\n",
+     "1 lines of pin_zero_v, expected 2, one for each I_FF"),
 ])
 def test_garbled_input_fails(tmp_path, capsys, victim, text, message):
     run, core, gds = make_run(tmp_path)
@@ -440,3 +529,29 @@ def test_report_figure_without_values_line_fails(tmp_path, capsys):
                               figures={"spec.model_agreement": 0.5})
     assert code == 1
     assert "no line for model_agreement" in err
+
+
+def test_missing_dead_zone_is_stated(tmp_path, capsys):
+    code, out, err = run_main(capsys, tmp_path, dead_zone=False)
+    assert code == 0, err
+    assert "ss_hot_iff_40u/command.log gives no dead_zone_us" in err
+
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "| tt | 10 | 85 | 0.500 | no figure | 27.4 |" in text
+    assert ("The cycle testbench printed no dead zone (dead_zone_us) in 8 of its 8 logs in this "
+            "run, so that figure is missing.") in text
+
+
+def test_missing_cycle_log_fails_by_default(tmp_path, capsys):
+    run, core, gds = make_run(tmp_path)
+    (run / "spec" / "cycle" / "ss_iff_40u" / "command.log").unlink()
+    arguments = ["--run", str(run), "--core", str(core), "--gds", str(gds),
+                 "--out", str(tmp_path / "doc")]
+    assert datasheet.main(arguments) == 1
+    assert "ss_iff_40u/command.log: file not found" in capsys.readouterr().err
+
+    assert datasheet.main(arguments + ["--allow-missing-model"]) == 0
+    assert "ss_iff_40u/command.log not found" in capsys.readouterr().err
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "| ss | 40 | not run | not run | not run | not run |" in text
+    assert "| ss | 10 | 85 | 0.500 | 27.0 | 33.7 |" in text

@@ -30,6 +30,9 @@ DIODES = {"iff": (5e-6, 0.59, 1.16), "ib": (5e-7, 0.55, 1.39), "icomp": (2.5e-6,
 FOLLOWER = {"follower_current": 5.2e-6, "follower_beta": 730.0, "follower_vbe": 0.709,
             "xo_leakage": 3e-12, "clamp_current": 24.5e-6, "clamp_threshold": 0.42,
             "clamp_n": 1.03, "cxo": 1.64e-12}
+LINE = {"iac_spec": 2.9e-5, "iac_vth": 0.59, "iac_n": 1.16, "iac_standing": 1.95e-6,
+        "iac_vth_tc": -4e-4, "iac_n_tc": 2e-3, "iac_spec_exponent": 3.9,
+        "line_gain": 1.0025, "line_offset": 1.5e-9}
 OUTPUT = {"mirror_gain": 0.9996, "mirror_square": 74.0, "mirror_offset": 3.4e-9,
           "mirror_conductance": -9e-9, "diode_vsg": 0.59, "diode_slope": 49.0,
           "standing_current": 1e-6}
@@ -97,6 +100,29 @@ def output_mirror_rows(p=OUTPUT):
     return np.array(rows)
 
 
+def pin_level(current, temperature, p=LINE):
+    return fit.pin_voltage(current + p["iac_standing"], temperature, TEMPERATURE, p["iac_spec"],
+                           p["iac_vth"], p["iac_n"], p["iac_vth_tc"], p["iac_n_tc"],
+                           p["iac_spec_exponent"])
+
+
+def line_input_rows(p=LINE):
+    iac = np.arange(0, 62.01, 0.5) * UA
+    ixo = p["line_gain"] * iac + p["line_offset"]
+    return np.column_stack([iac, np.full(iac.size, p["iac_standing"]), ixo,
+                            pin_level(iac, TEMPERATURE, p), 109e-6 + 2 * iac])
+
+
+def line_input_temperature_rows(p=LINE):
+    rows = []
+    for temperature in (-40.0, 27.0, 125.0):
+        iac = np.arange(0, 62.01, 1) * UA
+        rows.append(np.column_stack([iac, np.full(iac.size, temperature),
+                                     np.full(iac.size, p["iac_standing"]),
+                                     pin_level(iac, temperature, p)]))
+    return np.vstack(rows)
+
+
 def bias_rows():
     ibias = np.arange(5, 15.01, 0.25) * UA
     port = fit.diode_voltage(ibias, *DIODES["ibias"], VT)
@@ -146,6 +172,24 @@ def test_bias_gives_back_vref_and_port():
     close(parameters, {"ibias_spec": spec, "ibias_vth": vth, "ibias_n": slope}, relative=1e-4)
 
 
+def test_line_input_gives_back_pin_and_copy():
+    parameters, supply = fit.fit_line_input(line_input_rows(), line_input_temperature_rows(),
+                                            TEMPERATURE)
+    close(parameters, {key: LINE[key] for key in
+                       ("iac_spec", "iac_vth", "iac_n", "iac_standing", "line_gain", "line_offset")},
+          relative=1e-4, absolute=1e-15)
+    close(parameters, {key: LINE[key] for key in ("iac_vth_tc", "iac_n_tc", "iac_spec_exponent")},
+          relative=1e-3)
+    assert parameters["fit_temperature"] == TEMPERATURE
+    assert supply == pytest.approx(109e-6 - LINE["line_offset"] - 2 * LINE["iac_standing"])
+
+
+def test_line_input_needs_three_temperatures():
+    rows = line_input_temperature_rows()
+    with pytest.raises(fit.FitError, match="3 temperatures"):
+        fit.fit_line_input(line_input_rows(), rows[rows[:, 1] != 125], TEMPERATURE)
+
+
 def write_blocks(folder):
     tables = {
         "ota.txt": ota_rows(),
@@ -153,6 +197,8 @@ def write_blocks(folder):
         "follower.txt": follower_rows(),
         "output_mirror.txt": output_mirror_rows(),
         "bias.txt": bias_rows(),
+        "line_input.txt": line_input_rows(),
+        "line_input_temp.txt": line_input_temperature_rows(),
     }
     for name, rows in tables.items():
         text = "".join(" " + "  ".join(f"{value: .12e}" for value in row) + "\n" for row in rows)
@@ -167,6 +213,7 @@ def test_fit_blocks_reads_every_file(tmp_path):
     found = fit.fit_blocks(tmp_path, TEMPERATURE, VDD)
     close(found, PAIRS, relative=1e-4)
     close(found, MIRRORS, relative=1e-6, absolute=1e-13)
+    close(found, {"line_gain": LINE["line_gain"], "iac_vth": LINE["iac_vth"]}, relative=1e-4)
     assert found["vref"] == pytest.approx(VREF)
     card = fit.model_card(found)
     assert card.startswith(".model lunmd_fit lunmd\n")
@@ -174,7 +221,8 @@ def test_fit_blocks_reads_every_file(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["ota.txt", "input_mirror.txt", "follower.txt",
-                                  "output_mirror.txt", "bias.txt", "follower_off.txt"])
+                                  "output_mirror.txt", "bias.txt", "follower_off.txt",
+                                  "line_input.txt", "line_input_temp.txt"])
 def test_missing_block_output_names_the_file(tmp_path, name):
     write_blocks(tmp_path)
     (tmp_path / name).unlink()
@@ -266,6 +314,32 @@ def test_cycle_distortion_of_a_clean_rectified_sine_is_nil():
     assert measure.cycle_distortion(time, iout, 50, 2)["thd_pct"] < 1e-3
 
 
+def rectified_line(step, pin=0.52, peak=120.2, resistance=16e6):
+    time = np.arange(0, 0.04 + step / 2, step)
+    line = peak * np.abs(np.sin(2 * np.pi * 50 * time))
+    return time, np.maximum(line - pin, 0) / resistance
+
+
+@pytest.mark.parametrize("step", [5e-6, 1e-6])
+def test_dead_zone_of_a_rectified_line_through_the_pin(step):
+    # the line is below the pin for asin(0.52 / 120.2) / (2 pi 50) on each side of a crossing
+    width = 2 * np.arcsin(0.52 / 120.2) / (2 * np.pi * 50)
+    figures = measure.dead_zone(*rectified_line(step), 50)
+    assert figures["dead_zone_us"] == pytest.approx(width * 1e6, abs=0.01)
+
+
+def test_dead_zone_is_nil_where_i_ac_stays_on():
+    time, iac = rectified_line(2e-6)
+    assert measure.dead_zone(time, iac + 1e-9, 50)["dead_zone_us"] == 0
+
+
+def test_dead_zone_needs_a_whole_crossing():
+    time, iac = rectified_line(2e-6)
+    inside = time <= 10e-3
+    with pytest.raises(measure.MeasureError, match="no whole zero crossing"):
+        measure.dead_zone(time[inside], iac[inside], 50)
+
+
 def test_cycle_shorter_than_one_cycle_fails():
     time = np.linspace(0, 0.015, 3001)
     iout = np.abs(np.sin(2 * np.pi * 50 * time))
@@ -285,6 +359,7 @@ CARD = dict(PAIRS, pair_beta=1e9, xo_conductance=0.0)
 CARD.update(MIRRORS)
 CARD.update(FOLLOWER, follower_beta=1e9, xo_leakage=0.0, clamp_current=0.0)
 CARD.update(OUTPUT)
+CARD.update(LINE, line_gain=1.0, line_offset=0.0, fit_temperature=TEMPERATURE)
 for port, (spec, vth, slope) in DIODES.items():
     CARD.update({f"{port}_spec": spec, f"{port}_vth": vth, f"{port}_n": slope})
 CARD.update(vref=VREF, ibias_nominal=10 * UA, quiescent_current=100 * UA, floor_width=1e-9)
@@ -346,16 +421,17 @@ def simulate(folder, compiled, card, part=None, temperature=TEMPERATURE,
 .option reltol=1e-7 abstol=1e-16 vntol=1e-10
 .temp {temperature}
 vdd vdd 0 {VDD}
-xdut xo icomp iff ib ibias 0 out vdd 0 {trim} lunmd {given}
-iiac 0 xo 0
+xdut iac icomp iff ib ibias 0 out vdd 0 {trim} lunmd {given}
+iiac 0 iac 0
 iicomp 0 icomp {icomp}
 iiff 0 iff {iff}
 iib 0 ib {IB}
 iibias 0 ibias {10 * UA}
 vout out 0 0
 .control
+set wr_singlescale
 dc iiac 0 {stop} {stop / 20}
-wrdata model.txt i(vout)
+wrdata model.txt i(vout) v(iac)
 .endc
 .end
 """)
@@ -364,28 +440,27 @@ wrdata model.txt i(vout)
     errors = [line for line in result.stdout.splitlines() + result.stderr.splitlines()
               if line.lower().startswith(("error", "fatal"))]
     assert result.returncode == 0 and not errors, errors or result.stderr[-400:]
-    iac, iout = measure.read_columns(folder / "model.txt", 2).T
-    return iac, iout
+    return measure.read_columns(folder / "model.txt", 3).T
 
 
 @pytest.mark.parametrize("part", [None, {name: 0 for name in run.PART_PARAMETERS}])
 def test_model_without_part_parameters_is_the_fit(tmp_path, compiled, part):
-    iac, iout = simulate(tmp_path, compiled, CARD, part)
+    iac, iout, _ = simulate(tmp_path, compiled, CARD, part)
     expected = expected_output(CARD, iac, FULL_SCALE_IFF, FULL_SCALE_ICOMP)
     assert iout == pytest.approx(expected, rel=1e-6, abs=1e-13)
 
 
 def test_model_gain_error_raises_full_scale(tmp_path, compiled):
-    _, plain = simulate(tmp_path / "plain", compiled, CARD)
-    _, raised = simulate(tmp_path / "raised", compiled, CARD, {"gain_error": 0.01})
+    _, plain, _ = simulate(tmp_path / "plain", compiled, CARD)
+    _, raised, _ = simulate(tmp_path / "raised", compiled, CARD, {"gain_error": 0.01})
     assert raised[-1] / plain[-1] == pytest.approx(1.01, abs=2e-4)
 
 
 @pytest.mark.parametrize("temperature", [27.0, 125.0])
 def test_model_offset_of_ota1_against_ota2(tmp_path, compiled, temperature):
     offset = 0.5e-3
-    iac, shifted = simulate(tmp_path, compiled, IDEAL, {"ota1_input_offset": offset},
-                            temperature=temperature)
+    iac, shifted, _ = simulate(tmp_path, compiled, IDEAL, {"ota1_input_offset": offset},
+                               temperature=temperature)
     x = iac / FULL_SCALE_IFF
     change = shifted - FULL_SCALE_ICOMP * x
 
@@ -403,6 +478,20 @@ def test_model_offset_of_ota1_against_ota2(tmp_path, compiled, temperature):
 
 def test_model_offsets_of_ota2_and_ota3(tmp_path, compiled):
     part = {"ota2_input_offset": -0.3e-3, "ota3_input_offset": 0.2e-3, "gain_error": -0.02}
-    iac, iout = simulate(tmp_path, compiled, CARD, part)
+    iac, iout, _ = simulate(tmp_path, compiled, CARD, part)
     expected = expected_output(CARD, iac, FULL_SCALE_IFF, FULL_SCALE_ICOMP, part=part)
+    assert iout == pytest.approx(expected, rel=1e-6, abs=1e-13)
+
+
+@pytest.mark.parametrize("temperature", [27.0, -40.0, 125.0])
+def test_model_pin_holds_the_standing_current(tmp_path, compiled, temperature):
+    iac, _, pin = simulate(tmp_path, compiled, CARD, temperature=temperature)
+    assert pin == pytest.approx(pin_level(iac, temperature), abs=1e-6)
+
+
+def test_model_copy_of_i_ac_into_xo(tmp_path, compiled):
+    card = dict(CARD, line_gain=1.004, line_offset=20e-9)
+    iac, iout, _ = simulate(tmp_path, compiled, card)
+    copy = card["line_gain"] * iac + card["line_offset"]
+    expected = expected_output(card, copy, FULL_SCALE_IFF, FULL_SCALE_ICOMP)
     assert iout == pytest.approx(expected, rel=1e-6, abs=1e-13)

@@ -190,17 +190,19 @@ def test_summary_counts_the_samples(tmp_path):
 def test_route_ramps_between_far_points_and_reads_only_the_measured_ones(tmp_path):
     route = trim.Route().add("grid", [(0.0, 40 * UA, 20 * UA), (0.0, 40 * UA, 0.0)])
     route.add("sweep", [(1 * UA, 20 * UA, 10 * UA), (2 * UA, 20 * UA, 10 * UA)])
+    steps = int(np.ceil(20 * UA / trim.RAMP_STEP - 1e-9))
     rows, measured = route.plan("grid")
-    assert len(rows) == 6 and measured.tolist() == [True, False, False, False, False, True]
+    assert len(rows) == steps + 1
+    assert measured.tolist() == [True] + [False] * (steps - 1) + [True]
     rows, measured = route.plan("sweep")
-    assert measured.tolist() == [False] * 5 + [True, True]
+    assert measured.tolist() == [False] * steps + [True, True]
     assert np.max(np.abs(np.diff(rows, axis=0))) <= trim.RAMP_STEP * (1 + 1e-9)
 
     outputs = rows[:, 0] * 3
     path = write_run(tmp_path / "sweep.txt", rows, outputs)
     iac, iff, icomp, iout = route.read(path, "sweep")
     assert np.allclose(iac, [1 * UA, 2 * UA]) and np.allclose(iout, [3 * UA, 6 * UA])
-    assert route.job((64, 64, 128), "sweep", "sweep.txt")[-2] == "dc vtrim_path 5 11 1"
+    assert route.job((64, 64, 128), "sweep", "sweep.txt")[-2] == f"dc vtrim_path {steps} {2 * steps + 1} 1"
 
 
 def test_grid_runs_every_condition_up_and_down():

@@ -6,14 +6,17 @@ identical npn13G2 OTAs in the ratio-of-transconductances scheme of "A Simple Cur
 Analog Multiplier-Divider Circuit Using OTAs" (section 2). Full scale is 16 uA, the supply is
 3.0 to 3.6 V and the temperature range is -40 to 125 C.
 
-OTA1 and an npn emitter follower form a grounded resistor that absorbs i_AC at xo, with a
-transconductance set by its tail I_FF, so xb sits 2V_T·atanh(i_AC/I_FF) above vref. OTA2
+i_AC enters a low-voltage pin, iac, at 0.34 to 0.75 V, and the line input pushes it into OTA1's
+node xo. OTA1 and an npn emitter follower form a grounded resistor that absorbs i_AC at xo,
+with a transconductance set by its tail I_FF, so xb sits 2V_T·atanh(i_AC/I_FF) above vref. OTA2
 (tail I_B + i_COMP) and OTA3 (tail I_B, inputs crossed) see the same input, so together they
-draw i_COMP · i_AC / I_FF out of node s and I_B cancels. The output mirror sources that
-current into the load.
+draw i_COMP · i_AC / I_FF out of node s and I_B cancels. The output mirror sources that current
+into the load.
 
 ```
- iac ──► xo ──┬──────────── follower ──► xb ─────────────┐
+ iac ─► line_input ─┐
+  ┌─────────────────┘
+  xo ──────────┬──────────── follower ──► xb ─────────────┐
               │                                           │
         ┌─────┴────┐  tail1 = I_FF                        │
  vref ─►┤+ OTA1 − ├◄───────────────────────────────────────┤
@@ -127,13 +130,14 @@ signoff/pending with its reason.
 | Cell | File | Contents |
 |---|---|---|
 | ota | circuits/ota.spice, layout/ota.tcl | npn13G2 quad pair, sg13_hv nmos collector cascodes, wide-swing pmos cascode load; drawn |
-| follower | circuits/follower.spice | npn13G2 follower xo to xb, 5 uA cascode sink, pmos-clamped collector about 0.6 V above vref, 1.7 pF cap_cmim at xo |
+| follower | circuits/follower.spice | npn13G2 follower xo to xb, 5 uA cascode sink, pmos-clamped collector about 0.6 V above vref, 2.1 pF cap_cmim at xo |
 | clamp | circuits/clamp.spice | npn pair with a 25 uA tail that takes the i_ac in excess of I_FF out of xo once xb passes vclamp |
 | input_mirror | circuits/input_mirror.spice | low-voltage nmos cascode mirrors of iff, ib and icomp into the tails, cascodes on vcasm; the iff and icomp copies at nine times the area of a 40 by 1 um pair for matching |
 | output_mirror | circuits/output_mirror.spice | 1:1 wide-swing pmos cascode mirror from s to out, 80 by 2 um, with a 1 uA standing current that holds s off vdd at a low output |
 | trim_bias | circuits/trim_bias.spice | the ptat unit gate from iptat, the lift of ref1 and ref2, and the sink that takes the trim current back off vref |
 | offset_dac | circuits/offset_dac.spice | 7-bit current DAC of ptat units steered between two rppd trim resistors; t21 and t32 |
 | gain_dac | circuits/gain_dac.spice | 8-bit DAC that steers copies of i_comp / 16 out of tail2 |
+| line_input | circuits/line_input.spice | the iac pin: a 300 by 1.35 um nmos diode and its cascoded copy, both cascodes one V_GS of a wide nmos above the pin, a 120 by 1 um pmos cascode mirror into xo, and a 2 uA standing current that a matched source and a 1:1 nmos mirror take back off at xo |
 | bias | circuits/bias.spice | vref from a 50 uA, 10 kOhm string, the follower clamp's replica vcasf with its tap vclamp, and vcasn, vcasp, vcasm, vbn and vbp from the 10 uA ibias |
 
 circuits/lunmd.spice is the top level, with instances and estimated wire loads only. The
@@ -152,7 +156,7 @@ self-heating off. signoff checks that this netlist matches the schematic.
 |---|---|---|
 | vdd | supply | 3.0 to 3.6 V |
 | vss | ground, substrate | 0 V |
-| iac (xo inside) | current in | 0 to 0.8 I_FF |
+| iac | current in, pin at 0.34 to 0.75 V | 0 to 0.8 I_FF, 1.5 I_FF in an overload |
 | icomp | current in | 0 to 20 uA |
 | iff | current in | 10 to 40 uA |
 | ib | current in | 2.5 uA |

@@ -203,7 +203,8 @@ height, which gives about 0.6 times its size in THD. The cycle bench reads 1.34 
 10 uA and 0.95 % at 40 uA at tt (make cycle, 2026-12-24) against the stretch goal of 1 %. The
 dead zone scales with V_xo over the line peak, so it falls at high line. Closing the goal at
 low line needs the application to return V_xo / R into xo, or an xo level nearer ground, which
-the follower and the pair headroom do not allow.
+the follower and the pair headroom do not allow. The line input cell now takes i_ac at
+a pin of 0.34 to 0.76 V (see the line input notes below), which closes this case.
 
 ## Gain DAC operating point lost when cold
 
@@ -341,3 +342,112 @@ margin at the worse temperature; the npn offsets are proportional to absolute te
 the trim is, and a second instance a side would halve the range the trims cover but change the
 drawn ota, its extraction and its phase margin. It stays open in the pending list until the
 cells are drawn.
+
+## Line input: NMOS and PMOS mirror, not the reversed core
+
+The line input takes i_ac at an NMOS diode and pushes it into xo through an NMOS copy and a
+PMOS mirror. The reversed single NMOS mirror would sink i_ac from xo instead, which saves a
+mirror but turns OTA1's output current round, so the clamp, the OTA2 and OTA3 inputs and the
+overload and recovery behaviour that the overload_clip, overload_recovery and recovery rows
+were signed off on would all change. The PMOS copy keeps them as they are. At 80 by 1 um on
+vcasp it pushed 99.1 % of i_ac into xo at the overload's 2.74 V (ss, 3.0 V, -40 C, I_FF =
+40 uA, 1.5 I_FF), and at 120 by 1 um 99.7 % at 2.75 V. The overload bench reads it at every
+corner, and the line_push row holds it at 99 % or more.
+
+## Line input pole at a low i_ac
+
+The first cell had no standing current: a 200 by 0.9 um NMOS diode and copy cascoded on vcasm,
+and a 120 by 1 um PMOS mirror on vcasp. Run alone with xo held at 2.0 V and i_ac = 1 uA, its
+own bandwidth was 3.5 MHz at tt but 1.6 MHz at ff and 1.7 MHz at ss_hot, and the pin's pole
+alone 1.9 and 2.1 MHz. The 100 by 0.45 um diode, the smallest that holds the pin below 0.8 V,
+still gave 2.0 MHz at ff. The diode's gate, overlap and junction capacitance roughly doubles
+the bench's 0.5 pF, and at 125 C the diode's gm at 1 uA is about 22 uS. With OTA1's own
+response at i_ac = 0.1 I_FF (6.3 to 6.6 MHz at the hot corners) in series, the bandwidth row
+would have failed at ff and ss_hot.
+
+A standing current through the diode raises its gm at a low i_ac. At 1 uA the ac bench read
+2.39 MHz at ff and 2.43 MHz at ss_hot, at 2 uA 3.65 and 3.54 MHz, so the cell carries 2 uA.
+
+## Line input copy error at 125 C
+
+With both NMOS cascodes on vcasm, the pin at ff and i_ac = 1 uA sits at 0.31 V, while vcasm
+less a cascode V_GS is 0.52 V. The pin's cascode fell into triode and its source sat 0.21 V
+below the copy's, and through the bottom devices' drain conductance (0.2 uS at 1 uA) the copy
+read 4.1 % high at 1 uA, 2.4 % at 3 uA and 1.2 % at 8 uA at ff (2.0, 0.8 and 0.3 % at ss_hot).
+With the 1 uA standing current the dc_grid bench read 0.267 uA at ff, worst at i_ac = 0, and
+transfer_error_wide 0.52 uA. A longer diode cuts the drain conductance but adds to the pin's
+capacitance.
+
+Both cascode gates now sit on gc, one V_GS of a wide NMOS (xnd, 200 by 1 um) above the pin,
+which the standing current flows through into the pin. The cascodes are 40 by 2 um, ten
+times narrower than xnd, so the pin's cascode keeps about 0.1 V across it at the lowest
+current, and both bottom devices sit 0.1 to 0.35 V below the pin within 20 mV of each other.
+The copy error is 0.3 to 0.4 % at tt from 3 to 60 uA, and the dc_grid bench reads 0.057 to
+0.086 uA over the four corners.
+
+## Standing current taken off at the wrong node
+
+The standing current must leave before xo. Taken off at the PMOS diode, its source had no
+headroom at ff, where that diode sits 0.2 V below vdd at a low current. Taken off at the
+copy's cascode source, the copy's cascode carried i_ac alone while the pin's cascode carried
+i_ac + 2 uA, so their V_GS differed and the copy's bottom device sat 0.12 V above the pin's at
+i_ac = 0, 2.4 % of 2 uA too much (47 nA at the output of the cell), and transfer_error_wide
+read 0.18 uA at ff. The current now goes round both mirrors with i_ac, so each mirror's two
+cascodes carry the same current, and a second PMOS source of the same size on vbp, through a
+1:1 NMOS mirror, takes it off at xo.
+
+## Recovery transient stopped at the line input's bias ramp
+
+With the line input in place, the recovery bench stopped with timestep too small at 6.1 us
+at tt. Before the bias ramps in, the standing current is off and gc has no source, so the pin's
+cascode is off and i_ac charges the pin to about 1.3 V. When the bias arrives at 5 to 7 us gc
+rises and the pin falls quickly. The transient now takes steps of at most 20 ns, and it runs
+at every corner (settling 0.5 to 1.4 us after power-up).
+
+## Trim search operating point lost on two samples
+
+In the first 40-sample trim run with the line input, two samples gave no figures. On sample
+13 the fresh operating point at the start of the quasi-static THD sweep (i_ac = 8 uA, I_FF =
+10 uA, after the grid) failed with the found codes, and on sample 38 the -40 C grid stalled one
+point before its end, at I_FF = 10 uA and i_comp = 0. The THD sweep now starts from the
+grid's first point, whose operating point is found from scratch, and a trim run that fails is
+run once more with 200 newton steps a sweep point, as the dc_grid bench allows. With 200 on
+every run the bench took twice as long: many sweep points with the line input in need gmin
+stepping, and each first spends its newton steps (60 against 29 s for one sample's typical run,
+and 22 s with an ideal stand-in for the line input).
+
+## Mirror bench operating point lost at ss
+
+In the first sign-off run with the line input, one of the mirror bench's nine operating points
+at ss and -40 C was not found (gmin and source stepping and the transient fallback all
+failed), so copy_error had no figure. The bench now puts 1 TOhm from every node to ground, as
+dc_grid and the trim decks do, and reads 0.149 % at ss.
+
+## Trimmed rows with the line input
+
+The line input adds two errors that the codes found at 27 C cannot hold. Its copy error runs in
+weak inversion and goes as 1/T, and the standing current's mismatch, through the pin mirror and
+the sources that take it off, is an offset on i_ac, which t21 cancels at one I_FF only. Three
+sizings were run through the trim bench over 40 samples at tt:
+
+| Run | Pin diode and copy | Standing current sources, 1:1 mirror | transfer_error_trimmed | transfer_error_trimmed_temp | gain code σ |
+|---|---|---|---|---|---|
+| make signoff, 2026-12-25 04:38 UTC | 200 by 0.9 um | 8 by 8 um, 8 by 8 um | 0.306 uA | 0.375 uA | 22.8 |
+| signoff sim trim --samples 40, 2026-12-25, after it | 200 by 0.9 um | 16 by 16 um, 8 by 32 um | 0.286 uA | 0.363 uA | 22.8 |
+| signoff sim trim --samples 40, 2026-12-25, last | 300 by 1.35 um | 16 by 16 um, 8 by 32 um | 0.253 uA | 0.311 uA | 19.2 |
+
+Without the line input the same rows read 0.212 and 0.273 uA, with a gain code σ of 12.9.
+The last run gave figures for 39 samples, because the -40 C grid of sample 38 stopped at a
+ramp (see the next note), so its two figures are mean + 3σ of those 39. The larger sources
+and mirror took little off, so the offset of the standing current is mostly the pin mirror's
+own error times 2 uA. Nine times the area of the smallest diode brought both rows under
+0.32 uA and the bandwidth at i_ac = 0.1 I_FF to 2.93 MHz at ff and ss_hot (from 3.47 MHz), and
+the cell keeps that sizing.
+
+## Trim grid stopped at a ramp at -40 C
+
+With the 300 by 1.35 um pin diode, the -40 C grid of sample 38 stopped at the ramp from
+i_comp = 0 at I_FF = 40 uA and i_ac = 32 uA towards the next condition, one step of 3.3 uA in
+I_FF and i_comp, although every point before it had solved. The same deck with ramps of at most
+2 uA, in place of 4 uA, solved both of its sweeps. The ramps between grid conditions are now
+2 uA at most.
