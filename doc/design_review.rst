@@ -7,9 +7,9 @@ with a failing case. A second review of the plan later added the cases R8 and R9
 review of the first transistor-level cut added R10 to R15. R16 onward come from the review of
 the signed-off design (R16 to R21) and of the trim and line input plan (R22 to R26). The table
 keeps each case, its severity, the fix, and the test or run that covers it. The line input cell
-has since been built, and the rows on it give the cell as built. Their design runs are single
-runs of a bench at the corner named (schematic cells, extracted ota), made while the cell was
-designed. No signoff run or make trim has been made with the cell yet.
+has since been built, and the rows on it give the cell as built, with figures from the CI run of
+its landing (make signoff, schematic cells and the extracted ota) unless a design run, a single
+run of a bench at the corner named, is given.
 
 .. list-table::
    :header-rows: 1
@@ -236,14 +236,14 @@ designed. No signoff run or make trim has been made with the cell yet.
        group, before and after the re-sizing, as given in the design notes, section Mismatch
        budget and trimmed residual, before and after the re-sizing. The trimmed offset
        residual is not split by group. The line input is built and runs in weak inversion.
-       Its pin diode and copy are 200 by 0.9 um, at the W/L that holds the pin below 0.8 V and
-       four times the area of the 100 by 0.45 um minimum, for half its delta V_T. Both nmos
-       cascodes sit one V_GS of a wide nmos above the pin, so the diode and its copy have the
-       same V_DS at every current and corner.
+       Its pin diode and copy are 300 by 1.35 um, at the W/L that holds the pin below 0.8 V and
+       nine times the area of the 100 by 0.45 um minimum, for a third of its delta V_T. Both
+       nmos cascodes sit one V_GS of a wide nmos above the pin, so the diode and its copy have
+       the same V_DS at every current and corner. The design notes, section Trimmed rows with
+       the line input, give the three sizings that were run.
      - transfer_error_trimmed (0.212 uA) and transfer_error_trimmed_temp (0.273 uA against
-       0.32 uA) without a line input, make signoff of 2026-12-25. With the line input,
-       transfer_error_trimmed_temp over 40 samples at tt covers its share. make trim has not
-       run on the built cell yet, so that figure is still to come.
+       0.32 uA) without a line input, make signoff of 2026-12-25. With the line input 0.254 and
+       0.313 uA over 40 samples at tt.
    * - R23
      - One 820-point dc_grid run took 292 s on one thread, so 160 grids would take about 97
        minutes on 8 cores.
@@ -260,23 +260,24 @@ designed. No signoff run or make trim has been made with the cell yet.
        add about 150 nA sigma at the output (an estimate).
      - minor
      - The plan had no standing current. Simulated, the passive diode cell's own pole at
-       i_ac = 1 uA was 1.9 MHz at ff with the 200 by 0.9 um diode, and 2.5 MHz even at the
+       i_ac = 1 uA was 1.9 MHz at ff with a 200 by 0.9 um diode, and 2.5 MHz even at the
        100 by 0.45 um minimum. The device capacitance put it well under the estimate, and the
        bandwidth row would have failed. A 2 uA standing current from a pmos source on vbp
        now enters the pin and flows round both mirrors with i_ac, and a matched source with a
-       1:1 nmos mirror takes it back off at xo. The bandwidth at i_ac = 0.1 I_FF is 3.65 MHz
-       at ff and 3.54 MHz at ss_hot in design runs of the ac bench, which drives the new pin.
-       The mismatch of the two sources and of the 1:1 mirror adds an offset to i_ac at xo.
+       1:1 nmos mirror takes it back off at xo. With the 300 by 1.35 um diode the bandwidth
+       at i_ac = 0.1 I_FF is 2.93 MHz at ff and ss_hot (ac bench, which drives the new pin).
+       The standing current's mismatch, mostly the pin mirror's own error times 2 uA, adds an
+       offset to i_ac at xo.
      - bandwidth row at every corner. The trim rows (transfer_error_trimmed and
        transfer_error_trimmed_temp over 40 samples at tt) cover the standing current's
-       mismatch, with their figures from the next make trim.
+       mismatch, 0.254 and 0.313 uA.
    * - R25
      - With 40 fF at xo in place of the bench's 0.5 pF, the loop bench read 58.0 against 61.4
        degrees at ss, -40 C, I_FF = 40 uA, and 59.5 against 63.4 degrees at tt.
      - minor
      - Cc in the follower cell grew by 0.46 pF, from 33 by 33 um to 37.35 by 37.35 um
        cap_cmim, so xo keeps its signed-off capacitance with the bench's 0.5 pF on the new
-       pin. The lowest phase margin in design runs of the loop bench is 67.2 degrees (ss,
+       pin. The lowest phase margin in the CI run of the landing is 67.4 degrees (ss,
        I_FF = 40 uA).
      - phase_margin row
    * - R26
@@ -285,8 +286,9 @@ designed. No signoff run or make trim has been made with the cell yet.
        cascoded PMOS output would drop out, and the overload rows would no longer reach
        1.5 I_FF.
      - minor
-     - The pmos copy into xo is 80 by 1 um, cascoded on vcasp. In a DC run of the line_input
-       cell alone at ss, 3.0 V and -40 C it pushes 62 uA (1.5 I_FF at I_FF = 40 uA and the
-       2 uA standing current) into xo held at 2.73 V, within 1 %. The lunmd datasheet, section
-       iac pin, states this compliance. The overload and recovery benches drive the new pin.
-     - overload_clip, overload_recovery and recovery rows at every corner
+     - The pmos copy into xo is 120 by 1 um, cascoded on vcasp. During the overload at ss,
+       3.0 V and -40 C, with xo at 2.75 V, it pushes 99.7 % of i_ac into xo. The overload
+       bench reads this at every corner, and the lunmd datasheet, section iac pin, states
+       it. The overload and recovery benches drive the new pin.
+     - line_push row (at least 99 % at every corner), overload_clip, overload_recovery and
+       recovery rows

@@ -451,3 +451,14 @@ i_comp = 0 at I_FF = 40 uA and i_ac = 32 uA towards the next condition, one step
 I_FF and i_comp, although every point before it had solved. The same deck with ramps of at most
 2 uA, in place of 4 uA, solved both of its sweeps. The ramps between grid conditions are now
 2 uA at most.
+
+## Sign-off time over the CI budget
+
+With the line input, make signoff took 30 minutes for lunmd (1566 s of rows, 234 s of planted
+faults), over the half hour that CI has for everything. Two changes brought it back. The trim
+bench's 200 newton steps a sweep point now apply only to a run that failed (see Trim search
+operating point lost on two samples), and the planted fault that widens OTA3's I_B copy is
+judged by copy_error, whose mirror bench runs in seconds, in place of ib_cancel, whose model
+bench reruns the whole transistor grid at each corner (about 240 s at ss). The planted copy
+reads 10.2 % on copy_error at every corner, against 0.2 %. The next sign-off run took 1332 s of
+rows.
