@@ -766,18 +766,9 @@ xo, in % of i_AC. The line_push row holds it at 99 % or more."""
 
 
 def overload_levels(run, names):
-    levels = {}
-    for name in names:
-        path = run.folder / "spec" / "overload" / name / "run.log"
-        found = log_values(path)
-        level = {}
-        for key in ("line_push_pct", "xo_peak_v"):
-            values = found.get(key, [])
-            if len(values) != 1 or not math.isfinite(values[0]):
-                raise DatasheetError(f"{path}: {len(values)} finite lines of {key}, expected one")
-            level[key] = values[0]
-        levels[name] = level
-    return levels
+    levels = bench_log_levels(run, names, "overload", ("line_push_pct", "xo_peak_v"), 1, "")
+    return {name: {key: values[0] for key, values in level.items()}
+            for name, level in levels.items()}
 
 
 LINE_TEXT = """\
@@ -824,22 +815,27 @@ def drift_levels(run, names):
     return levels
 
 
-def pin_levels(run, names):
+def bench_log_levels(run, names, bench, keys, count, reason):
     levels = {}
     for name in names:
-        path = run.folder / "spec" / "iac_pin" / name / "run.log"
+        path = run.folder / "spec" / bench / name / "run.log"
         found = log_values(path)
         level = {}
-        for key in ("pin_zero_v", "pin_peak_v"):
+        for key in keys:
             values = found.get(key, [])
-            if len(values) != len(PIN_FEEDS):
+            if len(values) != count:
                 raise DatasheetError(f"{path}: {len(values)} lines of {key}, expected "
-                                     f"{len(PIN_FEEDS)}, one for each I_FF")
+                                     f"{count}{reason}")
             if not all(map(math.isfinite, values)):
                 raise DatasheetError(f"{path}: {key} holds nan or inf")
             level[key] = values
         levels[name] = level
     return levels
+
+
+def pin_levels(run, names):
+    return bench_log_levels(run, names, "iac_pin", ("pin_zero_v", "pin_peak_v"),
+                            len(PIN_FEEDS), ", one for each I_FF")
 
 
 def spread_row(parameter, conditions, levels, typical, unit, digits):
