@@ -33,41 +33,60 @@ trim: setup extracted
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup extracted
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+# the cells' configurations are short and run four at a time, each into its own log, ahead of
+# lunmd, whose own runs fill the machine
 
-GDS := build/layout/ota.gds
-EXTRACTED := build/extracted/ota_selft0.spice
+signoff: setup extracted
+	@mkdir -p build/signoff; status=0; \
+	printf '%s\n' $(CELLS) | xargs -P 4 -I CELL sh -c \
+	  'signoff run -j 2 signoff/CELL.toml >build/signoff/CELL.out 2>&1' || status=1; \
+	for cell in $(CELLS); do cat build/signoff/$$cell.out; done; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
+
+# every leaf cell is drawn by its own script and signed off by its own configuration
+# longest sign-off runs first, because make signoff runs the cells four at a time
+CELLS := gain_dac offset_dac trim_bias input_mirror line_input ota bias output_mirror follower clamp trim_resistors
+GDS := $(CELLS:%=build/layout/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%_merged.spice)
+
+# the plain extraction is kept beside the merged netlist
+.SECONDARY: $(CELLS:%=build/extracted/%.spice)
 
 # magic exits 0 after a script error, so the gds is removed first and must come back clean
-$(GDS): layout/ota.tcl | setup
+build/layout/%.gds: layout/%.tcl layout/procs.tcl | setup
 	@mkdir -p build/layout && rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/ota.log 2>&1
-	@if grep -q '^Error' build/layout/ota.log || ! test -s $@; then \
-	  grep '^Error' build/layout/ota.log >&2; rm -f $@; \
-	  echo "make layout: no clean $@, see build/layout/ota.log" >&2; exit 1; \
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
+	@if grep -q '^Error' build/layout/$*.log || ! test -s $@; then \
+	  grep '^Error' build/layout/$*.log >&2; rm -f $@; \
+	  echo "make layout: no clean $@, see build/layout/$*.log" >&2; exit 1; \
 	fi
+
+build/layout/offset_dac.gds build/layout/gain_dac.gds: layout/dac.tcl
 
 # always redraws, for a planted layout fault
 layout:
 	@rm -f $(GDS)
 	@$(MAKE) --no-print-directory $(GDS)
 
-# the extraction keeps only sizes, so the schematic's selft=0 is put back on the npn
-$(EXTRACTED): $(GDS) scripts/selft.tcl circuits/ota.spice signoff/ota.toml
-	signoff extract signoff/ota.toml ota
-	tclsh scripts/selft.tcl build/extracted/ota.spice $@
+# the cell's configuration names the merged netlist, which does not exist yet
+build/extracted/%.spice: build/layout/%.gds circuits/%.spice signoff/%.toml
+	signoff extract -D netlist= signoff/$*.toml $*
+
+# the whole circuit simulates each extracted cell with its fingers merged back into the
+# schematic's devices, ten times faster than finger by finger, and with the schematic's
+# selft=0 put back on the npn, which the extraction drops
+build/extracted/%_merged.spice: build/extracted/%.spice scripts/extracted.py
+	$(PYTHON) scripts/extracted.py $< $@
 
 extracted: $(EXTRACTED)
 
 rules: $(GDS)
-	$(PYTHON) layout/rules.py $(GDS) ota
+	@status=0; for cell in $(CELLS); do \
+	  $(PYTHON) layout/rules.py build/layout/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 core: rules extracted
-	signoff run signoff/ota.toml
 
 # outside CI, recorded in doc/crossings.md
 crossings: setup extracted
@@ -102,7 +121,7 @@ cycle: setup extracted
 	test -s "$$run/cycle.txt" || { echo "make cycle: no cycle.txt under $(CYCLE_RUN)*" >&2; exit 1; }; \
 	echo "make cycle: record $$run/cycle.txt (time, i_ac, i_out), model card $$run/lunmd_fit.model"
 
-RUN_VALUES := build/signoff/lunmd/spec/values.csv build/signoff/ota/spec/values.csv
+RUN_VALUES := build/signoff/lunmd/spec/values.csv $(CELLS:%=build/signoff/%/spec/values.csv)
 
 # a failed sign-off still leaves its figures, and the datasheet shows the verdict
 $(RUN_VALUES) &:

@@ -14,8 +14,9 @@ xota2 ref2 xbi s tail2o vcasn vcasp vdd 0 ota
 xota3 xbi ref3 s tail3o vcasn vcasp vdd 0 ota
 xout s out vcasp vbn vcasm vdd 0 output_mirror
 xtrim iptat vref vpt ref1 ref2 vdd 0 trim_bias
-xt21 vref ref2 ref1 vpt t21_0 t21_1 t21_2 t21_3 t21_4 t21_5 t21_6 vdd 0 offset_dac
-xt32 vref ref3 dump32 vpt t32_0 t32_1 t32_2 t32_3 t32_4 t32_5 t32_6 vdd 0 offset_dac rl=30.6u
+xt21 ref2 ref1 vpt t21_0 t21_1 t21_2 t21_3 t21_4 t21_5 t21_6 vdd 0 offset_dac
+xt32 ref3 dump32 vpt t32_0 t32_1 t32_2 t32_3 t32_4 t32_5 t32_6 vdd 0 offset_dac
+xrt vref ref1 ref2 ref3 dump32 0 trim_resistors
 .include benches/trim_code.spice
 
 xwxo xo 0 cparasitic c=30f

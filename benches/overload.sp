@@ -17,6 +17,17 @@ iibias 0 ibias 10u
 .include benches/source_impedance.spice
 .include benches/iac_source.spice
 
+* a replica of the line input, driven by the same step and held at the overload's own xo,
+* measures what the cell pushes into xo: the cell's own devices are renumbered once drawn
+xline iacr xor rcasm rcasp rbp vdd 0 line_input
+iiacr 0 iacr dc 20u pwl(0 20u 20u 20u 20.2u 60u 120u 60u 120.2u 20u)
+riacr iacr 0 50meg
+ciacr iacr 0 0.5p
+exo xor 0 xdut.xo 0 1
+ecasm rcasm 0 xdut.vcasm 0 1
+ecasp rcasp 0 xdut.vcasp 0 1
+ebp rbp 0 xdut.vbp 0 1
+
 .control
 * reference from the normal state at 0.5 I_FF
 op
@@ -27,7 +38,7 @@ wrdata recovery_ref.txt ideal
 
 set wr_singlescale
 save i(vout) v(xdut.xb) v(xdut.vref) v(xdut.xo)
-save @n.xdut.xline.xpoc.nsg13_hv_pmos[ids] @n.xdut.xline.xnsc.nsg13_hv_nmos[ids]
+save i(exo)
 * with the extracted ota a 50 ns step limit stopped at the overload edge at tt (timestep too small)
 tran 20n 180u 0 20n
 * output over the last 20 us of the overload, and how far the clamp lets xb rise
@@ -37,10 +48,8 @@ print clip_ua
 let xb_over_vref_mv = 1000*(v(xdut.xb) - v(xdut.vref))
 meas tran xb_peak_mv max xb_over_vref_mv from=20u to=120u
 
-* what the line input pushes into xo at the overload's xo level, in % of i_ac, its output
-* pmos less the sink that takes the standing current back off
-let line_out = @n.xdut.xline.xpoc.nsg13_hv_pmos[ids] - @n.xdut.xline.xnsc.nsg13_hv_nmos[ids]
-meas tran line_out_a avg line_out from=100u to=120u
+* what the replica pushes into xo at the overload's xo level, in % of i_ac
+meas tran line_out_a avg i(exo) from=100u to=120u
 let line_push_pct = 100*line_out_a/60u
 print line_push_pct
 meas tran xo_peak_v max v(xdut.xo) from=20u to=120u

@@ -12,8 +12,10 @@ iibias 0 ibias 10u
 .include benches/source_impedance.spice
 
 * offset dac from the trim bias, a and b held at the tt level of ref1 and ref2
+* the t32 resistors are left open at ref3 and dump32, so no current of theirs reaches vtop
 xtrim iptat hold vpt hold hold vdd 0 trim_bias
-xoffset top a b vpt d0 d1 d2 d3 d4 d5 d6 vdd 0 offset_dac
+xoffset a b vpt d0 d1 d2 d3 d4 d5 d6 vdd 0 offset_dac
+xres top b a ref3 dump32 0 trim_resistors
 vhold hold 0 {hold}
 vtop top hold 0
 va a hold 0

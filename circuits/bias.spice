@@ -17,7 +17,10 @@ xp0 vbp vbp vdd vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 xp1 vcasn vbp vdd vdd sg13_hv_pmos w=45u l=2u as=18p ad=18p ps=90.8u pd=90.8u
 xnn vcasn vcasn nc vss sg13_hv_nmos w=50u l=0.5u as=20p ad=20p ps=100.8u pd=100.8u
 xr2 nc vref vss rppd w=2.5u l=18u
-xr1 vref nq vss rppd w=2.5u l=106u
+* r1 and rc are drawn as two equal halves side by side, joined on metal1, and the extra
+* contact heads add 0.25 % to r1 and 0.17 % to rc at tt
+xr1a vref r1mid vss rppd w=2.5u l=53u
+xr1b r1mid nq vss rppd w=2.5u l=53u
 xnr nq nq vss vss sg13_hv_nmos w=50u l=1u as=20p ad=20p ps=100.8u pd=100.8u
 
 * vcasf, one pmos v_sg below vref + 0.55 V
@@ -27,7 +30,8 @@ xnr nq nq vss vss sg13_hv_nmos w=50u l=1u as=20p ad=20p ps=100.8u pd=100.8u
 * vclamp is a tap on rf, 0.39 to 0.46 V above vref over the corners
 xp2 nf vbp vdd vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 xrf nf vclamp vss rppd w=0.5u l=72u
-xrc vclamp vref vss rppd w=0.5u l=160u
+xrca vclamp rcmid vss rppd w=0.5u l=80u
+xrcb rcmid vref vss rppd w=0.5u l=80u
 xpr vcasf vcasf nf nf sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
 xnr5 vcasf vbn vss vss sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 

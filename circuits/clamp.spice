@@ -19,8 +19,5 @@ xpq vss vcasf cr cr sg13_hv_pmos w=30u l=1u as=12p ad=12p ps=60.8u pd=60.8u
 * 25 uA tail, above the 20 uA excess of 1.5 I_FF at I_FF = 40 uA
 xnt ek vbn vss vss sg13_hv_nmos w=50u l=2u as=20p ad=20p ps=100.8u pd=100.8u
 
-* estimated wire loads
-xwck ck vss cparasitic c=5f
-xwek ek vss cparasitic c=5f
 
 .ends clamp

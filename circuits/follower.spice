@@ -14,8 +14,6 @@ xpc vss vcasf cf cf sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
 xns sn vbn vss vss sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 xnsc xb vcasm sn vss sg13_hv_nmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
 
-* estimated wire load of the collector
-xwcf cf vss cparasitic c=5f
 
 * dominant pole of the ota1 loop
 * 2.10 pF: 1.64 pF for the loop, and 0.46 pF for the bench's 0.5 pF that moved from xo to the

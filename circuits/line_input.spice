@@ -47,11 +47,5 @@ xnrc nr vcasm nrb vss sg13_hv_nmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 xns nsb nr vss vss sg13_hv_nmos w=8u l=32u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 xnsc xo vcasm nsb vss sg13_hv_nmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 
-* estimated wire loads
-xwpd pd vss cparasitic c=20f
-xwgc gc vss cparasitic c=10f
-xwni ni vss cparasitic c=10f
-xwno no vss cparasitic c=10f
-xwnr nr vss cparasitic c=5f
 
 .ends line_input

@@ -29,8 +29,9 @@ xout s out vcasp vbn vcasm vdd vss output_mirror
 * the same lift from 64 units, 0.25 mV a step and +-16 mV, and ota3's small tail keeps the
 * base current drop in them below a step
 xtrim iptat vref vpt ref1 ref2 vdd vss trim_bias
-xt21 vref ref2 ref1 vpt t21_0 t21_1 t21_2 t21_3 t21_4 t21_5 t21_6 vdd vss offset_dac
-xt32 vref ref3 dump32 vpt t32_0 t32_1 t32_2 t32_3 t32_4 t32_5 t32_6 vdd vss offset_dac rl=30.6u
+xt21 ref2 ref1 vpt t21_0 t21_1 t21_2 t21_3 t21_4 t21_5 t21_6 vdd vss offset_dac
+xt32 ref3 dump32 vpt t32_0 t32_1 t32_2 t32_3 t32_4 t32_5 t32_6 vdd vss offset_dac
+xrt vref ref1 ref2 ref3 dump32 vss trim_resistors
 
 * estimated wire loads
 xwxo xo vss cparasitic c=30f

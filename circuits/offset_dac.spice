@@ -1,12 +1,6 @@
-* offset_dac: binary copies of the ptat unit, steered between the trim resistors a and b
+* offset_dac: binary copies of the ptat unit, steered between the trim resistors at a and b
 
-* rl sets the length of both trim resistors, and with it the step and the range
-.subckt offset_dac vref a b vpt d0 d1 d2 d3 d4 d5 d6 vdd vss rl=15.3u
-
-* trim resistors, 2 kOhm at rl = 15.3 um, so a code moves a against b by two units,
-* 0.25 mV at 27 C; the base current of the pair flows through them too
-xra a vref vss rppd w=2u l={rl}
-xrb b vref vss rppd w=2u l={rl}
+.subckt offset_dac a b vpt d0 d1 d2 d3 d4 d5 d6 vdd vss
 
 * ptat units of iptat/16, long for matching at 62.5 nA
 * bit k is 2^k fingers of the unit, whose mismatch scales with its area as 2^k units' would

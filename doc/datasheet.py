@@ -29,6 +29,8 @@ import trim  # noqa: E402
 MICRO = 1e6
 FIGURE_SIZE = (6.4, 4.2)
 DPI = 100
+LAYOUT_WIDTH = 6.4
+LAYOUT_DPI = 90
 GRID_COLUMNS = 4
 FEED_TOLERANCE = 1e-9
 JUDGED_FEEDS = (10e-6, 40e-6)
@@ -43,11 +45,14 @@ LINE_VOLTAGES = (85.0, 265.0)
 LINE_FREQUENCY = 50.0
 LINE_PEAK_SHARE = 0.75
 SPECTRUM_FLOOR_DB = -140.0
-CONFIGS = {"limits": "lunmd.limits.toml", "lunmd": "lunmd.toml", "ota": "ota.toml"}
+CONFIGS = {"limits": "lunmd.limits.toml", "lunmd": "lunmd.toml"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # benches whose figures do not come from the whole circuit with the extracted ota
-BENCH_SOURCES = {"model": "model against extracted core", "cycle": "model",
-                 "trim_step": "trim DAC cells alone, schematic"}
+BENCH_SOURCES = {"model": "model against extracted cells", "cycle": "model",
+                 "trim_step": "trim DAC cells alone, extracted"}
+
+# a row on the netlists that the configuration names, every cell's extraction
+EXTRACTED_SOURCE = "extracted cells"
 
 # figures of the model bench that come from its block fits, not from the model itself
 FIT_SOURCES = {"ib_cancel": "input mirror schematic, fitted by the model bench"}
@@ -67,7 +72,8 @@ LAYERS = [
 
 HELP = """\
 Writes doc/datasheet.md and its plots under doc/plots/ from the signoff runs of
-signoff/lunmd.toml and signoff/ota.toml. Every input is read and every plot is drawn before
+signoff/lunmd.toml and of each drawn cell's own configuration, and draws each cell from its
+GDS. Every input is read and every plot is drawn before
 anything is written, and a missing or unreadable input stops the run with a message naming
 the file. The worst figure of each row must agree with the run's report.json.
 
@@ -292,12 +298,14 @@ def source(row, entries, path, extracted):
     netlists = {entry.netlist for entry in entries}
     if netlists == {"layout"}:
         return "extracted"
+    if netlists == {"configured"}:
+        return EXTRACTED_SOURCE
     if netlists == {"schematic"}:
         if extracted:
-            return f"extracted {', '.join(extracted)} core, other blocks schematic"
+            return f"extracted {', '.join(extracted)}, other blocks schematic"
         return "schematic"
     raise DatasheetError(f"{path}: row {row.name} has netlist {', '.join(sorted(netlists))}, "
-                         "expected schematic or layout")
+                         "expected schematic, configured or layout")
 
 
 def read_report(folder, name):
@@ -378,9 +386,9 @@ def judged(feed):
 
 # plots
 
-def render(figure):
+def render(figure, dpi=DPI):
     buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=DPI, pil_kwargs={"optimize": True})
+    figure.savefig(buffer, format="png", dpi=dpi, pil_kwargs={"optimize": True})
     plt.close(figure)
     return buffer.getvalue()
 
@@ -611,7 +619,7 @@ def plot_model(run, allow):
     return Plot("model", "Model against the transistors", caption, render(figure))
 
 
-def plot_layout(gds, core):
+def plot_layout(gds, name, run):
     import klayout.db as db
 
     if not Path(gds).is_file():
@@ -621,16 +629,19 @@ def plot_layout(gds, core):
         layout.read(str(gds))
     except RuntimeError as error:
         raise DatasheetError(f"{gds}: cannot read ({error})") from None
-    if not layout.has_cell("ota"):
-        raise DatasheetError(f"{gds}: no cell named ota")
-    cell = layout.cell("ota")
+    if not layout.has_cell(name):
+        raise DatasheetError(f"{gds}: no cell named {name}")
+    cell = layout.cell(name)
     box = cell.dbbox()
     if box.empty():
-        raise DatasheetError(f"{gds}: cell ota is empty")
+        raise DatasheetError(f"{gds}: cell {name} is empty")
 
-    figure, axes = new_figure()
+    # the height follows the cell's aspect, so a long array is not drawn as a thin strip
+    aspect = box.height() / box.width()
+    height = min(max(LAYOUT_WIDTH * 0.75 * aspect + 0.9, 2.0), 5.0)
+    figure, axes = plt.subplots(figsize=(LAYOUT_WIDTH, height), layout="constrained")
     handles = []
-    for layer, datatype, name, colour in LAYERS:
+    for layer, datatype, layer_name, colour in LAYERS:
         index = layout.find_layer(layer, datatype)
         if index is None:
             continue
@@ -642,21 +653,56 @@ def plot_layout(gds, core):
         if polygons:
             axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors=colour,
                                                alpha=0.35, linewidths=0.3))
-            handles.append(Patch(facecolor=colour, edgecolor=colour, alpha=0.5, label=name))
+            handles.append(Patch(facecolor=colour, edgecolor=colour, alpha=0.5, label=layer_name))
     if not handles:
-        raise DatasheetError(f"{gds}: cell ota has none of the drawn layers")
+        raise DatasheetError(f"{gds}: cell {name} has none of the drawn layers")
 
     axes.set_xlim(box.left, box.right)
     axes.set_ylim(box.bottom, box.top)
     axes.set_aspect("equal")
-    axes.set_xlabel("x (um)", fontsize=9)
-    axes.set_ylabel("y (um)", fontsize=9)
-    axes.tick_params(labelsize=8)
-    axes.legend(handles=handles, fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5))
-    caption = (f"The ota cell as drawn by layout/ota.tcl, {box.width():.1f} by "
+    axes.set_xlabel("x (um)", fontsize=8)
+    axes.set_ylabel("y (um)", fontsize=8)
+    axes.tick_params(labelsize=7)
+    axes.legend(handles=handles, fontsize=6, loc="center left", bbox_to_anchor=(1.02, 0.5))
+    caption = (f"The {name} cell as drawn by layout/{name}.tcl, {box.width():.1f} by "
                f"{box.height():.1f} um ({box.width() * box.height():.0f} um²) from the bounding "
-               f"box of the GDS. Source: {shown(gds)}, signed off by {describe(core)}.")
-    return Plot("ota_layout", "Drawn ota", caption, render(figure))
+               f"box of the GDS. Source: {shown(gds)}, signed off by {describe(run)}.")
+    return Plot(f"{name}_layout", f"Drawn {name}", caption, render(figure, LAYOUT_DPI))
+
+
+def library_cells(config, path):
+    cells = config.get("library", {}).get("cells")
+    if not cells or not all(isinstance(name, str) for name in cells):
+        raise DatasheetError(f"{path}: no list of cells under [library]")
+    return cells
+
+
+def cell_figure(run, name, key):
+    value = run.report["figures"].get(f"{name}.{key}")
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{run.folder / 'report.json'}: no figure {name}.{key}")
+    return value
+
+
+def cell_rows(cells, folder):
+    rows = []
+    runs = {}
+    for name in cells:
+        path = ROOT / "signoff" / f"{name}.toml"
+        run = read_report(folder / name, name)
+        runs[name] = run
+        judged_rows = judge(spec_rows(read_toml(path), path), run, [])
+        if not judged_rows:
+            raise DatasheetError(f"{path}: no [[spec]] row on the cell")
+        area = cell_figure(run, name, "area_um2")
+        wiring = cell_figure(run, name, "wiring_fF")
+        for row, figure, _ in judged_rows:
+            worst = "no figure" if figure is None else f"{figure.value:.4g} {row.unit}"
+            where = "" if figure is None else figure.where
+            rows.append((name, row.name, row.about, limit_text(row), worst, where,
+                         status(row, figure), f"{area:.0f}", f"{wiring:.1f}",
+                         run.report["verdict"]))
+    return rows, runs
 
 
 # document
@@ -736,9 +782,9 @@ FIGURES_TEXT = """\
 Each row is held to its limit at every corner above unless its description names a corner.
 The worst figure is the one with the least margin to the limit, and Where gives the corner
 with the operating point or the mismatch statistic where one applies. Stretch rows are goals
-beyond the specification and gate nothing. The lunmd rows simulate the extracted ota in all
-three instances and the schematics of the other blocks. values.csv gives their netlist as
-schematic because the top level is a schematic."""
+beyond the specification and gate nothing. The lunmd rows simulate every leaf cell as drawn
+and extracted, with the wire loads between the cells estimated at the top level, which is a
+schematic."""
 
 
 IAC_TEXT = """\
@@ -760,9 +806,17 @@ at each corner's own temperature."""
 
 COMPLIANCE_TEXT = """\
 The output compliance is read in the overload testbench at every corner. During the last 20 us
-of a 1.5 I_FF step at I_FF = 40 uA, xo sits at its highest level, and the line input's output
-pmos less the sink that takes the standing current back off gives the current that reaches
-xo, in % of i_AC. The line_push row holds it at 99 % or more."""
+of a 1.5 I_FF step at I_FF = 40 uA, xo sits at its highest level. A replica of the line input
+cell, driven by the same i_AC and biased from the block's own bias nets, has its output held at
+the block's xo, and the current into that output is the current that reaches xo, in % of
+i_AC. The line_push row holds it at 99 % or more."""
+
+CELLS_TEXT = """\
+Every leaf cell is drawn by its own Magic script under layout/, and signed off alone by its
+own configuration (DRC with the kit's deck, LVS, extraction and one row on the cell alone at
+every corner above). The area is the figure that the cell's LVS check gives, and the wiring is
+the total capacitance of the extracted wires. The cells are not yet placed in a drawn top
+level."""
 
 
 def overload_levels(run, names):
@@ -1025,10 +1079,12 @@ def trim_tables(run):
 
 
 def datasheet(runs, corner_list, tables, pending, plots, extra):
-    lunmd, ota = runs
+    lunmd, cell_runs, cells = runs
+    verdicts = sorted({run.report["verdict"] for run in cell_runs.values()})
     lines = [
-        f"Generated by doc/datasheet.py from {describe(lunmd)} ({shown(lunmd.folder)}) and "
-        f"{describe(ota)} ({shown(ota.folder)}). Do not edit by hand.",
+        f"Generated by doc/datasheet.py from {describe(lunmd)} ({shown(lunmd.folder)}) and the "
+        f"runs of the {len(cell_runs)} drawn cells' own configurations, verdict "
+        f"{', '.join(verdicts)}. Do not edit by hand.",
         "",
         "# lunmd datasheet",
         "",
@@ -1047,7 +1103,7 @@ def datasheet(runs, corner_list, tables, pending, plots, extra):
         "",
         "## Characteristics",
         "",
-        f"The figures come from {describe(lunmd)}, and from {describe(ota)} for the drawn ota.",
+        f"The figures come from {describe(lunmd)}, and from each drawn cell's own run.",
         "",
         FIGURES_TEXT,
         "",
@@ -1055,6 +1111,15 @@ def datasheet(runs, corner_list, tables, pending, plots, extra):
     header = ("Row", "Description", "Limit", "Worst", "Where", "Status", "Source")
     for title, intro, rows in tables:
         lines += [f"### {title}", "", intro, "", table(header, figure_rows(rows)), ""]
+
+    lines += [
+        "### Drawn cells", "", CELLS_TEXT, "",
+        table(("Cell", "Row", "Description", "Limit", "Worst", "Where", "Status", "Area (um²)",
+               "Wiring (fF)", "Sign-off"), cells), "",
+        "Sources: spec/values.csv and report.json of signoff run signoff/CELL.toml for each "
+        "cell, " + ", ".join(f"{name} {run.report_time} UTC" for name, run in cell_runs.items())
+        + ".", "",
+    ]
 
     iac, line_table, (cycle, absent), powerup, steps, trim_tables_found = extra
     trim_figures, codes, inside, trim_folder = trim_tables_found
@@ -1135,20 +1200,18 @@ def build(args):
     corner_list = corners(configs["limits"], paths["limits"])
     spec = spec_rows(configs["limits"], paths["limits"])
     project = spec_rows(configs["lunmd"], paths["lunmd"])
-    core_rows = spec_rows(configs["ota"], paths["ota"])
+    cells = library_cells(configs["lunmd"], paths["lunmd"])
     extracted = [entry["name"] for entry in configs["lunmd"].get("cell", [])
                  if "extracted" in entry]
 
     lunmd = read_report(Path(args.run), "lunmd")
-    core = read_report(Path(args.core), "ota")
+    cells_found, cell_runs = cell_rows(cells, Path(args.cells))
     judged_lunmd = judge(spec + project, lunmd, extracted)
     tables = [
         ("Specification", "The limits of these rows are the specification's.",
          judged_lunmd[:len(spec)]),
         ("Project rows", "The project holds these rows beside the specification's.",
          judged_lunmd[len(spec):]),
-        ("Drawn ota", "signoff/ota.toml holds the drawn ota alone to this row.",
-         judge(core_rows, core, [])),
     ]
     pending = read_pending(signoff / "pending")
 
@@ -1160,8 +1223,9 @@ def build(args):
         plot_loop(lunmd, configs["lunmd"], paths["lunmd"]),
         plot_cycle(lunmd, args.allow_missing_model),
         plot_model(lunmd, args.allow_missing_model),
-        plot_layout(Path(args.gds), core),
     ]
+    plots += [plot_layout(Path(args.layouts) / f"{name}.gds", name, cell_runs[name])
+              for name in cells]
     if TYPICAL_CORNER not in names:
         raise DatasheetError(f"{paths['limits']}: no [[corner]] named {TYPICAL_CORNER}")
     pins = pin_levels(lunmd, names)
@@ -1169,7 +1233,8 @@ def build(args):
              cycle_rows(lunmd, names, pins, args.allow_missing_model),
              powerup_rows(lunmd, configs["lunmd"], paths["lunmd"], names),
              step_rows(lunmd, names), trim_tables(lunmd))
-    return datasheet((lunmd, core), corner_list, tables, pending, plots, extra), plots
+    return datasheet((lunmd, cell_runs, cells_found), corner_list, tables, pending, plots,
+                     extra), plots
 
 
 def main(argv=None):
@@ -1177,10 +1242,11 @@ def main(argv=None):
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--run", default="build/signoff/lunmd",
                         help="run folder of signoff/lunmd.toml (default build/signoff/lunmd)")
-    parser.add_argument("--core", default="build/signoff/ota",
-                        help="run folder of signoff/ota.toml (default build/signoff/ota)")
-    parser.add_argument("--gds", default="build/layout/ota.gds",
-                        help="drawn ota (default build/layout/ota.gds)")
+    parser.add_argument("--cells", default="build/signoff",
+                        help="folder of the cells' run folders, one named as each cell "
+                             "(default build/signoff)")
+    parser.add_argument("--layouts", default="build/layout",
+                        help="folder of the cells' GDS files, CELL.gds (default build/layout)")
     parser.add_argument("--out", default=str(ROOT / "doc"),
                         help="folder of datasheet.md and plots/ (default doc)")
     parser.add_argument("--allow-missing-model", action="store_true",

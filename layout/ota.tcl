@@ -2,61 +2,7 @@
 # run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl
 
-set out_dir build/layout
-file mkdir $out_dir
-
-# paint helpers, coordinates in um
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-proc pad {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via {level x y {size 0.3}} {
-    set lower [dict get {1 metal1 2 metal2 3 metal3} $level]
-    set upper [dict get {1 metal2 2 metal3 3 metal4} $level]
-    pad $lower $x $y $size
-    pad $upper $x $y $size
-    pad via$level $x $y 0.2
-}
-
-# via stack from metal1 up to metal(top + 1)
-# its pads are 0.4 um square, because a lone 0.3 um pad is under the minimum metal area
-proc stack {x y top} {
-    for {set level 1} {$level <= $top} {incr level} {
-        via $level $x $y 0.4
-    }
-}
-
-proc place {cell name x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
-    identify $name
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-# kit npn and generated mos cells
-gds readonly true
-gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+source layout/procs.tcl
 
 # no metal2 on the mos strips: a full-length strip adds about 0.4 fF to the gate beside it
 set ncas [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 0.5 nf 1 viagate 0 botc 0 viasrc 0 viadrn 0]
@@ -245,7 +191,4 @@ pin vcasp metal1 -0.2 [expr {$yc + 5.045}] 0.2 [expr {$yc + 5.305}]
 pin vdd metal2 -0.2 [expr {$yt + 6.3}] 0.2 [expr {$yt + 7.2}]
 pin vss metal1 -0.2 -10.6 0.2 -10.3
 
-select top cell
-puts "ota bbox: [box values]"
-gds write $out_dir/ota.gds
-quit -noprompt
+finish ota

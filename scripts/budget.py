@@ -15,7 +15,7 @@ TOP = ROOT / "circuits" / "lunmd.spice"
 GENERATOR = "scripts/budget.py"
 
 LEAF_CELLS = ["follower", "clamp", "input_mirror", "output_mirror", "bias",
-              "trim_bias", "offset_dac", "gain_dac"]
+              "trim_bias", "offset_dac", "gain_dac", "trim_resistors", "line_input"]
 MISMATCH_MODELS = {"npn13g2", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
 OTA_INSTANCES = {"xota1": "ota1", "xota2": "ota23", "xota3": "ota23"}
 
@@ -27,10 +27,13 @@ GROUPS = {
     "input_mirror": ("input mirror", ["input_mirror"]),
     "output_mirror": ("output mirror", ["output_mirror"]),
     "rest": ("follower, clamp and bias", ["follower", "clamp", "bias"]),
-    "trim": ("trim DACs and trim bias", ["offset_dac", "gain_dac", "trim_bias"]),
+    "line_input": ("line input", ["line_input"]),
+    "trim": ("trim DACs, trim bias and trim resistors",
+             ["offset_dac", "gain_dac", "trim_bias", "trim_resistors"]),
     "every": ("every device", ["ota1_npn", "ota23_npn", "ota_mos", *LEAF_CELLS]),
 }
-SUMMED = ["ota1_npn", "ota23_npn", "ota_mos", "input_mirror", "output_mirror", "rest", "trim"]
+SUMMED = ["ota1_npn", "ota23_npn", "ota_mos", "input_mirror", "output_mirror", "line_input",
+          "rest", "trim"]
 GAIN_GROUPS = ["input_mirror", "output_mirror", "every"]
 COPY_GROUPS = ["input_mirror", "every"]
 

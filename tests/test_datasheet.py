@@ -14,6 +14,7 @@ import datasheet  # noqa: E402
 
 UA = 1e-6
 CORNERS = ("tt", "ss", "ff", "ss_hot")
+CELLS = tomllib.loads((ROOT / "signoff" / "lunmd.toml").read_text())["library"]["cells"]
 FEEDS = (40e-6, 20e-6, 10e-6, 5e-6)
 SHARES = ("0", "0.4", "0.8")
 MODEL_ROWS = ("model_agreement", "cycle_thd")
@@ -93,9 +94,10 @@ def test_limit_at_bound_is_met():
 
 
 @pytest.mark.parametrize("bench, netlist, expected", [
-    ("dc_grid", "schematic", "extracted ota core, other blocks schematic"),
+    ("dc_grid", "schematic", "extracted ota, other blocks schematic"),
     ("ota_tanh", "layout", "extracted"),
-    ("model", "schematic", "model against extracted core"),
+    ("dc_grid", "configured", "extracted cells"),
+    ("model", "schematic", "model against extracted cells"),
     ("cycle", "schematic", "model"),
 ])
 def test_source(bench, netlist, expected):
@@ -258,10 +260,10 @@ def write_loop(folder):
             write_columns(folder / f"loop_{kind}_{share}.txt", (frequency, ratio.real, ratio.imag))
 
 
-def write_gds(path):
+def write_gds(path, name):
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("ota")
+    cell = layout.create_cell(name)
     for (layer, datatype), box in (((1, 0), (0, 0, 4, 2)), ((8, 0), (-1, -1, 5, 10)),
                                    ((31, 0), (0, 5, 4, 9))):
         cell.shapes(layout.layer(layer, datatype)).insert(db.DBox(*box))
@@ -347,7 +349,7 @@ def make_run(base, with_model=True, figures=None, dead_zone=True):
         if spec["name"] in MODEL_ROWS and not with_model:
             continue
         for corner in spec.get("corners", CORNERS):
-            lines.append(f"{spec['name']},{corner},{inside(spec)},{spec['unit']},schematic\n")
+            lines.append(f"{spec['name']},{corner},{inside(spec)},{spec['unit']},configured\n")
     (run / "spec").mkdir(parents=True)
     (run / "spec" / "values.csv").write_text("".join(lines))
     (run / "report.json").write_text(json.dumps({
@@ -371,19 +373,28 @@ def make_run(base, with_model=True, figures=None, dead_zone=True):
         write_grid(spec / "model" / "tt" / "grid_model" / "dc_grid.txt", 0.04 * UA)
         write_grid(spec / "model" / "tt" / "grid_transistor" / "dc_grid.txt", 0.06 * UA)
 
-    core = base / "ota"
-    (core / "spec").mkdir(parents=True)
-    (core / "spec" / "values.csv").write_text(
-        HEADER + "".join(f"tanh_error,{corner},3.5,%,layout\n" for corner in CORNERS))
-    (core / "report.json").write_text(json.dumps({"name": "ota", "verdict": "PASS",
-                                                  "figures": {"spec.tanh_error": 3.5}}))
-    write_gds(base / "ota.gds")
-    return run, core, base / "ota.gds"
+    cells = base / "cells"
+    layouts = base / "layouts"
+    for name in CELLS:
+        folder = cells / name
+        (folder / "spec").mkdir(parents=True)
+        rows = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text()).get("spec", [])
+        lines = [HEADER]
+        figures = {f"{name}.area_um2": 1017.0, f"{name}.wiring_fF": 55.1}
+        for spec in rows:
+            lines += [f"{spec['name']},{corner},{inside(spec)},{spec['unit']},layout\n"
+                      for corner in CORNERS]
+            figures[f"spec.{spec['name']}"] = inside(spec)
+        (folder / "spec" / "values.csv").write_text("".join(lines))
+        (folder / "report.json").write_text(json.dumps({"name": name, "verdict": "PASS",
+                                                        "figures": figures}))
+        write_gds(layouts / f"{name}.gds", name)
+    return run, cells, layouts
 
 
 def run_main(capsys, base, *extra, with_model=True, figures=None, dead_zone=True):
-    run, core, gds = make_run(base, with_model, figures, dead_zone)
-    code = datasheet.main(["--run", str(run), "--core", str(core), "--gds", str(gds),
+    run, cells, layouts = make_run(base, with_model, figures, dead_zone)
+    code = datasheet.main(["--run", str(run), "--cells", str(cells), "--layouts", str(layouts),
                            "--out", str(base / "doc"), *extra])
     out, err = capsys.readouterr()
     return code, out, err
@@ -397,7 +408,8 @@ def test_smoke(tmp_path, capsys):
     written = [Path(line) for line in out.splitlines()]
     names = {path.name for path in written}
     assert names == {"datasheet.md", "transfer.png", "transfer_error.png", "thd_spectrum.png",
-                     "loop.png", "cycle.png", "model.png", "ota_layout.png"}
+                     "loop.png", "cycle.png", "model.png",
+                     *(f"{name}_layout.png" for name in CELLS)}
     for path in written:
         path = path if path.is_absolute() else Path.cwd() / path
         assert path.is_file()
@@ -412,9 +424,9 @@ def test_smoke(tmp_path, capsys):
     assert "no figure" not in text
     assert "| transfer_error | " in text and "| tanh_error | " in text
     assert "| cycle_thd | " in text and "| stretch, met | model |" in text
-    assert "| model_agreement | " in text and "| met | model against extracted core |" in text
-    assert "extracted ota core, other blocks schematic" in text
-    assert "| 3.5 % | tt | met | extracted |" in text
+    assert "| model_agreement | " in text and "| met | model against extracted cells |" in text
+    assert "| transfer_error | " in text and "| met | extracted cells |" in text
+    assert "| ota | tanh_error | " in text and "| 1017 | 55.1 | PASS |" in text
     for line in (ROOT / "signoff" / "pending").read_text().splitlines():
         if line.strip():
             assert f"| {line.split()[0]} | " in text
@@ -436,7 +448,7 @@ def test_smoke(tmp_path, capsys):
     assert "| ss_hot | 5.40 | 5.00 |" in text
     assert "| ff | 0.2500 | 0.0977 |" in text
     assert "40 of 40 samples have every code" in text
-    assert text.count("![") == 7
+    assert text.count("![") == 6 + len(CELLS)
 
 
 def test_missing_model_fails_by_default(tmp_path, capsys):
@@ -455,18 +467,18 @@ def test_missing_model_allowed(tmp_path, capsys):
     assert "grid_model/dc_grid.txt not found" in err
 
     text = (tmp_path / "doc" / "datasheet.md").read_text()
-    assert "| no figure | model against extracted core |" in text
+    assert "| no figure | model against extracted cells |" in text
     assert "| stretch, no figure | model |" in text
     assert "No plot, because the cycle bench has not run" in text
     assert "The cycle testbench has not run, so its THD and dead zone are missing." in text
-    assert text.count("![") == 5
+    assert text.count("![") == 4 + len(CELLS)
     assert "cycle.png" not in out
 
 
 def test_garbled_model_fails_even_when_allowed(tmp_path, capsys):
-    run, core, gds = make_run(tmp_path)
+    run, cells, layouts = make_run(tmp_path)
     (run / "spec" / "model" / "tt" / "grid_model" / "dc_grid.txt").write_text("1 2 3\n")
-    code = datasheet.main(["--run", str(run), "--core", str(core), "--gds", str(gds),
+    code = datasheet.main(["--run", str(run), "--cells", str(cells), "--layouts", str(layouts),
                            "--out", str(tmp_path / "doc"), "--allow-missing-model"])
     err = capsys.readouterr().err
     assert code == 1
@@ -476,18 +488,18 @@ def test_garbled_model_fails_even_when_allowed(tmp_path, capsys):
 @pytest.mark.parametrize("victim, message", [
     ("lunmd/spec/values.csv", "lunmd/spec/values.csv: file not found"),
     ("lunmd/report.json", "lunmd/report.json: file not found"),
-    ("ota/spec/values.csv", "ota/spec/values.csv: file not found"),
+    ("cells/ota/spec/values.csv", "ota/spec/values.csv: file not found"),
     ("lunmd/spec/dc_grid/ss_hot/dc_grid.txt", "ss_hot/dc_grid.txt: file not found"),
     ("lunmd/spec/thd/tt/thd.txt", "thd/tt/thd.txt: file not found"),
     ("lunmd/spec/loop/tt_iff_40u/loop_i_0.4.txt", "loop_i_0.4.txt: file not found"),
-    ("ota.gds", "ota.gds: file not found"),
+    ("layouts/bias.gds", "bias.gds: file not found"),
     ("lunmd/spec/iac_pin/ss/run.log", "iac_pin/ss/run.log: file not found"),
     ("lunmd/spec/drift/ff/drift.txt", "drift/ff/drift.txt: file not found"),
 ])
 def test_missing_input_fails(tmp_path, capsys, victim, message):
-    run, core, gds = make_run(tmp_path)
+    run, cells, layouts = make_run(tmp_path)
     (tmp_path / victim).unlink()
-    code = datasheet.main(["--run", str(run), "--core", str(core), "--gds", str(gds),
+    code = datasheet.main(["--run", str(run), "--cells", str(cells), "--layouts", str(layouts),
                            "--out", str(tmp_path / "doc"), "--allow-missing-model"])
     out, err = capsys.readouterr()
     assert code == 1
@@ -500,16 +512,18 @@ def test_missing_input_fails(tmp_path, capsys, victim, message):
     ("lunmd/spec/values.csv", HEADER + "thd,tt,1e-3x,%,schematic\n", "line 2 holds a non-number"),
     ("lunmd/spec/dc_grid/tt/dc_grid.txt", "0 1e-5 2e-5\n", "line 1 has 3 columns"),
     ("lunmd/report.json", "{", "lunmd/report.json: not valid JSON"),
-    ("ota/report.json", '{"name": "lunmd", "verdict": "PASS", "figures": {}}',
+    ("cells/ota/report.json", '{"name": "lunmd", "verdict": "PASS", "figures": {}}',
      "report of lunmd, expected ota"),
-    ("ota.gds", "not a gds", "ota.gds: cannot read"),
+    ("cells/clamp/report.json", '{"name": "clamp", "verdict": "PASS", "figures": {}}',
+     "no figure clamp.area_um2"),
+    ("layouts/ota.gds", "not a gds", "ota.gds: cannot read"),
     ("lunmd/spec/iac_pin/tt/run.log", "pin_zero_v = 0.5\npin_peak_v = 0.6\n",
      "1 lines of pin_zero_v, expected 2, one for each I_FF"),
 ])
 def test_garbled_input_fails(tmp_path, capsys, victim, text, message):
-    run, core, gds = make_run(tmp_path)
+    run, cells, layouts = make_run(tmp_path)
     (tmp_path / victim).write_text(text)
-    code = datasheet.main(["--run", str(run), "--core", str(core), "--gds", str(gds),
+    code = datasheet.main(["--run", str(run), "--cells", str(cells), "--layouts", str(layouts),
                            "--out", str(tmp_path / "doc")])
     err = capsys.readouterr().err
     assert code == 1
@@ -543,9 +557,9 @@ def test_missing_dead_zone_is_stated(tmp_path, capsys):
 
 
 def test_missing_cycle_log_fails_by_default(tmp_path, capsys):
-    run, core, gds = make_run(tmp_path)
+    run, cells, layouts = make_run(tmp_path)
     (run / "spec" / "cycle" / "ss_iff_40u" / "command.log").unlink()
-    arguments = ["--run", str(run), "--core", str(core), "--gds", str(gds),
+    arguments = ["--run", str(run), "--cells", str(cells), "--layouts", str(layouts),
                  "--out", str(tmp_path / "doc")]
     assert datasheet.main(arguments) == 1
     assert "ss_iff_40u/command.log: file not found" in capsys.readouterr().err

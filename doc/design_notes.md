@@ -160,9 +160,10 @@ there, and the lowest bandwidth fell from 5.24 to 4.16 MHz at ss_hot.
 The netlist that `signoff extract` writes for the drawn ota keeps the device sizes but not the
 schematic's selft=0, so its npn13G2 ran with the kit's default self-heating. In the first full
 run with the extracted ota, the recovery transient stopped with timestep too small at 5.35 us
-at ss, in the power-up ramp while ota1's devices come up from zero current. scripts/selft.tcl
-now copies the extraction with selft=0 on each npn13G2, and signoff/lunmd.toml points the ota's
-`extracted` key at the copy, which signoff matches against the schematic. The recovery run then
+at ss, in the power-up ramp while ota1's devices come up from zero current. The extraction is
+now copied with selft=0 on each npn13G2 (by scripts/extracted.py, see Extracted cells
+simulated finger by finger), and signoff/lunmd.toml points the ota's `extracted` key at the
+copy, which signoff matches against the schematic. The recovery run then
 completes at every corner. signoff/ota.toml keeps the plain extraction, and its row converges
 with self-heating on.
 
@@ -462,3 +463,101 @@ judged by copy_error, whose mirror bench runs in seconds, in place of ib_cancel,
 bench reruns the whole transistor grid at each corner (about 240 s at ss). The planted copy
 reads 10.2 % on copy_error at every corner, against 0.2 %. The next sign-off run took 1332 s of
 rows.
+
+## Offset DAC resistors in a cell of their own
+
+The two offset DACs are one cell, but t32's trim resistors are twice as long as t21's, which
+the schematic gave as a parameter of the instance. A drawn cell has one set of sizes, and its
+extracted netlist has no parameters. The four resistors moved into the cell trim_resistors
+(R_T and its matched resistor for each DAC, side by side with a dummy at each end of the row),
+and offset_dac keeps the units and the switches. The circuit is the same, and the trim_step
+bench reads the trim resistance through the new cell.
+
+## Extracted cells simulated finger by finger
+
+Every multi-finger device is drawn as separate fingers, and Magic extracts each finger as a
+device of its own, with the end dummies as devices whose four terminals sit on one net. The
+whole circuit then held about 1,000 MOS instances in place of about 150. At tt the mirror bench
+took 203 s against 20 s on the schematics, and the dc_point, mirror and trim_step benches
+together 311 s, which would have put the sign-off run of the whole circuit at hours.
+scripts/extracted.py now merges the fingers that share all four nets into one device of the
+summed width, area and perimeter with ng set to the finger count, as the schematic draws it,
+drops the dummies with one net, and puts selft=0 back on each npn13G2. Every capacitor of the
+extraction is kept. signoff matches this netlist against the schematic before it simulates it.
+The mirror bench then took 25 s. The kit's mismatch model scales with the device's total area,
+so a merged device has the spread of its fingers together.
+
+## Dummy fingers that LVS keeps
+
+A dummy finger drawn on the same gate bar as the active fingers of a unit array (source and
+drain on vdd, gate on vpt) is not dropped by the LVS, because its gate is on a signal net. The
+DAC and trim bias arrays draw their dummies as separate devices with the gate tied to vdd.
+With `conn_gates 1`, the generator's gate bar reaches the middle of the end strip, so a device
+that shares that strip with a neighbour shorts the neighbour's gate, and the dummies are drawn
+without it.
+
+## EXTBlock over the poly resistors
+
+Magic writes rppd without the EXTBlock layer (111/0) that the kit's DRC deck needs over every
+poly resistor. A MASKHINTS_EXTBLOCK property on the cell puts it back (the extblock procedure
+in layout/procs.tcl). A second box in the same hint came out as a garbage shape in Magic
+8.3.629, so each cell has its resistors under one box. The bias cell's two longest resistors
+(2.5 by 106 um and 0.5 by 160 um) are drawn as two equal halves side by side, joined on
+metal1, and the schematic follows. The extra contact heads add 0.25 % and 0.17 %, and VREF at
+tt moved from 1.3367 to 1.3382 V on the schematic.
+
+## Line input well tie
+
+The line input's 20 um PMOS rows reached beyond the reach of the well tie along the top of
+their nwell, and the kit's LU.a check failed. A second tie runs along the bottom edge of the
+well.
+
+## Line push read from a replica
+
+The overload bench read the current that the line input pushes into xo from the drain currents
+of two devices of the cell, which the extraction renumbers. A replica of the line input cell,
+driven by the same i_ac step and biased from the block's bias nets through unity-gain sources,
+now has its output held at the block's xo, and the current into that output is the figure. On
+the schematic at tt it reads 100.14 %, as the device currents did.
+
+## Planted faults in drawn cells
+
+The faults that widen OTA3's I_B copy and halve the top bit of the offset DAC patched the
+schematic alone. With the cells drawn, the whole circuit simulates their extraction, which
+signoff matches against the schematic, so a schematic-only patch no longer reaches a row. Each
+is now a wiring bug in the drawing and in the schematic alike, rebuilt by `make extracted`: one
+finger of OTA2's I_B copy wired to OTA3's (tail3 at 1.5 I_B, copy_error 49.9 % at tt), and the
+two outer columns of the DAC array on bit 5 in place of bit 6 (a step of -63 LSB at tt on
+trim_step_offset).
+
+## Rows between the schematic cells and the extracted cells
+
+The first sign-off run with every cell extracted (make signoff, lunmd report of 2026-12-25
+09:45 UTC, SIGNOFF PASS) was set against the run of 07:57 UTC, in which only the ota was
+extracted and the other cells were schematics with estimated wire loads. Most worst figures
+moved by far less than a tenth of their margin: transfer_error 0.102 to 0.098 uA, bandwidth
+2.93 to 2.91 MHz, phase margin 67.4 to 67.8 deg, recovery 1.37 to 1.71 us, iac_pin_v and
+line_push unchanged. These rows moved by more:
+
+| Row | Schematic cells | Extracted cells | Limit | Why |
+|---|---|---|---|---|
+| copy_error | 0.149 % | 0.123 % | at most 0.2 % | finger count of the mirror cascodes |
+| offset | 0.726 uA | 0.558 uA | at most 0.8 uA | new mismatch draws |
+| transfer_error_trimmed (stretch) | 0.254 uA | 0.288 uA | at most 0.32 uA | new mismatch draws |
+| transfer_error_trimmed_temp (stretch) | 0.313 uA | 0.382 uA | at most 0.32 uA | new mismatch draws |
+| thd_trimmed (stretch) | 0.363 % | 0.289 % | at most 0.5 % | new mismatch draws |
+| transfer_error_wide (stretch) | 0.148 uA | 0.145 uA | at most 0.16 uA | finger count of the mirror cascodes |
+
+The input mirror's cascodes are one finger each in the schematic (40 by 1 um, for example) and
+are drawn as fingers of 5 um or less, which the kit's model gives a slightly different
+threshold and output conductance. With the schematic's cascodes given the drawn finger counts,
+the mirror bench at tt reads 0.111 %, as the extraction does (0.111 %), against 0.130 % with
+one finger. The wiring capacitance does not enter these DC figures.
+
+The mismatch rows draw each device's deviation in the order of the netlist, and the extracted
+cells hold their devices in another order than the schematics, so the same 40 seeds give 40
+other parts. The offset row's mean + 3 sigma fell, and the trimmed rows' means stayed within
+5 % (transfer_error_trimmed_temp 0.151 to 0.157 uA), while their sigma grew with one sample
+(sample 3: gain code 179 of 255, 0.31 uA trimmed at 27 C and 0.42 uA at 125 C). The
+transfer_error_trimmed_temp row is over its stretch limit in this draw and stands in
+signoff/pending.
