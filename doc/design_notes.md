@@ -532,9 +532,10 @@ trim_step_offset).
 
 ## Rows between the schematic cells and the extracted cells
 
-The first sign-off run with every cell extracted (make signoff, lunmd report of 2026-12-25
-09:45 UTC, SIGNOFF PASS) was set against the run of 07:57 UTC, in which only the ota was
-extracted and the other cells were schematics with estimated wire loads. Most worst figures
+The first sign-off runs with every cell extracted (make signoff, lunmd report of 2026-12-25
+09:45 UTC, and the CI run of this landing, report of 10:24 UTC, both SIGNOFF PASS and with the
+same figures) were set against the run of 07:57 UTC, in which only the ota was extracted and
+the other cells were schematics with estimated wire loads. Most worst figures
 moved by far less than a tenth of their margin: transfer_error 0.102 to 0.098 uA, bandwidth
 2.93 to 2.91 MHz, phase margin 67.4 to 67.8 deg, recovery 1.37 to 1.71 us, iac_pin_v and
 line_push unchanged. These rows moved by more:
@@ -552,7 +553,9 @@ The input mirror's cascodes are one finger each in the schematic (40 by 1 um, fo
 are drawn as fingers of 5 um or less, which the kit's model gives a slightly different
 threshold and output conductance. With the schematic's cascodes given the drawn finger counts,
 the mirror bench at tt reads 0.111 %, as the extraction does (0.111 %), against 0.130 % with
-one finger. The wiring capacitance does not enter these DC figures.
+one finger, and the dc_grid bench at ss reads 0.144 uA on transfer_error_wide, as the
+extraction does, against 0.148 uA (signoff sim with --schematic, on a copy). The wiring
+capacitance does not enter these DC figures.
 
 The mismatch rows draw each device's deviation in the order of the netlist, and the extracted
 cells hold their devices in another order than the schematics, so the same 40 seeds give 40
@@ -561,3 +564,13 @@ other parts. The offset row's mean + 3 sigma fell, and the trimmed rows' means s
 (sample 3: gain code 179 of 255, 0.31 uA trimmed at 27 C and 0.42 uA at 125 C). The
 transfer_error_trimmed_temp row is over its stretch limit in this draw and stands in
 signoff/pending.
+
+## Cell sign-off time
+
+The cells' own configurations first simulated signoff's extraction finger by finger. The gain
+DAC's testbench (256 operating points at each corner) then took about 5.5 minutes of the
+6.5 that the eleven runs took four at a time. Each cell's configuration now names the merged
+netlist of the whole circuit's runs as its `extracted` netlist, which make gives empty through
+`-D netlist=` while it extracts, and the eleven runs take about one minute. The CI run of this
+landing took 26.6 minutes (1596 s), of which the lunmd run took 1378 s of rows and 66 s of
+planted faults.
