@@ -35,7 +35,6 @@ test: setup
 
 # the cells' configurations are short and run four at a time, each into its own log, ahead of
 # lunmd, whose own runs fill the machine
-
 signoff: setup extracted
 	@mkdir -p build/signoff; status=0; \
 	printf '%s\n' $(CELLS) | xargs -P 4 -I CELL sh -c \
@@ -76,7 +75,7 @@ build/extracted/%.spice: build/layout/%.gds circuits/%.spice signoff/%.toml
 # the whole circuit simulates each extracted cell with its fingers merged back into the
 # schematic's devices, ten times faster than finger by finger, and with the schematic's
 # selft=0 put back on the npn, which the extraction drops
-build/extracted/%_merged.spice: build/extracted/%.spice scripts/extracted.py
+build/extracted/%_merged.spice: build/extracted/%.spice scripts/extracted.py scripts/budget.py
 	$(PYTHON) scripts/extracted.py $< $@
 
 extracted: $(EXTRACTED)

@@ -366,7 +366,8 @@ class Bench:
             spice.ngspice(folder, spice.deck(title, includes, "\n".join([options] + body)))
         except spice.RunError as error:
             # a sweep point at -40 C may need more than the default 50 newton steps, as in
-            # dc_grid; 200 on every run doubled the bench's time, so only a failed run repeats
+            # dc_grid; 200 on every run doubled the bench's time, so only a failed run repeats,
+            # and the runner counts a point found by the transient fallback as a failure
             print(f"benches/trim.py: {label} run again with itl2=200 after: {error}",
                   file=sys.stderr)
             options += " itl2=200"

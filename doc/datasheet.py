@@ -73,9 +73,8 @@ LAYERS = [
 HELP = """\
 Writes doc/datasheet.md and its plots under doc/plots/ from the signoff runs of
 signoff/lunmd.toml and of each drawn cell's own configuration, and draws each cell from its
-GDS. Every input is read and every plot is drawn before
-anything is written, and a missing or unreadable input stops the run with a message naming
-the file. The worst figure of each row must agree with the run's report.json.
+GDS. Every input is read and every plot is drawn before anything is written, and a missing or
+unreadable input stops the run with a message naming the file. The worst figure of each row must agree with the run's report.json.
 
 A [[spec]] row with no line in values.csv is shown as "no figure" in the tables, with a
 warning on stderr. The model and cycle run folders are required, unless --allow-missing-model
@@ -696,11 +695,8 @@ def cell_rows(cells, folder):
             raise DatasheetError(f"{path}: no [[spec]] row on the cell")
         area = cell_figure(run, name, "area_um2")
         wiring = cell_figure(run, name, "wiring_fF")
-        for row, figure, _ in judged_rows:
-            worst = "no figure" if figure is None else f"{figure.value:.4g} {row.unit}"
-            where = "" if figure is None else figure.where
-            rows.append((name, row.name, row.about, limit_text(row), worst, where,
-                         status(row, figure), f"{area:.0f}", f"{wiring:.1f}",
+        for figures in figure_rows(judged_rows):
+            rows.append((name, *figures[:-1], f"{area:.0f}", f"{wiring:.1f}",
                          run.report["verdict"]))
     return rows, runs
 

@@ -66,36 +66,6 @@ proc rail {row} {
     rect metal1 0.5 [expr {$yr - 0.35}] $xright [expr {$yr + 0.35}]
 }
 
-# shared row: strips 0, 1, nf - 1 and nf on vss with dummy gates, sources on the odd strips
-# up to the rail, drains on the even strips after the pattern, gates strapped to gate
-proc shared_row {cell name row nf gate pattern} {
-    global xrow pitch h y rail
-    set yc $y($row)
-    set half $h($row)
-    set xc [expr {$xrow + $nf * $pitch / 2.0}]
-    place $cell $name $xc $yc
-    set ybot [expr {$yc - $half - 0.025}]
-    set ytop [expr {$yc + $half}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x($k) [expr {$xrow + $k * $pitch}]
-    }
-    rect metal1 [expr {$x(1) + 0.21}] [expr {$ytop + 0.045}] [expr {$x([expr {$nf - 1}]) - 0.21}] [expr {$ytop + 0.345}]
-    rect metal1 [expr {$x(0) - 0.13}] [expr {$ytop - 0.3}] [expr {$x(1) - 0.03}] $rail($row)
-    rect metal1 [expr {$x([expr {$nf - 1}]) + 0.03}] [expr {$ytop - 0.3}] [expr {$x($nf) + 0.13}] $rail($row)
-    for {set k 3} {$k <= $nf - 3} {incr k 2} {
-        via 1 $x($k) [expr {$ytop - 0.4}]
-        vwire metal2 $x($k) [expr {$ytop - 0.4}] $rail($row) 0.3
-        via 1 $x($k) $rail($row)
-    }
-    set k 2
-    foreach net $pattern {
-        tobus $net $x($k) $ybot
-        incr k 2
-    }
-    # gate entry for the input cascode's drain
-    return [list [expr {$x(1) + 0.6}] [expr {$ytop + 0.195}]]
-}
-
 # cascode of nf fingers centred at xc, bottoms level with its row: sources on the even strips
 # down to the bus, drains on the odd strips up to a metal2 join above the gate
 proc cascode {cell name row xc half nf source} {
@@ -121,13 +91,13 @@ proc cascode {cell name row xc half nf source} {
 }
 
 # I_FF pair: drain strips A B B A four times (A = nfi, B = nfo)
-set fgate [shared_row $frow xnf f 34 iff [lrepeat 4 nfi nfo nfo nfi]]
+set fgate [shared_row $frow xnf $xrow $pitch $y(f) $h(f) 34 $rail(f) [lrepeat 4 nfi nfo nfo nfi] tobus]
 set fo [cascode $fcas xnfoc f [expr {$xv - 8 * $cpitch - 1.0}] 2.5 8 nfo]
 set fi [cascode $fcas xnfic f $xv 2.5 8 nfi]
 
 # i_COMP pair: drain strips O C O ... O (O = nco, nine strips, C = nci, eight)
 set cpattern [concat [lrepeat 8 nco nci] nco]
-set cgate [shared_row $crow xnc c 36 icomp $cpattern]
+set cgate [shared_row $crow xnc $xrow $pitch $y(c) $h(c) 36 $rail(c) $cpattern tobus]
 set co [cascode $cocas xncoc c [expr {$xv - 4 * $cpitch - 1.0 - 4.5 * $cpitch}] 1.25 9 nco]
 set ci [cascode $cicas xncic c $xv 1.25 8 nci]
 

@@ -31,6 +31,17 @@ proc quad {cascode device names xs y half length rail} {
     return [list $top $bottom $gate $strap]
 }
 
+# a drain strip down to its bus: the diode side of each pair on metal1, the copy on metal2
+proc drain_to_bus {net x ybot} {
+    global bus
+    if {$net in {ni pi}} {
+        vwire metal1 $x [expr {$ybot + 0.1}] $bus($net) 0.26
+    } else {
+        via 1 $x [expr {$ybot + 0.25}]
+        vwire metal2 $x [expr {$ybot + 0.25}] $bus($net) 0.3
+    }
+}
+
 set prow [magic::gencell_makecell sg13g2::sg13_hv_nmos w 25 l 1.35 nf 26 viagate 0 botc 0 conn_gates 0 viasrc 0 viadrn 0]
 set ncas [magic::gencell_makecell sg13g2::sg13_hv_nmos w 20 l 2 nf 2 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
 set ndiode [magic::gencell_makecell sg13g2::sg13_hv_nmos w 25 l 1 nf 8 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
@@ -59,7 +70,6 @@ set rail(s) [expr {$ys + 6.2}]
 # pin pair: 26 fingers of 1.73 um pitch, drain strips A B B A three times (A = ni, B = no)
 set xp0 25.5
 set ppitch 1.73
-place $prow xnp [expr {$xp0 + 13 * $ppitch}] $yp
 for {set k 0} {$k <= 26} {incr k} {
     set xp($k) [expr {$xp0 + $k * $ppitch}]
 }
@@ -67,24 +77,8 @@ set ptop [expr {$yp + 12.5}]
 set pbot [expr {$yp - 12.525}]
 set bus(ni) [expr {$yp - 13.1}]
 set bus(no) [expr {$yp - 13.8}]
-
-# iac gate strap, the dummies on vss, sources up to the rail, drains down to the buses
-rect metal1 [expr {$xp(1) + 0.21}] [expr {$ptop + 0.045}] [expr {$xp(25) - 0.21}] [expr {$ptop + 0.345}]
-rect metal1 [expr {$xp(0) - 0.13}] [expr {$ptop - 0.3}] [expr {$xp(1) - 0.03}] $rail(p)
-rect metal1 [expr {$xp(25) + 0.03}] [expr {$ptop - 0.3}] [expr {$xp(26) + 0.13}] $rail(p)
-for {set k 3} {$k <= 23} {incr k 2} {
-    via 1 $xp($k) [expr {$ptop - 0.4}]
-    vwire metal2 $xp($k) [expr {$ptop - 0.4}] $rail(p) 0.3
-    via 1 $xp($k) $rail(p)
-}
-foreach k {2 4 6 8 10 12 14 16 18 20 22 24} net {ni no no ni ni no no ni ni no no ni} {
-    if {$net eq "ni"} {
-        vwire metal1 $xp($k) [expr {$pbot + 0.1}] $bus(ni) 0.26
-    } else {
-        via 1 $xp($k) [expr {$pbot + 0.25}]
-        vwire metal2 $xp($k) [expr {$pbot + 0.25}] $bus(no) 0.3
-    }
-}
+shared_row $prow xnp $xp0 $ppitch $yp 12.5 26 $rail(p) \
+    {ni no no ni ni no no ni ni no no ni} drain_to_bus
 
 # cascodes xnoc and xnic (sources outside, drain in the middle) and the gc diode xnd
 # between them, whose even strips are gc and odd strips iac
@@ -131,7 +125,6 @@ via 1 $xiac [expr {$ptop + 0.195}]
 # pmos mirror row: 14 fingers, drain strips A B B A A B (A = pi, B = po), pd gate strap
 set xm0 9.2
 set mpitch 1.38
-place $mrow xmp [expr {$xm0 + 7 * $mpitch}] $ym
 for {set k 0} {$k <= 14} {incr k} {
     set xm($k) [expr {$xm0 + $k * $mpitch}]
 }
@@ -139,23 +132,7 @@ set mtop [expr {$ym + 10.0}]
 set mbot [expr {$ym - 10.025}]
 set bus(pi) [expr {$ym - 10.6}]
 set bus(po) [expr {$ym - 11.3}]
-
-rect metal1 [expr {$xm(1) + 0.21}] [expr {$mtop + 0.045}] [expr {$xm(13) - 0.21}] [expr {$mtop + 0.345}]
-rect metal1 [expr {$xm(0) - 0.13}] [expr {$mtop - 0.3}] [expr {$xm(1) - 0.03}] $rail(m)
-rect metal1 [expr {$xm(13) + 0.03}] [expr {$mtop - 0.3}] [expr {$xm(14) + 0.13}] $rail(m)
-foreach k {3 5 7 9 11} {
-    via 1 $xm($k) [expr {$mtop - 0.4}]
-    vwire metal2 $xm($k) [expr {$mtop - 0.4}] $rail(m) 0.3
-    via 1 $xm($k) $rail(m)
-}
-foreach k {2 4 6 8 10 12} net {pi po po pi pi po} {
-    if {$net eq "pi"} {
-        vwire metal1 $xm($k) [expr {$mbot + 0.1}] $bus(pi) 0.26
-    } else {
-        via 1 $xm($k) [expr {$mbot + 0.25}]
-        vwire metal2 $xm($k) [expr {$mbot + 0.25}] $bus(po) 0.3
-    }
-}
+shared_row $mrow xmp $xm0 $mpitch $ym 10.0 14 $rail(m) {pi po po pi pi po} drain_to_bus
 
 # xpoc and xpic: sources on strips 0 and 2, drains on 1 and 3
 set xpoc 2.82

@@ -41,6 +41,34 @@ proc place {cell name x y} {
     identify $name
 }
 
+# row of nf fingers on shared diffusion, strip k at x0 + k pitch: strips 0, 1, nf - 1 and nf
+# are dummies tied to the rail, the odd strips between go up to the rail as sources, and the
+# even strips from 2 are drains that the command drain takes (net, x, strip bottom) in the
+# order of pattern; returns where the gate strap along the top takes its gate
+proc shared_row {cell name x0 pitch y half nf rail pattern drain} {
+    place $cell $name [expr {$x0 + $nf * $pitch / 2.0}] $y
+    set ybot [expr {$y - $half - 0.025}]
+    set ytop [expr {$y + $half}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x($k) [expr {$x0 + $k * $pitch}]
+    }
+    set last [expr {$nf - 1}]
+    rect metal1 [expr {$x(1) + 0.21}] [expr {$ytop + 0.045}] [expr {$x($last) - 0.21}] [expr {$ytop + 0.345}]
+    rect metal1 [expr {$x(0) - 0.13}] [expr {$ytop - 0.3}] [expr {$x(1) - 0.03}] $rail
+    rect metal1 [expr {$x($last) + 0.03}] [expr {$ytop - 0.3}] [expr {$x($nf) + 0.13}] $rail
+    for {set k 3} {$k <= $nf - 3} {incr k 2} {
+        via 1 $x($k) [expr {$ytop - 0.4}]
+        vwire metal2 $x($k) [expr {$ytop - 0.4}] $rail 0.3
+        via 1 $x($k) $rail
+    }
+    set k 2
+    foreach net $pattern {
+        {*}$drain $net $x($k) $ybot
+        incr k 2
+    }
+    return [list [expr {$x(1) + 0.6}] [expr {$ytop + 0.195}]]
+}
+
 # well tie along y from x1 to x2, under a rail
 proc welltie {x1 x2 y} {
     rect hvnsd [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]

@@ -16,6 +16,7 @@ BLOCKS = ["bias", "input_mirror", "ota", "follower", "output_mirror", "line_inpu
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 TOP_INCLUDE = ".include circuits/lunmd.spice"
 SIMULATION_MINUTES = 20
+FALLBACK = "Transient op started"
 LINE_FREQUENCY = 50.0
 CYCLE_PERIODS = 2
 PART_PARAMETERS = ["ota1_input_offset", "ota2_input_offset", "ota3_input_offset", "gain_error"]
@@ -61,11 +62,17 @@ def ngspice(folder, text, model=None):
     except subprocess.TimeoutExpired:
         raise RunError(f"{log}: no result within {SIMULATION_MINUTES} minutes") from None
 
-    errors = [line for line in log.read_text(errors="replace").splitlines()
-              if line.lower().startswith(("error", "fatal"))]
+    lines = log.read_text(errors="replace").splitlines()
+    errors = [line for line in lines if line.lower().startswith(("error", "fatal"))]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {result.returncode}"
         raise RunError(f"{log}: {detail}")
+
+    # ngspice falls back to a transient when gmin and source stepping fail, and its answer
+    # is not trusted: one such point at -40 C read 18 nA off the same point found by newton
+    if any(FALLBACK in line for line in lines):
+        raise RunError(f"{log}: an operating point converged only by the transient fallback "
+                       f"({FALLBACK})")
 
 
 def split_title(path):

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -211,3 +212,32 @@ def test_grid_runs_every_condition_up_and_down():
     assert len(points) == count * len(trim.GRID_FEEDS) * len(trim.GRID_COMPS)
     assert points[count - 1, 0] == pytest.approx(trim.GRID_TOP * 40 * UA)
     assert points[count, 0] == pytest.approx(trim.GRID_TOP * 40 * UA)
+
+
+def fake_ngspice(folder, monkeypatch, log):
+    bin_folder = folder / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "ngspice"
+    script.write_text("#!/bin/sh\ncat <<'LOG'\n" + log + "LOG\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+
+
+def test_runner_accepts_a_clean_log(tmp_path, monkeypatch):
+    log = "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 3\n"
+    fake_ngspice(tmp_path, monkeypatch, log)
+    trim.spice.ngspice(tmp_path / "run", "deck\n.end\n")
+
+
+def test_runner_refuses_the_transient_fallback(tmp_path, monkeypatch):
+    log = ("Warning: source stepping failed\nNote: Transient op started\n"
+           "Note: Transient op finished successfully\nNo. of Data Rows : 3\n")
+    fake_ngspice(tmp_path, monkeypatch, log)
+    with pytest.raises(trim.spice.RunError, match="converged only by the transient fallback"):
+        trim.spice.ngspice(tmp_path / "run", "deck\n.end\n")
+
+
+def test_runner_refuses_an_error_line(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Error: Transient op failed, timestep too small\n")
+    with pytest.raises(trim.spice.RunError, match="run.log: Error: Transient op failed"):
+        trim.spice.ngspice(tmp_path / "run", "deck\n.end\n")

@@ -574,3 +574,27 @@ netlist of the whole circuit's runs as its `extracted` netlist, which make gives
 `-D netlist=` while it extracts, and the eleven runs take about one minute. The CI run of this
 landing took 26.6 minutes (1596 s), of which the lunmd run took 1378 s of rows and 66 s of
 planted faults.
+
+## Drawing failures on the way
+
+- The bias cell's rppd resistors, drawn with the generator's own contact vias, broke the
+  minimum Metal2 area rule (M2.d) at their heads. They are drawn with `vias 0` and contacted
+  on metal1.
+- The follower's 37.35 um cap_cmim is above the generator's 30 um default limit, so the script
+  passes `wmax 40 lmax 40`.
+- `signoff extract` refuses a configuration whose `extracted` file does not exist yet, and each
+  cell's configuration names its merged netlist, which is made from the extraction. make gives
+  the name empty (`-D netlist=`) while it extracts.
+- The first drawing of the planted I_B fault wired the input mirror's left end dummy as a third
+  finger of OTA3's copy. Its gate strap, extended over the dummy, shorted ib to vss, and the
+  LVS refused it. The fault now moves one finger of OTA2's copy to OTA3's instead.
+
+## Trim operating point by the transient fallback
+
+In the CI run of 10:24 UTC, one point of the untrimmed -40 C grid of trim sample 7 converged
+only after gmin and source stepping had failed, by ngspice's transient fallback, and the run
+went on. The trimmed grid and every row were unaffected, but a fallback answer is not trusted:
+the same deck with 200 newton steps a point converged directly, and the last point of that
+grid then read 18 nA off the fallback run. The project's ngspice runner (model/run.py, used by
+the trim, model and cycle benches) now counts a fallback note in the log as a failed run, so
+the trim bench repeats the run with 200 newton steps, as it did for a run that stopped.
