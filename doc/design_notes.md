@@ -533,8 +533,8 @@ trim_step_offset).
 ## Rows between the schematic cells and the extracted cells
 
 The first sign-off runs with every cell extracted (make signoff, lunmd report of 2026-12-25
-09:45 UTC, and the CI run of this landing, report of 10:24 UTC, both SIGNOFF PASS and with the
-same figures) were set against the run of 07:57 UTC, in which only the ota was extracted and
+09:45 UTC, and the CI runs of this landing, reports of 10:24 and 11:01 UTC, all SIGNOFF PASS
+and with the same figures) were set against the run of 07:57 UTC, in which only the ota was extracted and
 the other cells were schematics with estimated wire loads. Most worst figures
 moved by far less than a tenth of their margin: transfer_error 0.102 to 0.098 uA, bandwidth
 2.93 to 2.91 MHz, phase margin 67.4 to 67.8 deg, recovery 1.37 to 1.71 us, iac_pin_v and
@@ -571,9 +571,9 @@ The cells' own configurations first simulated signoff's extraction finger by fin
 DAC's testbench (256 operating points at each corner) then took about 5.5 minutes of the
 6.5 that the eleven runs took four at a time. Each cell's configuration now names the merged
 netlist of the whole circuit's runs as its `extracted` netlist, which make gives empty through
-`-D netlist=` while it extracts, and the eleven runs take about one minute. The CI run of this
-landing took 26.6 minutes (1596 s), of which the lunmd run took 1378 s of rows and 66 s of
-planted faults.
+`-D netlist=` while it extracts, and the eleven runs take about one minute. The CI runs of this
+landing took 26.6 and 26.1 minutes, of which the lunmd run took 1378 and 1350 s of rows and 66
+and 64 s of planted faults.
 
 ## Drawing failures on the way
 
