@@ -26,9 +26,11 @@ NEIGHBOUR_ROUNDS = 4
 MIN_INDEPENDENCE = 0.05
 
 # operating points are (i_ac, I_FF, i_comp), the column order of every run file
-# search points: X = 0.4 at two i_COMP as in the offset bench, then full scale
+# search points: X = 0.4 at two i_COMP as in the offset bench, then full scale at both ends
+# of the divisor range, where the line input's copy error differs most, and the gain code
+# balances the two
 SEARCH_POINTS = ((8e-6, 20e-6, 10e-6), (8e-6, 20e-6, 20e-6),
-                 (8e-6, 10e-6, 20e-6), (16e-6, 20e-6, 20e-6))
+                 (8e-6, 10e-6, 20e-6), (32e-6, 40e-6, 20e-6))
 MIN_SEARCH_OUTPUT = 0.5e-6
 
 SEARCH_TEMPERATURE = 27.0
@@ -333,8 +335,9 @@ def with_temperature(text, temperature, path):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, top=ROOT / "circuits" / "lunmd.spice"):
         self.folder = Path(folder)
+        self.top = Path(top)
         self.header = Path(header)
         self.netlist = netlist
         try:
@@ -351,7 +354,7 @@ class Bench:
         header.write_text(with_temperature(self.header_text, temperature, self.header))
         (folder / "stimulus.spice").write_text(route.stimulus() + "\n")
 
-        includes = [header, self.netlist, ROOT / "circuits" / "lunmd.spice",
+        includes = [header, self.netlist, self.top,
                     ROOT / "benches" / "fixture.spice", folder / "stimulus.spice"]
 
         # a 1 TOhm shunt on every node, 3 pA at most, lets the operating point converge at
@@ -479,6 +482,8 @@ def main(argv=None):
     parser.add_argument("--summary", metavar="FOLDER",
                         help="print mean, sigma, min and max over the sample logs in FOLDER")
     parser.add_argument("--samples", type=int, default=40, help="samples expected (default 40)")
+    parser.add_argument("--top", default=str(ROOT / "circuits" / "lunmd.spice"),
+                        help="top level netlist (default circuits/lunmd.spice)")
     args = parser.parse_args(argv)
 
     try:
@@ -486,7 +491,7 @@ def main(argv=None):
             print(summarise(args.summary, args.samples))
             return 0
         bench = Bench(spice.environment("SIGNOFF_DIR"), spice.environment("SIGNOFF_HEADER"),
-                      spice.environment("SIGNOFF_NETLIST"))
+                      spice.environment("SIGNOFF_NETLIST"), args.top)
         figures = trim_sample(bench)
     except (spice.RunError, measure.MeasureError, SearchError) as error:
         print(f"benches/trim.py: {error}", file=sys.stderr)
