@@ -386,7 +386,7 @@ class Bench:
                 for index in range(len(code_sets))]
 
 
-def trim_sample(bench):
+def trim_sample(bench, untrimmed=True):
     search = TrimSearch(bench.search_outputs)
     codes = search.run()
     figures = {name + "_code": code for name, code in zip(CODE_NAMES, codes)}
@@ -394,29 +394,32 @@ def trim_sample(bench):
 
     # the sweep starts again from the grid's first point, whose operating point is found from
     # scratch; a fresh one at the grid's last point failed on a sample with the line input
+    # a budget run reads the trimmed part alone, in about 60 % of the time
+    states = {"untrimmed": CENTRE, "trimmed": codes}
+    if not untrimmed:
+        del states["untrimmed"]
     grid = grid_points(GRID_STEP)
     route = Route().add("grid", grid).add("lead", grid[:1]).add("sweep", sweep_points())
-    jobs = [route.job(CENTRE, "grid", "grid_centre.txt"),
-            route.job(codes, "grid", "grid_trimmed.txt"),
-            route.job(CENTRE, "sweep", "sweep_centre.txt"),
-            route.job(codes, "sweep", "sweep_trimmed.txt")]
+    jobs = [route.job(state_codes, "grid", f"grid_{state}.txt")
+            for state, state_codes in states.items()]
+    jobs += [route.job(state_codes, "sweep", f"sweep_{state}.txt")
+             for state, state_codes in states.items()]
     folder = bench.simulate("typical", SEARCH_TEMPERATURE, route, jobs)
-    figures["transfer_error_untrimmed_ua"] = grid_error(folder / "grid_centre.txt", route)[
-        "transfer_error_ua"]
-    figures["transfer_error_trimmed_ua"] = grid_error(folder / "grid_trimmed.txt", route)[
-        "transfer_error_ua"]
-    distortion = {"untrimmed": sweep_distortion(folder / "sweep_centre.txt", route),
-                  "trimmed": sweep_distortion(folder / "sweep_trimmed.txt", route)}
+    distortion = {}
+    for state in states:
+        figures[f"transfer_error_{state}_ua"] = grid_error(folder / f"grid_{state}.txt", route)[
+            "transfer_error_ua"]
+        distortion[state] = sweep_distortion(folder / f"sweep_{state}.txt", route)
 
     route = Route().add("grid", grid_points(TEMPERATURE_STEP))
     for name, temperature in GRID_TEMPERATURES.items():
-        jobs = [route.job(CENTRE, "grid", "grid_centre.txt"),
-                route.job(codes, "grid", "grid_trimmed.txt")]
+        jobs = [route.job(state_codes, "grid", f"grid_{state}.txt")
+                for state, state_codes in states.items()]
         folder = bench.simulate(name, temperature, route, jobs)
-        for state, file_name in (("untrimmed", "grid_centre.txt"), ("trimmed", "grid_trimmed.txt")):
-            error = grid_error(folder / file_name, route)
+        for state in states:
+            error = grid_error(folder / f"grid_{state}.txt", route)
             figures[f"transfer_error_{state}_{name}_ua"] = error["transfer_error_ua"]
-    for state in ("untrimmed", "trimmed"):
+    for state in states:
         figures[f"transfer_error_{state}_temp_ua"] = max(
             figures[f"transfer_error_{state}_{name}_ua"] for name in GRID_TEMPERATURES)
     for name, figure in distortion.items():
@@ -484,6 +487,8 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=40, help="samples expected (default 40)")
     parser.add_argument("--top", default=str(ROOT / "circuits" / "lunmd.spice"),
                         help="top level netlist (default circuits/lunmd.spice)")
+    parser.add_argument("--trimmed-only", action="store_true",
+                        help="skip the untrimmed grids and sweep, for budget runs")
     args = parser.parse_args(argv)
 
     try:
@@ -492,7 +497,7 @@ def main(argv=None):
             return 0
         bench = Bench(spice.environment("SIGNOFF_DIR"), spice.environment("SIGNOFF_HEADER"),
                       spice.environment("SIGNOFF_NETLIST"), args.top)
-        figures = trim_sample(bench)
+        figures = trim_sample(bench, untrimmed=not args.trimmed_only)
     except (spice.RunError, measure.MeasureError, SearchError) as error:
         print(f"benches/trim.py: {error}", file=sys.stderr)
         return 1
