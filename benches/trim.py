@@ -22,15 +22,21 @@ CENTRE = (64, 64, 128)
 TOP = (127, 127, 255)
 PROBE_STEPS = (8, 8, 16)
 NEWTON_STEPS = 3
-NEIGHBOUR_ROUNDS = 4
+NEIGHBOUR_ROUNDS = 6
 MIN_INDEPENDENCE = 0.05
+# integer codes tried on the linear model around the least-squares solution
+MODEL_REACH = 6
 
 # operating points are (i_ac, I_FF, i_comp), the column order of every run file
-# search points: X = 0.4 at two i_COMP as in the offset bench, then full scale at both ends
-# of the divisor range, where the line input's copy error differs most, and the gain code
-# balances the two
-SEARCH_POINTS = ((8e-6, 20e-6, 10e-6), (8e-6, 20e-6, 20e-6),
-                 (8e-6, 10e-6, 20e-6), (32e-6, 40e-6, 20e-6))
+# search points: X = 0.4 and full scale at two i_comp and each I_FF, outputs of 4 uA or more
+# as in the offset bench, so that an untrimmed part's offset cannot clip them at zero; the
+# codes make the worst of the twelve errors as small as they can, which balances full scale
+# at I_FF = 10 and 40 uA
+SEARCH_FEEDS = (10e-6, 20e-6, 40e-6)
+SEARCH_COMPS = (10e-6, 20e-6)
+SEARCH_FRACTIONS = (0.4, 0.8)
+SEARCH_POINTS = tuple((fraction * feed, feed, comp) for feed in SEARCH_FEEDS
+                      for comp in SEARCH_COMPS for fraction in SEARCH_FRACTIONS)
 MIN_SEARCH_OUTPUT = 0.5e-6
 
 SEARCH_TEMPERATURE = 27.0
@@ -77,16 +83,18 @@ def ideal_outputs(points=SEARCH_POINTS):
     return np.array([iac * icomp / iff for iac, iff, icomp in points])
 
 
-def search_features(errors):
-    """slope with i_COMP and intercept at X = 0.4, then the full-scale error, all in A"""
-    low, high, full_low_feed, full_high_feed = errors
-    slope = high - low
-    intercept = low - slope
-    return np.array([slope, intercept, (full_low_feed + full_high_feed) / 2])
+def worst(errors):
+    return float(np.max(np.abs(errors)))
 
 
-def cost(features):
-    return float(np.sum(np.square(features)))
+# the integer codes whose predicted worst error is smallest, near the least-squares step
+def minimax_codes(errors, slopes, codes):
+    start = np.asarray(codes, dtype=float) + np.linalg.lstsq(slopes, -errors, rcond=None)[0]
+    reach = np.arange(-MODEL_REACH, MODEL_REACH + 1)
+    trials = np.array(np.meshgrid(reach, reach, reach, indexing="ij")).reshape(3, -1).T
+    trials = np.unique([clamp(row) for row in np.rint(start) + trials], axis=0)
+    predicted = errors + (trials - np.asarray(codes)) @ slopes.T
+    return tuple(int(code) for code in trials[int(np.argmin(np.max(np.abs(predicted), axis=1)))])
 
 
 class TrimSearch:
@@ -122,7 +130,7 @@ class TrimSearch:
                     f"output {outputs[low[0]] * MICRO:.4g} uA at i_ac {iac * MICRO:g}, "
                     f"i_comp {icomp * MICRO:g}, I_FF {iff * MICRO:g} uA with {describe(codes)} "
                     f"is below {MIN_SEARCH_OUTPUT * MICRO:g} uA and possibly clipped at zero")
-        return [search_features(self.outputs[codes] - ideal_outputs()) for codes in code_sets]
+        return [self.outputs[codes] - ideal_outputs() for codes in code_sets]
 
     def probe(self, index, step):
         codes = list(CENTRE)
@@ -136,36 +144,32 @@ class TrimSearch:
         for index, step in enumerate(steps):
             if self.clipped(self.probe(index, step)):
                 steps[index] = -step
-        features = self.evaluate([CENTRE] + [self.probe(index, step)
-                                             for index, step in enumerate(steps)])
-        slopes = np.column_stack([(features[index + 1] - features[0]) / step
+        errors = self.evaluate([CENTRE] + [self.probe(index, step)
+                                           for index, step in enumerate(steps)])
+        slopes = np.column_stack([(errors[index + 1] - errors[0]) / step
                                   for index, step in enumerate(steps)])
 
-        # every code must move the figures in its own direction
+        # every code must move the outputs in its own direction
         norms = np.linalg.norm(slopes, axis=0)
         dead = np.flatnonzero(norms == 0)
         if dead.size:
             raise SearchError(f"the {CODE_NAMES[dead[0]]} code moves no search output")
-        independence = abs(np.linalg.det(slopes / norms))
+        independence = float(np.prod(np.linalg.svd(slopes / norms, compute_uv=False)))
         if independence < MIN_INDEPENDENCE:
-            raise SearchError(f"the codes move the search figures alike (independence "
+            raise SearchError(f"the codes move the search outputs alike (independence "
                               f"{independence:.3g}, at least {MIN_INDEPENDENCE} needed)")
         self.slopes = slopes
-        return features[0]
-
-    def newton(self, codes, features):
-        step = np.linalg.solve(self.slopes, -features)
-        return np.asarray(codes, dtype=float) + step
+        return errors[0]
 
     def run(self):
-        features = self.read_slopes()
-        self.estimate = self.newton(CENTRE, features)
-        codes = clamp(np.rint(self.estimate))
+        errors = self.read_slopes()
+        self.estimate = np.asarray(CENTRE) + np.linalg.lstsq(self.slopes, -errors, rcond=None)[0]
+        codes = minimax_codes(errors, self.slopes, CENTRE)
 
         # the dac and the pairs are not linear over the whole range
         for _ in range(NEWTON_STEPS):
-            features = self.evaluate([codes])[0]
-            better = clamp(np.rint(self.newton(codes, features)))
+            errors = self.evaluate([codes])[0]
+            better = minimax_codes(errors, self.slopes, codes)
             if better == codes:
                 break
             codes = better
@@ -180,7 +184,7 @@ class TrimSearch:
                         candidates.append(tuple(moved))
             self.simulate_fresh(candidates)
             candidates = [codes] + [moved for moved in candidates[1:] if not self.clipped(moved)]
-            costs = [cost(features) for features in self.evaluate(candidates)]
+            costs = [worst(errors) for errors in self.evaluate(candidates)]
             best = candidates[int(np.argmin(costs))]
             if best == codes:
                 break
@@ -188,8 +192,8 @@ class TrimSearch:
         return codes
 
     def code_steps(self):
-        """change of each code's own figure per code, in A"""
-        return np.diag(self.slopes)
+        """largest change of a search output per code, in A"""
+        return np.max(np.abs(self.slopes), axis=0)
 
 
 # quasi-static distortion

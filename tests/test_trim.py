@@ -79,7 +79,7 @@ def test_search_refuses_a_clipped_output():
 
 def test_search_refuses_a_code_that_moves_nothing():
     def part(code_sets):
-        return [[4 * UA, 8 * UA, 16 * UA, 16 * UA] for _ in code_sets]
+        return [list(trim.ideal_outputs()) for _ in code_sets]
 
     with pytest.raises(trim.SearchError, match="moves no search output"):
         trim.TrimSearch(part).run()
@@ -148,7 +148,7 @@ def test_garbled_run_file_names_the_file(tmp_path):
 def test_short_run_file_names_the_file(tmp_path):
     plan = np.array(trim.SEARCH_POINTS)
     path = write_run(tmp_path / "points_1.txt", plan[:3], trim.ideal_outputs()[:3])
-    with pytest.raises(measure.MeasureError, match="points_1.txt: 3 lines, expected 4"):
+    with pytest.raises(measure.MeasureError, match=f"points_1.txt: 3 lines, expected {len(plan)}"):
         trim.read_run(path, plan)
 
 
