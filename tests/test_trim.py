@@ -62,6 +62,36 @@ def test_search_with_a_curved_pair_still_lands_on_the_planted_codes():
     assert search.run() == codes
 
 
+# a linear part that no code trims exactly: the codes must give the smallest worst error
+def linear_part(residual, slopes, codes):
+    def outputs(code_sets):
+        return [trim.ideal_outputs() + residual + slopes @ (np.array(trial) - codes)
+                for trial in code_sets]
+    return outputs
+
+
+def test_search_minimises_the_worst_error_not_the_squares():
+    generator = np.random.default_rng(5)
+    count = len(trim.SEARCH_POINTS)
+    slopes = generator.normal(0, 20e-9, (count, 3))
+    residual = np.zeros(count)
+    residual[0] = 150e-9
+    residual[1:4] = -40e-9
+    planted_codes = np.array([70, 60, 140])
+    part = linear_part(residual, slopes, planted_codes)
+    found = trim.TrimSearch(part).run()
+
+    def worst_at(codes):
+        return trim.worst(part([codes])[0] - trim.ideal_outputs())
+
+    reach = range(-8, 9)
+    best = min(worst_at(tuple(planted_codes + (a, b, c)))
+               for a in reach for b in reach for c in reach)
+    least_squares = tuple(np.rint(planted_codes + np.linalg.lstsq(slopes, -residual, rcond=None)[0]))
+    assert worst_at(found) == pytest.approx(best, rel=1e-9)
+    assert worst_at(found) < 0.9 * worst_at(least_squares)
+
+
 def test_offset_beyond_the_range_ends_at_the_edge_and_out_of_range():
     offsets, gain_error = planted((64, 64, 128))
     offsets = (offsets[0], offsets[1] - 80 * OFFSET_STEP, offsets[2] - 80 * OFFSET_STEP)
