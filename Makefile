@@ -18,17 +18,23 @@ setup:
 	@command -v tclsh >/dev/null || (apt-get update -q && apt-get install -y -q tcl)
 	@command -v magic >/dev/null || (apt-get update -q && apt-get install -y -q magic)
 
+# one corner on nominal devices, the benches side by side. The grid's 40 mismatch samples took
+# most of the time of a run and are left to make trim, and the offset's to make mc
+SIM_JOBS ?= $(shell nproc)
+
 sim: setup extracted
 	@corner=$$(tclsh scripts/corner.tcl $(LIMITS) $(CORNER) "$(TEMP)") || exit 1; \
-	for bench in $(SIM_BENCHES); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done
+	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $$corner --samples 0 -j $(SIM_JOBS) || exit 1
+	@echo "make sim: nominal devices only, mismatch figures from make mc (offset) and make trim (grid, untrimmed and trimmed)"
 
 mc: setup extracted
 	signoff sim $(CONFIG) offset --corner tt --samples 40
 
-# trim search over the 40 samples of the trimmed rows, then their mean, sigma and range
+# trim search over the 40 samples of the trimmed rows at one corner (a corner name, tt by
+# default), each corner into its own folder, then their mean, sigma and range
 trim: setup extracted
-	signoff sim $(CONFIG) trim --corner tt --samples 40 -j $$(nproc) --out build/trim
-	$(PYTHON) benches/trim.py --summary build/trim/spec/trim --samples 40
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 40 -j $$(nproc) --out build/trim/$(CORNER)
+	$(PYTHON) benches/trim.py --summary build/trim/$(CORNER)/spec/trim --samples 40
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -54,8 +54,8 @@ BENCH_SOURCES = {"model": "model against extracted cells", "cycle": "model",
 # a row on the netlists that the configuration names, every cell's extraction
 EXTRACTED_SOURCE = "extracted cells"
 
-# figures of the model bench that come from its block fits, not from the model itself
-FIT_SOURCES = {"ib_cancel": "input mirror schematic, fitted by the model bench"}
+# figures of the block fits, not of the model itself
+FIT_SOURCES = {"ib_cancel": "extracted input mirror, fitted by the fit bench"}
 
 # gds layer, datatype, name and fill colour of the kit's layer properties
 LAYERS = [

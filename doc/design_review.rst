@@ -5,7 +5,9 @@ The plan of lunmd was reviewed before design work by reviewers who had no part i
 were given only the requirements and the plan. They reported only faults that they could show
 with a failing case. A second review of the plan later added the cases R8 and R9, and the
 review of the first transistor-level cut added R10 to R15. R16 onward come from the review of
-the signed-off design (R16 to R21) and of the trim and line input plan (R22 to R26). The table
+the signed-off design (R16 to R21), of the trim and line input plan (R22 to R26) and of the
+plan beyond the specification (R27 to R31), whose failing cases were run on a copy of the
+signed-off design with every cell extracted. The table
 keeps each case, its severity, the fix, and the test or run that covers it. The line input cell
 has since been built, and the rows on it give the cell as built, with figures from the CI run of
 its landing (make signoff, schematic cells and the extracted ota) unless a design run, a single
@@ -292,3 +294,67 @@ run of a bench at the corner named, is given.
        it. The overload and recovery benches drive the new pin.
      - line_push row (at least 99 % at every corner), overload_clip, overload_recovery and
        recovery rows
+   * - R27
+     - With the supply up and I_FF = 10 uA, i_ac = 5 uA and i_comp = 10 uA present, ibias
+       stepped on in 0.1 us drives the output to 61 uA at tt (38 uA at ss, 41 uA at ff and
+       27 uA at ss_hot) for about 0.1 us, and it settles at 5 uA in about 1.5 us. At
+       i_ac = 8 uA and i_comp = 20 uA the peak is 75 uA. vref rises over the first 0.2 us
+       while the tails are already on. With i_comp = 0 the peak is 0.4 to 0.5 uA. No bench
+       steps the bias with the supply up, because the recovery bench ramps the supply.
+     - serious
+     - Open until the enable bench and the hold devices are built. An enable bench with the
+       rows enable_peak (the output never above its settled value + 0.32 uA) and enable_time
+       (within 0.32 uA of its settled value in 5 us), and devices, not logic, that hold the
+       output off until vref and the cascode gates are up.
+     - enable_peak and enable_time rows at every corner, once the enable bench exists
+   * - R28
+     - With ibias off and iptat on, lunmd draws 16.2 uA, because the trim bias, the DACs and
+       the lifts run from iptat alone. With iptat stepped on together with ibias, vpt is
+       pulled down by 1 uA against the gate load of the lifts and DACs and takes about 8 us,
+       while the trim bias's nmos sink already takes 24 uA off vref. vref sags to 1.010 V
+       (1.319 V settled) for about 6 us, tail1 falls to 0.364 V, and the output last leaves
+       the 0.32 uA band 7.4 us after the step (tt, I_FF = 10 uA, i_ac = 8 uA, i_comp = 20 uA).
+     - serious
+     - Open until the enable bench is built. Standby is ibias and iptat off, and the enable
+       bench steps iptat with ibias, ahead of it and after it. The vref sink of the trim bias
+       must rise with the DAC sources (taken from the same pmos side), or the cells on iptat
+       must wait for the ibias bias.
+     - standby_supply, enable_peak and enable_time rows, once the enable bench exists
+   * - R29
+     - A re-drawn or re-extracted cell orders its devices anew, so the fixed seeds draw 40
+       other parts. Extracting the cells moved transfer_error_trimmed_temp from 0.313 to
+       0.382 uA with no change of circuit (sample 3, gain code 179). Over 60 samples that the
+       rows never run (tt) the trimmed grid error reads 0.303 uA at 27 C and 0.418 uA over
+       temperature (mean + 3 sigma), and the worst quasi-static THD 0.54 %, where the 40
+       samples read 0.288 uA, 0.382 uA and 0.289 %. Balancing the gain code between
+       I_FF = 10 and 40 uA takes sample 3 over temperature only from 0.42 to 0.40 uA.
+     - serious
+     - Open. The trimmed rows must be met with margin, not at the limit. The gain code is
+       found as the balance of the full-scale errors at I_FF = 10 and 40 uA, and the copy
+       error of the line input, which moves with its current and temperature, is cut at its
+       source. The lunmd architecture, section The real part over temperature, sets the goal
+       at 0.2 uA over temperature and 0.4 % THD.
+     - transfer_error_trimmed, transfer_error_trimmed_temp and thd_trimmed over 40 samples
+       at tt, and a second draw of 100 samples (signoff sim with --seed) recorded with its run
+   * - R30
+     - circuits/lunmd.spice includes neither its leaf cells nor the kit's models, so a
+       netlist whose symbol definition is ``.include circuits/lunmd.spice`` stops ngspice
+       with an unknown subcircuit (bias).
+     - minor
+     - Open until the xschem symbol is built. Its spice_sym_def includes one file that pulls
+       in every leaf cell, and the test deck loads the kit's corner libraries as the
+       sign-off header does.
+     - an xschem netlist test, once the symbol exists
+   * - R31
+     - The planted fault ota3_tail_high, one finger of OTA2's I_B copy wired to OTA3's, had
+       been moved from ib_cancel to copy_error to save about 4 minutes of CI, because
+       ib_cancel was read from the model bench, which reruns the transistor grid at each
+       corner. No planted circuit fault then moved a figure of the model.
+     - minor
+     - The fit bench (model/run.py fit) runs the block simulations and the model fit alone,
+       with no grid, and prints ib_mismatch_pct and the fitted pair figures. ib_cancel is
+       read from it, and ota3_tail_high is aimed at ib_cancel again. The model bench keeps
+       model_agreement, and both benches take the fitted figures from one function. In
+       design runs of the fit bench, about 17 s a corner, ib_mismatch_pct read -0.151 % at
+       tt and -0.156 % at ss, and 99.52 % and 99.49 % with the fault.
+     - ib_cancel row at every corner and the planted fault ota3_tail_high

@@ -23,6 +23,8 @@ WORKING_RANGE = (-0.02, 0.1)
 MIRROR_FIT_LOW = 0.5e-6
 MATCH_TOLERANCE = 1e-9
 PIN_TOLERANCE = 10e-3
+FITTED_PARAMETERS = ["tail2_ratio", "tail2_offset", "tail3_ratio", "tail3_offset",
+                     "pair_re", "pair_n", "pair_beta"]
 
 COLUMNS = {
     "ota.txt": 8,
@@ -385,6 +387,32 @@ def fit_blocks(folder, temperature, vdd):
     parameters["quiescent_current"] = (follower_supply + mirror_supply + line_supply
                                        - 2 * bias_supply)
     return {key: float(value) for key, value in parameters.items()}
+
+
+# figures of the fit itself, printed by the fit and model benches alike
+
+def fitted_figures(parameters):
+    missing = [name for name in FITTED_PARAMETERS if name not in parameters]
+    if missing:
+        raise FitError(f"no fitted {', '.join(missing)}")
+    values = {}
+    for name in FITTED_PARAMETERS:
+        try:
+            values[name] = float(parameters[name])
+        except (TypeError, ValueError):
+            values[name] = np.nan
+    invalid = [name for name, value in values.items() if not np.isfinite(value)]
+    if invalid:
+        raise FitError(f"fitted {', '.join(invalid)} is not a number")
+
+    tail2 = values["tail2_ratio"] * IB_NOMINAL + values["tail2_offset"]
+    tail3 = values["tail3_ratio"] * IB_NOMINAL + values["tail3_offset"]
+    return {
+        "ib_mismatch_pct": 100 * (tail3 - tail2) / IB_NOMINAL,
+        "pair_re_ohm": values["pair_re"],
+        "pair_n": values["pair_n"],
+        "pair_beta": values["pair_beta"],
+    }
 
 
 def model_card(parameters, name="lunmd_fit"):

@@ -92,7 +92,7 @@ def run_blocks(folder, header, netlist):
             (folder / path.name).write_bytes(path.read_bytes())
 
 
-def build_model(folder):
+def fit_corner(folder):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     temperature = float(environment("SIGNOFF_TEMP"))
@@ -103,6 +103,16 @@ def build_model(folder):
     parameters = fit.fit_blocks(blocks, temperature, vdd)
     card = folder / "lunmd_fit.model"
     card.write_text(fit.model_card(parameters))
+    return parameters, card
+
+
+def run_fit(folder):
+    parameters, _ = fit_corner(folder)
+    return fit.fitted_figures(parameters)
+
+
+def build_model(folder):
+    parameters, card = fit_corner(folder)
 
     compiled = folder / "lunmd.osdi"
     result = subprocess.run(["openvaf", str(ROOT / "model" / "lunmd.va"), "-o", str(compiled)],
@@ -152,14 +162,7 @@ def run_model(folder):
     model = fit.read_grid(folder / "grid_model" / "dc_grid.txt")
     transistor = fit.read_grid(folder / "grid_transistor" / "dc_grid.txt")
     figures = fit.agreement(model, transistor)
-
-    held = fit.IB_NOMINAL
-    tail2 = parameters["tail2_ratio"] * held + parameters["tail2_offset"]
-    tail3 = parameters["tail3_ratio"] * held + parameters["tail3_offset"]
-    figures["ib_mismatch_pct"] = 100 * (tail3 - tail2) / held
-    figures["pair_re_ohm"] = parameters["pair_re"]
-    figures["pair_n"] = parameters["pair_n"]
-    figures["pair_beta"] = parameters["pair_beta"]
+    figures.update(fit.fitted_figures(parameters))
     return figures
 
 
@@ -186,6 +189,7 @@ def run_cycle(folder, line):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Verilog-A model of lunmd, fitted at one corner")
     kinds = parser.add_subparsers(dest="kind", required=True)
+    kinds.add_parser("fit", help="fit the blocks alone and print the fitted figures")
     kinds.add_parser("model", help="fit, compile and compare with the transistors on the grid")
     cycle = kinds.add_parser("cycle", help="fit, compile and run the model over a line cycle")
     cycle.add_argument("--line", type=float, default=85.0, help="line voltage, V rms (default 85)")
@@ -193,7 +197,9 @@ def main(argv=None):
 
     try:
         folder = Path(environment("SIGNOFF_DIR"))
-        if args.kind == "model":
+        if args.kind == "fit":
+            figures = run_fit(folder)
+        elif args.kind == "model":
             figures = run_model(folder)
         else:
             line = float(os.environ.get("SIGNOFF_LINE") or args.line)

@@ -105,6 +105,12 @@ def test_source(bench, netlist, expected):
     assert datasheet.source(row(bench=bench), found, "values.csv", ["ota"]) == expected
 
 
+def test_source_of_ib_cancel_is_the_fit_bench():
+    found = [datasheet.Entry("tt", -0.15, "configured")]
+    assert (datasheet.source(row(name="ib_cancel", bench="fit"), found, "values.csv", ["ota"])
+            == "extracted input mirror, fitted by the fit bench")
+
+
 def test_source_of_unknown_netlist_fails():
     found = [datasheet.Entry("tt", 1.0, "schematic"), datasheet.Entry("ss", 1.0, "layout")]
     with pytest.raises(datasheet.DatasheetError, match="values.csv: row row has netlist"):

@@ -243,6 +243,91 @@ def test_garbled_block_output_names_the_file(tmp_path, name, text):
         fit.fit_blocks(tmp_path, TEMPERATURE, VDD)
 
 
+# fitted figures of the fit and model benches
+
+def test_fitted_figures_of_known_tails():
+    figures = fit.fitted_figures(dict(PAIRS, **MIRRORS))
+
+    # tail3 - tail2 = (0.9998 - 0.9999) 2.5 uA + 0.3 nA - 4 nA = -3.95 nA, of 2.5 uA
+    assert figures["ib_mismatch_pct"] == pytest.approx(-0.158)
+    assert figures["pair_re_ohm"] == PAIRS["pair_re"]
+    assert figures["pair_n"] == PAIRS["pair_n"]
+    assert figures["pair_beta"] == PAIRS["pair_beta"]
+
+
+def test_fitted_figures_of_a_wide_tail3_copy():
+    # one finger of OTA2's I_B copy on OTA3's: 1.5 I_B against 0.5 I_B, and the offsets' -3.7 nA
+    tails = dict(MIRRORS, tail2_ratio=0.5, tail3_ratio=1.5)
+    figures = fit.fitted_figures(dict(PAIRS, **tails))
+    assert figures["ib_mismatch_pct"] == pytest.approx(99.852)
+
+
+@pytest.mark.parametrize("name", ["tail2_offset", "tail3_ratio", "pair_beta"])
+def test_fitted_figures_without_a_parameter_fail(name):
+    parameters = dict(PAIRS, **MIRRORS)
+    del parameters[name]
+    with pytest.raises(fit.FitError, match=name):
+        fit.fitted_figures(parameters)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "0.9998x", None])
+def test_fitted_figures_of_a_garbled_parameter_fail(value):
+    parameters = {**PAIRS, **MIRRORS, "tail3_ratio": value}
+    with pytest.raises(fit.FitError, match="tail3_ratio"):
+        fit.fitted_figures(parameters)
+
+
+def fit_command(tmp_path, monkeypatch, capsys, blocks=write_blocks):
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "netlist.spice"), ("SIGNOFF_TEMP", TEMPERATURE),
+                        ("SIGNOFF_VDD", VDD)):
+        monkeypatch.setenv(name, str(value))
+    ran = []
+
+    def run_blocks(folder, header, netlist):
+        ran.append((header, netlist))
+        folder.mkdir(parents=True)
+        blocks(folder)
+
+    monkeypatch.setattr(run, "run_blocks", run_blocks)
+    monkeypatch.setattr(run, "ngspice", lambda *args, **kwargs: pytest.fail("grid simulated"))
+    status = run.main(["fit"])
+    assert ran == [("header.spice", "netlist.spice")]
+    return status, capsys.readouterr()
+
+
+def test_fit_command_prints_the_fitted_figures(tmp_path, monkeypatch, capsys):
+    status, output = fit_command(tmp_path, monkeypatch, capsys)
+    assert status == 0, output.err
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
+    assert sorted(printed) == ["ib_mismatch_pct", "pair_beta", "pair_n", "pair_re_ohm"]
+    assert float(printed["ib_mismatch_pct"]) == pytest.approx(-0.158, rel=1e-4)
+    assert float(printed["pair_re_ohm"]) == pytest.approx(PAIRS["pair_re"], rel=1e-4)
+    assert (tmp_path / "lunmd_fit.model").read_text().startswith(".model lunmd_fit lunmd\n")
+
+
+def test_fit_command_without_a_block_output_fails(tmp_path, monkeypatch, capsys):
+    def without_mirror(folder):
+        write_blocks(folder)
+        (folder / "input_mirror.txt").unlink()
+
+    status, output = fit_command(tmp_path, monkeypatch, capsys, without_mirror)
+    assert status == 1
+    assert output.out == ""
+    assert "input_mirror.txt" in output.err
+
+
+def test_fit_command_with_a_garbled_block_output_fails(tmp_path, monkeypatch, capsys):
+    def garbled_mirror(folder):
+        write_blocks(folder)
+        (folder / "input_mirror.txt").write_text(" 1 2 3 4 5 6 7 8 9 nope\n")
+
+    status, output = fit_command(tmp_path, monkeypatch, capsys, garbled_mirror)
+    assert status == 1
+    assert output.out == ""
+    assert "input_mirror.txt" in output.err
+
+
 def test_ota_fit_fails_without_enough_points(tmp_path):
     rows = ota_rows()
     rows = rows[rows[:, 1] > 0]

@@ -119,15 +119,17 @@ on every GDS and finds no violation. The crossing corners are recorded in doc/cr
 make setup      # numpy, pytest, klayout, patch, tcl and magic, where missing
 make test       # known-answer tests of the measurement code, the datasheet generator, the
                 # layout rule script and the netlist merge
-make sim CORNER=ss TEMP=-40   # dc_grid, ac, loop and thd at one corner
+make sim CORNER=ss TEMP=-40   # dc_grid, ac, loop and thd side by side on nominal devices
 make mc         # 40 seeded mismatch samples of the offset bench
 make core       # draw every cell, check LU.b and wide-metal spacing, extract and merge
 make signoff    # signoff run on every cell's configuration, four at a time, then lunmd
 make crossings  # the crossing corners of doc/crossings.md, outside CI
 make model      # fit model/lunmd.va at each corner from block runs and compare it on the grid
+                # (signoff sim signoff/lunmd.toml fit runs the block fit alone, for ib_cancel)
 make cycle LINE=85 FF=10u   # the model over a rectified 50 Hz line, THD of the unfolded output
 make datasheet  # doc/datasheet.md and doc/plots from the last sign-off runs
-make trim       # trim search on 40 mismatch samples at tt, then their mean, sigma and range
+make trim CORNER=ss   # trim search on 40 mismatch samples at one corner (tt by default) into
+                      # build/trim/CORNER, then their mean, sigma and range
 make budget     # grid and gain error by device group over 40 samples, outside CI
 ```
 
