@@ -14,7 +14,7 @@ module lunmd(iac, icomp, iff, ib, ibias, out, vdd, vss);
     parameter real iac_vth_tc = 0;
     parameter real iac_n_tc = 0;
     parameter real iac_spec_exponent = 0;
-    parameter real iac_standing = 2e-6 from [0:inf);
+    parameter real iac_standing = 4e-6 from [0:inf);
     parameter real line_gain = 1;
     parameter real line_offset = 0;
 
@@ -86,7 +86,7 @@ module lunmd(iac, icomp, iff, ib, ibias, out, vdd, vss);
     (* type="instance" *) parameter real gain_error = 0 from (-1:inf);
 
     real vt, scale, offset_scale, offset1, offset2, offset3;
-    real warming, pin_spec, i_pin, i_ac, i_line;
+    real warming, pin_spec, standing, i_pin, i_ac, i_line;
     real i_ff, i_b, i_comp, i_bias;
     real tail1, tail2, tail3;
     real d, share1, share2, share3;
@@ -147,7 +147,9 @@ module lunmd(iac, icomp, iff, ib, ibias, out, vdd, vss);
         pin_spec = iac_spec * pow($temperature / (fit_temperature + `P_CELSIUS0), iac_spec_exponent);
         i_pin = diode(V(iac, vss), pin_spec, iac_vth + iac_vth_tc * warming,
                       iac_n + iac_n_tc * warming, vt);
-        i_ac = i_pin - scale * iac_standing;
+        // the standing current comes from the ptat trim current
+        standing = scale * iac_standing * $temperature / (fit_temperature + `P_CELSIUS0);
+        i_ac = i_pin - standing;
         i_line = line_gain * i_ac + scale * line_offset;
 
         tail1 = tail1_ratio * i_ff + tail1_offset;
@@ -195,7 +197,7 @@ module lunmd(iac, icomp, iff, ib, ibias, out, vdd, vss);
                  + s_gain * tail3 * (1 + share3)
                  + floor_width * softplus(drawn / floor_width) + i_out;
 
-        I(vdd, iac) <+ scale * iac_standing;
+        I(vdd, iac) <+ standing;
         I(iac, vss) <+ i_pin;
         I(vdd, xo) <+ i_line;
         I(iff, vss) <+ i_ff;

@@ -100,8 +100,9 @@ def output_mirror_rows(p=OUTPUT):
     return np.array(rows)
 
 
-def pin_level(current, temperature, p=LINE):
-    return fit.pin_voltage(current + p["iac_standing"], temperature, TEMPERATURE, p["iac_spec"],
+def pin_level(current, temperature, p=LINE, standing=None):
+    standing = p["iac_standing"] if standing is None else standing
+    return fit.pin_voltage(current + standing, temperature, TEMPERATURE, p["iac_spec"],
                            p["iac_vth"], p["iac_n"], p["iac_vth_tc"], p["iac_n_tc"],
                            p["iac_spec_exponent"])
 
@@ -571,7 +572,10 @@ def test_model_offsets_of_ota2_and_ota3(tmp_path, compiled):
 @pytest.mark.parametrize("temperature", [27.0, -40.0, 125.0])
 def test_model_pin_holds_the_standing_current(tmp_path, compiled, temperature):
     iac, _, pin = simulate(tmp_path, compiled, CARD, temperature=temperature)
-    assert pin == pytest.approx(pin_level(iac, temperature), abs=1e-6)
+    # the standing current is proportional to absolute temperature, as the ptat sources give it
+    ptat = (temperature + fit.ZERO_CELSIUS) / (TEMPERATURE + fit.ZERO_CELSIUS)
+    assert pin == pytest.approx(pin_level(iac, temperature, standing=ptat * LINE["iac_standing"]),
+                                abs=1e-6)
 
 
 def test_model_copy_of_i_ac_into_xo(tmp_path, compiled):
