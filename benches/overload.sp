@@ -19,14 +19,14 @@ iibias 0 ibias 10u
 
 * a replica of the line input, driven by the same step and held at the overload's own xo,
 * measures what the cell pushes into xo: the cell's own devices are renumbered once drawn
-xline iacr xor rcasm rcasp rbp vdd 0 line_input
+xline iacr xor rcasm rcasp rpt vdd 0 line_input
 iiacr 0 iacr dc 20u pwl(0 20u 20u 20u 20.2u 60u 120u 60u 120.2u 20u)
 riacr iacr 0 50meg
 ciacr iacr 0 0.5p
 exo xor 0 xdut.xo 0 1
 ecasm rcasm 0 xdut.vcasm 0 1
 ecasp rcasp 0 xdut.vcasp 0 1
-ebp rbp 0 xdut.vbp 0 1
+ept rpt 0 xdut.vpt 0 1
 
 .control
 * reference from the normal state at 0.5 I_FF

@@ -31,10 +31,10 @@ proc quad {cascode device names xs y half length rail} {
     return [list $top $bottom $gate $strap]
 }
 
-# a drain strip down to its bus: the diode side of each pair on metal1, the copy on metal2
+# a drain strip down to its bus: one net of each pair on metal1, the other on metal2
 proc drain_to_bus {net x ybot} {
     global bus
-    if {$net in {ni pi}} {
+    if {$net in {ni pi ps1}} {
         vwire metal1 $x [expr {$ybot + 0.1}] $bus($net) 0.26
     } else {
         via 1 $x [expr {$ybot + 0.25}]
@@ -42,12 +42,43 @@ proc drain_to_bus {net x ybot} {
     }
 }
 
-set prow [magic::gencell_makecell sg13g2::sg13_hv_nmos w 25 l 1.35 nf 26 viagate 0 botc 0 conn_gates 0 viasrc 0 viadrn 0]
+# row of nf fingers on shared diffusion without dummies, strip k at x0 + k pitch: the even
+# strips go up to the rail, the odd strips down to their buses in the order of pattern
+proc source_row {cell name x0 pitch y half nf rail pattern} {
+    place $cell $name [expr {$x0 + $nf * $pitch / 2.0}] $y
+    set ytop [expr {$y + $half}]
+    for {set k 0} {$k <= $nf} {incr k 2} {
+        set x [expr {$x0 + $k * $pitch}]
+        via 1 $x [expr {$ytop - 0.4}]
+        vwire metal2 $x [expr {$ytop - 0.4}] $rail 0.3
+        via 1 $x $rail
+    }
+    set k 1
+    foreach net $pattern {
+        drain_to_bus $net [expr {$x0 + $k * $pitch}] [expr {$y - $half - 0.025}]
+        incr k 2
+    }
+}
+
+# a vss rail with its substrate tie
+proc vss_rail {x1 x2 y} {
+    box values [expr {$x1 + 0.2}]um [expr {$y - 0.15}]um [expr {$x2 - 0.2}]um [expr {$y + 0.15}]um
+    sg13g2::subconn_draw
+    rect metal1 $x1 [expr {$y - 0.35}] $x2 [expr {$y + 0.35}]
+}
+
+# a vdd rail with its well tie
+proc vdd_rail {x1 x2 y} {
+    welltie [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] $y
+    rect metal1 $x1 [expr {$y - 0.35}] $x2 [expr {$y + 0.35}]
+}
+
+set prow [magic::gencell_makecell sg13g2::sg13_hv_nmos w 22 l 2.34 nf 26 viagate 0 botc 0 conn_gates 0 viasrc 0 viadrn 0]
 set ncas [magic::gencell_makecell sg13g2::sg13_hv_nmos w 20 l 2 nf 2 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
 set ndiode [magic::gencell_makecell sg13g2::sg13_hv_nmos w 25 l 1 nf 8 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
-set mrow [magic::gencell_makecell sg13g2::sg13_hv_pmos w 20 l 1 nf 14 viagate 0 botc 0 conn_gates 0 viasrc 0 viadrn 0]
-set pcas [magic::gencell_makecell sg13g2::sg13_hv_pmos w 20 l 0.5 nf 3 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
-set psrc [magic::gencell_makecell sg13g2::sg13_hv_pmos w 16 l 16 nf 1 viagate 0 botc 0 viasrc 0 viadrn 0]
+set mrow [magic::gencell_makecell sg13g2::sg13_hv_pmos w 20 l 1.5 nf 26 viagate 0 botc 0 conn_gates 0 viasrc 0 viadrn 0]
+set pcas [magic::gencell_makecell sg13g2::sg13_hv_pmos w 20 l 0.5 nf 6 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
+set srow [magic::gencell_makecell sg13g2::sg13_hv_pmos w 8 l 8 nf 8 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
 set psrcc [magic::gencell_makecell sg13g2::sg13_hv_pmos w 16 l 1 nf 1 viagate 0 botc 0 viasrc 0 viadrn 0]
 set nmir [magic::gencell_makecell sg13g2::sg13_hv_nmos w 8 l 32 nf 1 viagate 0 botc 0 viasrc 0 viadrn 0]
 set nmirc [magic::gencell_makecell sg13g2::sg13_hv_nmos w 8 l 1 nf 1 viagate 0 botc 0 viasrc 0 viadrn 0]
@@ -55,206 +86,309 @@ set nmirc [magic::gencell_makecell sg13g2::sg13_hv_nmos w 8 l 1 nf 1 viagate 0 b
 load line_input
 
 # floorplan
-# bottom: pin pair row with xnoc, xnd and xnic at its left end, vss rails above and below
-# middle, in one nwell: pmos mirror row with xpoc and xpic at its left end, then the standing
-# current sources; top: the nmos standing current mirror
-set yp 0.0
-set ym 29.0
-set ys [expr {$ym + 18.0}]
-set xedge 77.2
-set rail(plow) -15.0
-set rail(p) 14.1
-set rail(m) [expr {$ym + 11.6}]
-set rail(s) [expr {$ys + 6.2}]
+# bottom: the pin pair in two rows, with xnd beside the lower row and xnic, xnoc beside the
+# upper one; above it, in its own nwell, the pmos mirror row with xpoc and xpic at its ends;
+# then the nmos standing current mirror in two rows, right above xpoc for a short xo; top, in a
+# second nwell, the standing current sources in two rows between their cascodes
+set y1 0.0
+set y2 25.6
+set xedge 88.9
+set rail(plow) -13.0
+set rail(p1) 12.6
+set rail(p2) 38.2
 
-# pin pair: 26 fingers of 1.73 um pitch, drain strips A B B A three times (A = ni, B = no)
-set xp0 25.5
-set ppitch 1.73
+# pin pair: two rows of 26 fingers at 2.72 um, drain strips A B B A and B A A B (A = ni,
+# B = no), so the pair is common centroid over both rows
+set xp0 16.8
+set ppitch 2.72
 for {set k 0} {$k <= 26} {incr k} {
     set xp($k) [expr {$xp0 + $k * $ppitch}]
 }
-set ptop [expr {$yp + 12.5}]
-set pbot [expr {$yp - 12.525}]
-set bus(ni) [expr {$yp - 13.1}]
-set bus(no) [expr {$yp - 13.8}]
-shared_row $prow xnp $xp0 $ppitch $yp 12.5 26 $rail(p) \
-    {ni no no ni ni no no ni ni no no ni} drain_to_bus
+set ptop1 [expr {$y1 + 11.0}]
+set ptop2 [expr {$y2 + 11.0}]
+set bus(ni) [expr {$y1 - 11.6}]
+set bus(no) [expr {$y1 - 12.3}]
+set bus1(ni) $bus(ni)
+set bus1(no) $bus(no)
+lassign [shared_row $prow xnp1 $xp0 $ppitch $y1 11.0 26 $rail(p1) \
+    {ni no no ni ni no no ni ni no no ni} drain_to_bus] xiac
+set bus(ni) [expr {$y2 - 11.6}]
+set bus(no) [expr {$y2 - 12.3}]
+shared_row $prow xnp2 $xp0 $ppitch $y2 11.0 26 $rail(p2) \
+    {no ni ni no no ni ni no no ni ni no} drain_to_bus
 
-# cascodes xnoc and xnic (sources outside, drain in the middle) and the gc diode xnd
-# between them, whose even strips are gc and odd strips iac
-set xnoc 3.38
-set xnd 12.48
-set xnic 21.58
-set yc [expr {$yp - 2.5}]
-place $ncas xnoc $xnoc $yc
-place $ndiode xnd $xnd $yp
-place $ncas xnic $xnic $yc
+# xnd beside the lower row, tops level; xnic and xnoc beside the upper row, bottoms level
+set xnd 7.83
+set xnic 4.0
+set xnoc 10.1
+place $ndiode xnd $xnd [expr {$ptop1 - 12.5}]
+set yc [expr {$y2 - 1.0}]
 set ctop [expr {$yc + 10.0}]
+place $ncas xnic $xnic $yc
+place $ncas xnoc $xnoc $yc
 
+# ni and no: the cascode sources on the upper buses, both rows' buses joined on metal3
+set xa 14.6
+set xb 15.4
+set cbot [expr {$yc - 10.025}]
 foreach x [list [expr {$xnoc - 2.38}] [expr {$xnoc + 2.38}]] {
-    via 1 $x [expr {$pbot + 0.25}]
-    vwire metal2 $x [expr {$pbot + 0.25}] $bus(no) 0.3
+    via 1 $x [expr {$cbot + 0.25}]
+    vwire metal2 $x [expr {$cbot + 0.25}] $bus(no) 0.3
 }
 foreach x [list [expr {$xnic - 2.38}] [expr {$xnic + 2.38}]] {
-    vwire metal1 $x [expr {$pbot + 0.1}] $bus(ni) 0.26
+    vwire metal1 $x [expr {$cbot + 0.1}] $bus(ni) 0.26
 }
-hwire metal1 [expr {$xnic - 2.38}] $xp(24) $bus(ni) 0.3
-hwire metal2 [expr {$xnoc - 2.53}] [expr {$xp(22) + 0.15}] $bus(no) 0.3
+hwire metal1 [expr {$xnic - 2.38}] $xp(22) $bus(ni) 0.3
+hwire metal2 [expr {$xnoc - 2.53}] [expr {$xp(24) + 0.15}] $bus(no) 0.3
+hwire metal1 $xa $xp(24) $bus1(ni) 0.3
+hwire metal2 [expr {$xb - 0.15}] [expr {$xp(22) + 0.15}] $bus1(no) 0.3
+stack $xa $bus1(ni) 2
+stack $xa $bus(ni) 2
+vwire metal3 $xa $bus1(ni) $bus(ni) 0.3
+via 2 $xb $bus1(no)
+via 2 $xb $bus(no)
+vwire metal3 $xb $bus1(no) $bus(no) 0.3
 
-# gc: the diode's gate and drain strips, both cascode gates beside it
+# gc: the diode's even strips to its gate, the cascode gates joined above them
 for {set k 0} {$k <= 8} {incr k} {
     set x [expr {$xnd + ($k - 4) * 1.38}]
     if {$k % 2 == 0} {
-        vwire metal1 $x [expr {$ptop - 0.3}] [expr {$ptop + 0.205}] 0.26
+        vwire metal1 $x [expr {$ptop1 - 0.3}] [expr {$ptop1 + 0.205}] 0.26
     } else {
-        via 1 $x [expr {$ptop - 0.4}]
-        vwire metal2 $x [expr {$ptop - 0.4}] 13.2 0.3
+        via 1 $x [expr {$ptop1 - 0.4}]
+        vwire metal2 $x [expr {$ptop1 - 0.4}] [expr {$ptop1 + 0.7}] 0.3
     }
 }
-rect metal1 [expr {$xnoc - 2.38}] [expr {$ctop + 0.045}] [expr {$xnd - 5.39}] [expr {$ctop + 0.345}]
-rect metal1 [expr {$xnd + 5.39}] [expr {$ctop + 0.045}] [expr {$xnic + 2.38}] [expr {$ctop + 0.345}]
+rect metal1 [expr {$xnic - 2.38}] [expr {$ctop + 0.045}] [expr {$xnoc + 2.38}] [expr {$ctop + 0.345}]
 
-# iac: the diode's sources and the xnic drain to the pin pair's gate strap on metal2
+# iac: the diode's odd strips to the lower gate strap, the xnic drain to the upper one,
+# joined on metal3
+set yiac1 [expr {$ptop1 + 0.7}]
+set yiac2 [expr {$ptop2 + 0.7}]
+hwire metal2 [expr {$xnd - 4.29}] [expr {$xiac + 0.15}] $yiac1 0.3
+vwire metal2 $xiac $yiac1 [expr {$ptop1 + 0.195}] 0.3
+via 1 $xiac [expr {$ptop1 + 0.195}]
 via 1 $xnic [expr {$ctop - 0.4}]
-vwire metal2 $xnic [expr {$ctop - 0.4}] 13.2 0.3
-set xiac [expr {$xp(1) + 0.6}]
-hwire metal2 [expr {$xnd - 4.29}] [expr {$xiac + 0.15}] 13.2 0.3
-vwire metal2 $xiac 13.2 [expr {$ptop + 0.195}] 0.3
-via 1 $xiac [expr {$ptop + 0.195}]
+vwire metal2 $xnic [expr {$ctop - 0.4}] $yiac2 0.3
+hwire metal2 [expr {$xnic - 0.15}] [expr {$xiac + 0.15}] $yiac2 0.3
+vwire metal2 $xiac $yiac2 [expr {$ptop2 + 0.195}] 0.3
+via 1 $xiac [expr {$ptop2 + 0.195}]
+set xlink [expr {$xp(0) + 1.0}]
+via 2 $xlink $yiac1
+via 2 $xlink $yiac2
+vwire metal3 $xlink $yiac1 $yiac2 0.3
 
-# pmos mirror row: 14 fingers, drain strips A B B A A B (A = pi, B = po), pd gate strap
-set xm0 9.2
-set mpitch 1.38
-for {set k 0} {$k <= 14} {incr k} {
-    set xm($k) [expr {$xm0 + $k * $mpitch}]
-}
+# vss rails with the substrate ties, a tie up the left edge and a strap down the right one
+vss_rail 14.2 $xedge $rail(plow)
+vss_rail 0.3 $xedge $rail(p1)
+vss_rail 0.3 $xedge $rail(p2)
+box values 0.45um -14.4um 0.75um [expr {$rail(p2) + 0.2}]um
+sg13g2::subconn_draw
+rect metal1 0.3 -14.4 0.9 [expr {$rail(p2) + 0.35}]
+
+# pmos mirror row: 26 fingers at 1.88 um, drain strips A B B A three times (A = pi, B = po)
+set wbot 40.1
+set ym [expr {$wbot + 13.0}]
 set mtop [expr {$ym + 10.0}]
 set mbot [expr {$ym - 10.025}]
+set rail(m) [expr {$mtop + 1.6}]
+set xpoc 4.88
+set xm0 8.74
+set mpitch 1.88
+set xpic 61.48
+for {set k 0} {$k <= 26} {incr k} {
+    set xm($k) [expr {$xm0 + $k * $mpitch}]
+}
 set bus(pi) [expr {$ym - 10.6}]
 set bus(po) [expr {$ym - 11.3}]
-shared_row $mrow xmp $xm0 $mpitch $ym 10.0 14 $rail(m) {pi po po pi pi po} drain_to_bus
+lassign [shared_row $mrow xmp $xm0 $mpitch $ym 10.0 26 $rail(m) \
+    {pi po po pi pi po po pi pi po po pi} drain_to_bus] xpd
 
-# xpoc and xpic: sources on strips 0 and 2, drains on 1 and 3
-set xpoc 2.82
-set xpic 6.66
+# xpoc and xpic: sources on the even strips, drains on the odd ones joined above the gate
 place $pcas xpoc $xpoc $ym
 place $pcas xpic $xpic $ym
 set yjoin [expr {$mtop + 0.95}]
 foreach cas [list $xpoc $xpic] net {po pi} {
-    foreach k {0 1 2 3} {
-        set x [expr {$cas + ($k - 1.5) * 0.88}]
+    for {set k 0} {$k <= 6} {incr k} {
+        set x [expr {$cas + ($k - 3) * 0.88}]
         if {$k % 2 == 1} {
             via 1 $x [expr {$mtop - 0.4}]
             vwire metal2 $x [expr {$mtop - 0.4}] $yjoin 0.3
-        } elseif {$net eq "pi"} {
-            vwire metal1 $x [expr {$mbot + 0.1}] $bus(pi) 0.26
         } else {
-            via 1 $x [expr {$mbot + 0.25}]
-            vwire metal2 $x [expr {$mbot + 0.25}] $bus(po) 0.3
+            drain_to_bus $net $x $mbot
         }
     }
+    rect metal1 [expr {$cas - 2.64}] [expr {$mtop + 0.045}] [expr {$cas + 2.64}] [expr {$mtop + 0.345}]
 }
-hwire metal1 [expr {$xpic - 1.32}] $xm(10) $bus(pi) 0.3
-hwire metal2 [expr {$xpoc - 1.47}] [expr {$xm(12) + 0.15}] $bus(po) 0.3
+hwire metal2 [expr {$xpoc - 2.79}] [expr {$xm(22) + 0.15}] $bus(po) 0.3
+hwire metal1 $xm(2) [expr {$xpic + 2.79}] $bus(pi) 0.3
+hwire metal2 [expr {$xpoc - 2.79}] [expr {$xpoc + 1.91}] $yjoin 0.3
 
-# pd: the xpic drains to the mirror's gate strap, and down to the xnoc drain on metal3
-set xpd [expr {$xm(1) + 0.6}]
-hwire metal2 [expr {$xpic - 0.59}] [expr {$xpd + 0.15}] $yjoin 0.3
+# pd: the xnoc drain up to the mirror's gate strap on metal3, the xpic drains to its far end
+hwire metal2 [expr {$xnoc - 0.15}] [expr {$xpd + 0.15}] $yjoin 0.3
 vwire metal2 $xpd $yjoin [expr {$mtop + 0.195}] 0.3
 via 1 $xpd [expr {$mtop + 0.195}]
-set xdrop [expr {$xpic - 0.44}]
-via 2 $xdrop $yjoin
-vwire metal3 $xdrop $yjoin [expr {$ctop - 0.4}] 0.3
-hwire metal3 $xnoc $xdrop [expr {$ctop - 0.4}] 0.3
+via 2 $xnoc $yjoin
+vwire metal3 $xnoc $yjoin [expr {$ctop - 0.4}] 0.3
 stack $xnoc [expr {$ctop - 0.4}] 2
-
-# xo: the xpoc drains
-hwire metal2 [expr {$xpoc - 0.59}] [expr {$xpoc + 1.47}] $yjoin 0.3
-
-# vcasp: both mirror cascodes, carried over the vdd rail on metal3 to the source cascodes
-rect metal1 [expr {$xpoc - 1.32}] [expr {$mtop + 0.045}] [expr {$xpic + 1.32}] [expr {$mtop + 0.345}]
-set xvp [expr {($xpoc + $xpic) / 2.0}]
-stack $xvp [expr {$mtop + 0.25}] 2
-vwire metal3 $xvp [expr {$mtop + 0.25}] $rail(m) 0.3
-
-# standing current sources: xps1c xps1 xps2 xps2c, strips gc ps1 | ps1 vdd | vdd ps2 | ps2 nr
-set yq [expr {$ym - 2.0}]
-set xq1c 30.69
-set xq1 40.79
-set xq2 58.39
-set xq2c 68.49
-# vbp joins the source gates, vcasp runs above it to both source cascodes
-lassign [quad $psrcc $psrc {xps1c xps1 xps2 xps2c} [list $xq1c $xq1 $xq2 $xq2c] $yq 8.0 16 $rail(m)] \
-    qtop qbot qg qv
-stack $xq1c $qv 2
-vwire metal3 $xq1c $qv $rail(m) 0.3
-hwire metal3 [expr {$xvp - 0.15}] [expr {$xq1c + 0.15}] $rail(m) 0.3
-
-# gc: the xps1c drain down and across to the diode's centre strip on metal3
-set xgc [expr {$xq1c - 0.69}]
-set ygc 15.2
-stack $xgc [expr {$qbot + 0.25}] 2
-vwire metal3 $xgc [expr {$qbot + 0.25}] $ygc 0.3
-hwire metal3 $xnd $xgc $ygc 0.3
-vwire metal3 $xnd $ygc [expr {$ptop - 0.05}] 0.3
-stack $xnd [expr {$ptop - 0.05}] 2
+set xpdr [expr {$xm(25) - 0.6}]
+hwire metal2 [expr {$xpdr - 0.15}] [expr {$xpic + 1.91}] $yjoin 0.3
+vwire metal2 $xpdr $yjoin [expr {$mtop + 0.195}] 0.3
+via 1 $xpdr [expr {$mtop + 0.195}]
 
 # nwell, tied under the vdd rail and along its bottom edge
-# the bottom tie is needed because the lower ends of the 20 um rows are beyond the reach of
+# the bottom tie is needed because the lower ends of the 20 um mirror row are beyond the reach of
 # the top tie, and it reaches vdd through the well alone
-set wbot 16.0
-rect nwell 0.0 $wbot 70.5 [expr {$rail(m) + 0.9}]
-rect metal1 0.8 [expr {$rail(m) - 0.35}] 69.7 [expr {$rail(m) + 0.35}]
-foreach yt [list $rail(m) [expr {$wbot + 0.9}]] {
-    rect hvnsd 0.8 [expr {$yt - 0.22}] 69.7 [expr {$yt + 0.22}]
-    rect hvnsc 0.87 [expr {$yt - 0.15}] 69.63 [expr {$yt + 0.15}]
+set wtop [expr {$rail(m) + 0.9}]
+rect nwell 0.0 $wbot 67.5 $wtop
+vdd_rail 0.5 67.0 $rail(m)
+welltie 0.87 66.63 [expr {$wbot + 0.9}]
+rect metal1 0.8 [expr {$wbot + 0.7}] 66.7 [expr {$wbot + 1.1}]
+
+# nmos standing current mirror: two rows of xnsc xns xnr xnrc, strips xo nsb | nsb vss |
+# vss nrb | nrb nr, both rows' nodes joined at the row ends
+set ys1 [expr {$wtop + 5.5}]
+set ys2 [expr {$ys1 + 11.5}]
+set rail(s1) [expr {$ys1 + 6.2}]
+set rail(s2) [expr {$ys2 + 6.2}]
+set xsc 4.69
+set xs 22.79
+set xr 56.39
+set xrc 74.49
+foreach y [list $ys1 $ys2] yrail [list $rail(s1) $rail(s2)] index {1 2} {
+    lassign [quad $nmirc $nmir [list xnsc$index xns$index xnr$index xnrc$index] \
+        [list $xsc $xs $xr $xrc] $y 4.0 32 $yrail] stop($index) sbot($index) sg($index) sv($index)
 }
-rect metal1 0.8 [expr {$wbot + 0.7}] 69.7 [expr {$wbot + 1.1}]
+vss_rail 3.0 $xedge $rail(s1)
+vss_rail 3.0 $xedge $rail(s2)
 
-# nmos standing current mirror: xnsc xns xnr xnrc, strips xo nsb | nsb vss | vss nrb | nrb nr
-set xsc 4.83
-set xs 22.93
-set xr 56.53
-set xrc 74.63
-# nr joins the mirror gates, vcasm runs above it to both cascodes
-lassign [quad $nmirc $nmir {xnsc xns xnr xnrc} [list $xsc $xs $xr $xrc] $ys 4.0 32 $rail(s)] \
-    stop sbot sg sv
-
-# nr: the xnrc drain to the gates, and down to the xps2c drain
-set xnr [expr {$xrc + 0.69}]
-via 1 $xnr [expr {$stop - 0.4}]
-vwire metal2 $xnr [expr {$stop - 0.4}] [expr {$sg + 0.15}] 0.3
-hwire metal2 [expr {$xr + 15.6}] $xnr [expr {$sg + 0.15}] 0.3
-via 1 [expr {$xr + 15.6}] [expr {$sg + 0.15}]
-set xnrq [expr {$xq2c + 0.69}]
-set ynr [expr {$ym + 13.3}]
-via 1 $xnrq [expr {$qtop - 0.4}]
-vwire metal2 $xnrq [expr {$qtop - 0.4}] $ynr 0.3
-hwire metal2 [expr {$xnrq - 0.15}] [expr {$xnr + 0.15}] $ynr 0.3
-vwire metal2 $xnr $ynr [expr {$sbot + 0.25}] 0.3
-via 1 $xnr [expr {$sbot + 0.25}]
-
-# xo: the xnsc drain down to the xpoc drains
+# xo: the xpoc drains straight up to the xnsc drains of both rows
 set xxo [expr {$xsc - 0.69}]
-via 1 $xxo [expr {$sbot + 0.25}]
-vwire metal2 $xxo [expr {$sbot + 0.25}] $yjoin 0.3
+via 2 $xxo $yjoin
+vwire metal3 $xxo $yjoin [expr {$sbot(2) + 0.25}] 0.3
+stack $xxo [expr {$sbot(1) + 0.25}] 2
+stack $xxo [expr {$sbot(2) + 0.25}] 2
 
-# vss rails with the substrate ties, joined at the right edge
-foreach name {plow p s} {
-    set yr $rail($name)
-    box values 0.7um [expr {$yr - 0.15}]um [expr {$xedge - 0.9}]um [expr {$yr + 0.15}]um
-    sg13g2::subconn_draw
-    rect metal1 0.5 [expr {$yr - 0.35}] $xedge [expr {$yr + 0.35}]
+# nr: each xnrc drain to its row's gates
+set xnr [expr {$xrc + 0.69}]
+foreach index {1 2} {
+    via 1 $xnr [expr {$stop($index) - 0.4}]
+    vwire metal2 $xnr [expr {$stop($index) - 0.4}] [expr {$sg($index) + 0.15}] 0.3
+    hwire metal2 [expr {$xr + 15.6}] $xnr [expr {$sg($index) + 0.15}] 0.3
+    via 1 [expr {$xr + 15.6}] [expr {$sg($index) + 0.15}]
 }
-rect metal1 [expr {$xedge - 0.7}] [expr {$rail(plow) - 0.35}] $xedge [expr {$rail(s) + 0.35}]
+via 1 $xnr [expr {$sbot(2) + 0.25}]
+vwire metal2 $xnr [expr {$sg(1) + 0.15}] [expr {$sbot(2) + 0.25}] 0.3
+
+# nsb and nrb: the links below both rows joined
+set xnsb [expr {$xs - 16.8}]
+via 1 $xnsb [expr {$sbot(1) - 0.1}]
+via 1 $xnsb [expr {$sbot(2) - 0.1}]
+vwire metal2 $xnsb [expr {$sbot(1) - 0.1}] [expr {$sbot(2) - 0.1}] 0.3
+set xnrb [expr {$xr + 16.8}]
+stack $xnrb [expr {$sbot(1) - 0.1}] 2
+stack $xnrb [expr {$sbot(2) - 0.1}] 2
+vwire metal3 $xnrb [expr {$sbot(1) - 0.1}] [expr {$sbot(2) - 0.1}] 0.3
+
+# vcasm: both cascode straps joined between the rows' inner strips
+set xvm [expr {($xs + $xr) / 2.0}]
+via 1 $xvm $sv(1)
+via 1 $xvm $sv(2)
+vwire metal2 $xvm $sv(1) $sv(2) 0.3
+
+# standing current sources: two rows of 8 fingers at 8.38 um between xps1c and xps2c, drain
+# strips B A A B and A B B A (A = ps1, B = ps2)
+set vbot [expr {$rail(s2) + 1.9}]
+set yq [expr {$vbot + 9.4}]
+set rail(mid) [expr {$yq + 3.8}]
+set rail(top) [expr {$rail(mid) + 11.6}]
+set vtop [expr {$rail(top) + 0.9}]
+set xgc $xnd
+set xps1c [expr {$xgc + 0.69}]
+set xvpt [expr {$xps1c + 1.64}]
+set xs0 [expr {$xvpt + 1.2}]
+set spitch 8.38
+set xs8 [expr {$xs0 + 8 * $spitch}]
+set xps2c [expr {$xs8 + 2.16}]
+set yb [expr {$rail(mid) - 5.6}]
+set ya [expr {$rail(mid) + 6.0}]
+set bus(ps1) [expr {$yb - 4.6}]
+set bus(ps2) [expr {$yb - 5.3}]
+source_row $srow xsb $xs0 $spitch $yb 4.0 8 $rail(mid) {ps2 ps1 ps1 ps2}
+hwire metal1 [expr {$xps1c + 0.69}] [expr {$xs0 + 5 * $spitch}] $bus(ps1) 0.3
+hwire metal2 [expr {$xs0 + $spitch - 0.15}] [expr {$xps2c - 0.54}] $bus(ps2) 0.3
+via 1 [expr {$xps2c - 0.69}] $bus(ps2)
+set bus(ps1) [expr {$ya - 4.6}]
+set bus(ps2) [expr {$ya - 5.3}]
+source_row $srow xsa $xs0 $spitch $ya 4.0 8 $rail(top) {ps1 ps2 ps2 ps1}
+hwire metal1 [expr {$xps1c + 0.69}] [expr {$xs0 + 7 * $spitch}] $bus(ps1) 0.3
+hwire metal2 [expr {$xs0 + 3 * $spitch - 0.15}] [expr {$xps2c - 0.54}] $bus(ps2) 0.3
+via 1 [expr {$xps2c - 0.69}] $bus(ps2)
+place $psrcc xps1c $xps1c $yq
+place $psrcc xps2c $xps2c $yq
+
+# vpt: both gate straps to a metal2 riser left of the rows
+foreach y [list $yb $ya] {
+    rect metal1 [expr {$xvpt - 0.15}] [expr {$y + 4.045}] [expr {$xs0 + 0.5}] [expr {$y + 4.345}]
+    via 1 $xvpt [expr {$y + 4.195}]
+}
+vwire metal2 $xvpt [expr {$yb + 4.195}] [expr {$ya + 4.195}] 0.3
+
+# vdd: the end strips of the upper row down to the middle rail on metal3
+foreach x [list $xs0 $xs8] {
+    stack $x [expr {$ya - 3.775}] 2
+    vwire metal3 $x [expr {$ya - 3.775}] $rail(mid) 0.3
+    stack $x $rail(mid) 2
+}
+
+# nr: the xps2c drain down to the upper row's xnrc drain
+set ynr [expr {$rail(s2) + 0.8}]
+set xnrq [expr {$xps2c + 0.69}]
+via 1 $xnrq [expr {$yq - 7.775}]
+vwire metal2 $xnrq [expr {$yq - 7.775}] $ynr 0.3
+hwire metal2 [expr {$xnr - 0.15}] [expr {$xnrq + 0.15}] $ynr 0.3
+vwire metal2 $xnr [expr {$stop(2) - 0.4}] $ynr 0.3
+
+# gc: the xps1c drain down to the cascode gates and the diode's centre strip on metal3
+stack $xgc [expr {$yq - 7.775}] 2
+vwire metal3 $xgc [expr {$yq - 7.775}] [expr {$ptop1 - 0.4}] 0.3
+stack $xgc [expr {$ctop + 0.3}] 2
+stack $xgc [expr {$ptop1 - 0.4}] 2
+
+# vcasp: the mirror cascodes' straps up to both source cascode gates on metal3
+set yvcasp [expr {$yq + 8.6}]
+foreach x [list $xps1c $xps2c] {
+    vwire metal1 $x [expr {$yq + 8.1}] $yvcasp 0.3
+    stack $x $yvcasp 2
+}
+set xvl [expr {$xpoc + 0.88}]
+set xvr [expr {$xpic + 0.88}]
+hwire metal3 $xvl $xps2c $yvcasp 0.3
+foreach x [list $xvl $xvr] {
+    stack $x [expr {$mtop + 0.25}] 2
+    vwire metal3 $x [expr {$mtop + 0.25}] $yvcasp 0.3
+}
+
+# second nwell, tied under both vdd rails, its middle rail down to the mirror's on metal3
+set vright [expr {$xps2c + 2.3}]
+rect nwell 0.0 $vbot $vright $vtop
+vdd_rail [expr {$xs0 - 0.6}] [expr {$xs8 + 0.6}] $rail(mid)
+vdd_rail [expr {$xs0 - 0.6}] [expr {$xs8 + 0.6}] $rail(top)
+set xvdd 66.0
+stack $xvdd $rail(m) 2
+vwire metal3 $xvdd $rail(m) $rail(mid) 0.3
+stack $xvdd $rail(mid) 2
+
+# right edge strap joining every vss rail
+rect metal1 [expr {$xedge - 0.7}] [expr {$rail(plow) - 0.35}] $xedge [expr {$rail(s2) + 0.35}]
 
 # ports, in the schematic's order
-pin iac metal2 19.8 13.05 20.2 13.35
-pin xo metal2 [expr {$xxo - 0.15}] [expr {$ynr - 0.2}] [expr {$xxo + 0.15}] [expr {$ynr + 0.2}]
-pin vcasm metal1 39.8 [expr {$sv - 0.15}] 40.2 [expr {$sv + 0.15}]
-pin vcasp metal1 49.8 [expr {$qv - 0.15}] 50.2 [expr {$qv + 0.15}]
-pin vbp metal1 49.8 $qg 50.2 [expr {$qg + 0.3}]
+pin iac metal2 18.6 [expr {$yiac1 - 0.15}] 19.0 [expr {$yiac1 + 0.15}]
+pin xo metal2 [expr {$xpoc + 0.4}] [expr {$yjoin - 0.15}] [expr {$xpoc + 0.8}] [expr {$yjoin + 0.15}]
+pin vcasm metal1 39.8 [expr {$sv(1) - 0.15}] 40.2 [expr {$sv(1) + 0.15}]
+pin vcasp metal1 [expr {$xpoc - 2.4}] [expr {$mtop + 0.045}] [expr {$xpoc - 2.0}] [expr {$mtop + 0.345}]
+pin vpt metal1 40.0 [expr {$ya + 4.045}] 40.4 [expr {$ya + 4.205}]
 pin vdd metal1 19.8 [expr {$rail(m) - 0.35}] 20.2 [expr {$rail(m) + 0.35}]
-pin vss metal1 39.8 [expr {$rail(p) - 0.35}] 40.2 [expr {$rail(p) + 0.35}]
+pin vss metal1 39.8 [expr {$rail(p1) - 0.35}] 40.2 [expr {$rail(p1) + 0.35}]
 
 finish line_input
