@@ -30,11 +30,18 @@ sim: setup extracted
 mc: setup extracted
 	signoff sim $(CONFIG) offset --corner tt --samples 40
 
-# trim search over the 40 samples of the trimmed rows at one corner (a corner name, tt by
-# default), each corner into its own folder, then their mean, sigma and range
+# trim search over the samples of the trimmed rows at one corner (a corner name, tt by default)
+# into build/trim/RUN, RUN being the corner with _seedN after it for another draw (SEED=N),
+# then their summary, which is also kept as the record doc/trim/RUN.txt for the datasheet
+SAMPLES ?= 40
+SEED ?=
+
 trim: setup extracted
-	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 40 -j $$(nproc) --out build/trim/$(CORNER)
-	$(PYTHON) benches/trim.py --summary build/trim/$(CORNER)/spec/trim --samples 40
+	@run=$(CORNER)$(if $(SEED),_seed$(SEED)); \
+	line="signoff sim $(CONFIG) trim --corner $(CORNER) --samples $(SAMPLES)$(if $(SEED), --seed $(SEED)) -j $$(nproc) --out build/trim/$$run"; \
+	echo "$$line"; $$line || exit 1; \
+	$(PYTHON) benches/trim.py --summary build/trim/$$run/spec/trim --samples $(SAMPLES) \
+	  --run "$$line" --record doc/trim/$$run.txt
 
 test: setup
 	$(PYTHON) -m pytest -q tests

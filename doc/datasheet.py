@@ -80,6 +80,9 @@ A [[spec]] row with no line in values.csv is shown as "no figure" in the tables,
 warning on stderr. The model and cycle run folders are required, unless --allow-missing-model
 is given. Then a missing folder is stated in the datasheet in place of its plot or figures,
 with a warning.
+
+The trim section also reads the records of make trim and the budget record budget.md under
+doc/trim/. An absent record is stated in the datasheet, and a garbled one stops the run.
 """
 
 
@@ -998,12 +1001,40 @@ current DAC of binary copies of iptat / 16. The trim voltage is therefore propor
 absolute temperature, as the offset is. A gain trim steers binary copies of i_COMP / 16 out
 of the i_COMP copy into OTA2's tail. The total DAC current does not depend on the code, and
 the centre codes (64, 64, 128) give zero trim, so an untrimmed part keeps every figure of the
-characteristics above.
+characteristics above."""
 
-The codes are found once at 27 C and typical supply from static points whose outputs stay well
-above zero, and are then held. The trim testbench does this for each mismatch sample and then
-reads the grid error at 27, -40 and 125 C and the THD of the thd row's input, quasi-static from
-a DC sweep over the sine's range, with the centre codes and with the found codes."""
+PROCEDURE_TEXT = """\
+Each part is trimmed once, at 27 C and at its own supply, from twelve static points: i_AC at
+0.4 and 0.8 I_FF, with i_COMP at 10 and 20 uA, at I_FF = 10, 20 and 40 uA. Every output at these
+points is 4 uA or more, so an untrimmed part cannot clip at zero. The codes minimise the worst
+error of the twelve outputs against i_AC · i_COMP / I_FF, which balances full scale at I_FF = 10
+and 40 uA.
+
+The search measures the centre codes and one step of each code, which give the slopes of the
+twelve outputs. On that linear model the least-squares step is rounded to the integer codes
+with the smallest predicted worst error. Up to three such steps are measured, and then up to
+six rounds try each code one step either way and keep the code set with the smallest measured
+worst error. Each code set is one measurement of the twelve points. The codes are then written
+and held over temperature."""
+
+TRIM_RUN_TEXT = """\
+The trim testbench runs this search on each mismatch sample, holds the codes and reads the grid
+error at 27, -40 and 125 C and the THD of the thd row's input, quasi-static from a DC sweep over
+the sine's range, with the centre codes and with the found codes. The worst sample is the one
+with the highest figure."""
+
+RECORDS_TEXT = """\
+The trimmed rows are also run outside CI, on a second draw of 100 samples at tt and on 40
+samples at each other corner, by make trim (for example make trim CORNER=tt SAMPLES=100 SEED=2
+and make trim CORNER=ss). Each run leaves its summary as a record under doc/trim/, named after
+its corner and seed, and the table gives every record found there. Seed none is the
+configuration's own draw of samples, which the CI run takes at tt."""
+
+BUDGET_TEXT = """\
+The budget (scripts/budget.py trim) runs the trim testbench with the mismatch of one device
+group at a time and every other device at mm_ok = 0. The groups do not share samples, so only
+their variances add up. The table orders the groups by the sigma of the trimmed error over
+temperature (the worse of -40 and 125 C) and gives each group's share of the summed variance."""
 
 
 def powerup_rows(run, config, config_path, names):
@@ -1042,36 +1073,220 @@ def step_rows(run, names):
 TRIM_SAMPLES = 40
 TRIM_FIGURES = [
     ("grid error at 27 C (uA)", "transfer_error_untrimmed_ua", "transfer_error_trimmed_ua"),
+    ("grid error at -40 C (uA)", "transfer_error_untrimmed_cold_ua",
+     "transfer_error_trimmed_cold_ua"),
+    ("grid error at 125 C (uA)", "transfer_error_untrimmed_hot_ua",
+     "transfer_error_trimmed_hot_ua"),
     ("grid error, worse of -40 and 125 C (uA)", "transfer_error_untrimmed_temp_ua",
      "transfer_error_trimmed_temp_ua"),
     ("THD of the thd row's input (%)", "thd_untrimmed_pct", "thd_trimmed_pct"),
 ]
 TRIM_CODES = [("t21", "t21_code", 0, 127), ("t32", "t32_code", 0, 127),
               ("gain", "gain_code", 0, 255)]
+# records of make trim under doc/trim/, by file name
+TRIM_RECORDS = ("tt_seed2", "ss", "ff", "ss_hot")
+RECORD_FIGURES = ("transfer_error_trimmed_ua", "transfer_error_trimmed_temp_ua",
+                  "thd_trimmed_pct")
+BUDGET_RECORD = "budget.md"
+BUDGET_COLUMN = "temp sigma"
+
+
+@dataclass
+class TrimFindings:
+    figures: list
+    codes: list
+    inside: int
+    code_sets: tuple
+    temp_sigma: float
+    folder: Path
+
+
+def worst_text(value, sample):
+    return f"{value:.3g} (sample {sample})"
 
 
 def trim_tables(run):
     folder = run.folder / "spec" / "trim"
     try:
-        values = trim.collect(folder, TRIM_SAMPLES)
+        samples = trim.collect(folder, TRIM_SAMPLES)
     except measure.MeasureError as error:
         raise DatasheetError(str(error)) from None
+    values = samples.values
 
-    def spread(column):
-        return (f"{column.mean():.3g}", f"{column.std(ddof=1):.3g}",
-                f"{column.mean() + 3 * column.std(ddof=1):.3g}", f"{column.max():.3g}")
+    def spread(key):
+        column = values[key]
+        mean, sigma = column.mean(), column.std(ddof=1)
+        return (f"{mean:.3g}", f"{sigma:.3g}", f"{mean + 3 * sigma:.3g}",
+                worst_text(*samples.worst(key)))
 
     figures = []
     for title, centre, found in TRIM_FIGURES:
-        figures.append((title, "centre", *spread(values[centre])))
-        figures.append((title, "found", *spread(values[found])))
+        figures.append((title, "centre", *spread(centre)))
+        figures.append((title, "found", *spread(found)))
     codes = []
     for name, key, low, high in TRIM_CODES:
         column = values[key]
         codes.append((name, f"{low} to {high}", f"{column.mean():.1f}",
                       f"{column.std(ddof=1):.1f}", f"{column.min():.0f} to {column.max():.0f}"))
-    inside = int(values["in_range"].sum())
-    return figures, codes, inside, folder
+    code_sets = values["search_code_sets"]
+    return TrimFindings(figures, codes, int(values["in_range"].sum()),
+                        (code_sets.mean(), code_sets.max()),
+                        values["transfer_error_trimmed_temp_ua"].std(ddof=1), folder)
+
+
+def read_record(path):
+    lines = read_text(path).splitlines()
+    if not lines or lines[0] != trim.RECORD_TITLE:
+        raise DatasheetError(f"{path}: line 1 is not the title of a make trim record")
+    fields = {}
+    index = 1
+    while index < len(lines) and lines[index].strip():
+        key, colon, value = lines[index].partition(":")
+        if not colon or key not in trim.RECORD_KEYS or key in fields:
+            raise DatasheetError(f"{path}: line {index + 1} is not a header line of the record")
+        fields[key] = value.strip()
+        index += 1
+    missing = [key for key in trim.RECORD_KEYS if key not in fields]
+    if missing:
+        raise DatasheetError(f"{path}: no {missing[0]} line")
+    if not fields["samples"].isdigit():
+        raise DatasheetError(f"{path}: samples is {fields['samples']!r}, not a whole number")
+    seed = fields["seed"]
+    if seed != "none" and not seed.isdigit():
+        raise DatasheetError(f"{path}: seed is {seed!r}, neither none nor a whole number")
+    name = fields["corner"] + ("" if seed == "none" else f"_seed{seed}")
+    if Path(path).stem != name:
+        raise DatasheetError(f"{path}: record of corner {fields['corner']} and seed {seed}, "
+                             f"which make trim names {name}.txt")
+
+    body = [(number, line.split()) for number, line in enumerate(lines[index:], start=index + 1)
+            if line.strip()]
+    if not body or body[0][1] != list(trim.RECORD_COLUMNS):
+        raise DatasheetError(f"{path}: no figure table after the header")
+    figures = {}
+    for number, words in body[1:]:
+        if len(words) != len(trim.RECORD_COLUMNS):
+            raise DatasheetError(f"{path}: line {number} has {len(words)} fields, "
+                                 f"expected {len(trim.RECORD_COLUMNS)}")
+        try:
+            numbers = [float(word) for word in words[1:-1]]
+            sample = int(words[-1])
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number} holds a non-number") from None
+        if not all(map(math.isfinite, numbers)):
+            raise DatasheetError(f"{path}: line {number} holds nan or inf")
+        figures[words[0]] = dict(zip(trim.RECORD_COLUMNS[1:], numbers + [sample]))
+    missing = [key for key in RECORD_FIGURES if key not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no line of {missing[0]}")
+    return fields, figures
+
+
+def record_rows(folder):
+    folder = Path(folder)
+    names = list(TRIM_RECORDS)
+    if folder.is_dir():
+        names += sorted(path.stem for path in folder.glob("*.txt") if path.stem not in names)
+    rows, absent = [], []
+    for name in names:
+        path = folder / f"{name}.txt"
+        if not path.exists():
+            absent.append(shown(path))
+            continue
+        fields, figures = read_record(path)
+        cells = []
+        for key in RECORD_FIGURES[:2]:
+            figure = figures[key]
+            cells += [f"{figure['mean+3sigma']:.3g}", worst_text(figure["worst"], figure["sample"])]
+        thd = figures["thd_trimmed_pct"]
+        rows.append((shown(path), fields["corner"], fields["samples"], fields["seed"], *cells,
+                     worst_text(thd["worst"], thd["sample"]),
+                     f"`{fields['run']}`, {fields['written']}"))
+    return rows, absent
+
+
+def table_cells(line):
+    return [field.strip() for field in line.strip().strip("|").split("|")]
+
+
+def budget_rows(folder):
+    path = Path(folder) / BUDGET_RECORD
+    if not path.exists():
+        return None, None, None, path
+    lines = read_text(path).splitlines()
+    commands = [line.strip() for line in lines if line.startswith("    ") and line.strip()]
+    if not commands:
+        raise DatasheetError(f"{path}: names no run (no indented command line)")
+    header = next((index for index, line in enumerate(lines) if line.lstrip().startswith("|")
+                   and table_cells(line)[0].lower() == "group"
+                   and BUDGET_COLUMN in [cell.lower() for cell in table_cells(line)]), None)
+    if header is None:
+        raise DatasheetError(f"{path}: no table with the columns Group and {BUDGET_COLUMN}")
+    titles = [cell.lower() for cell in table_cells(lines[header])]
+    column = titles.index(BUDGET_COLUMN)
+
+    groups = {}
+    for number, line in enumerate(lines[header + 2:], start=header + 3):
+        if not line.lstrip().startswith("|"):
+            break
+        cells = table_cells(line)
+        if len(cells) != len(titles):
+            raise DatasheetError(f"{path}: line {number} has {len(cells)} columns, "
+                                 f"expected {len(titles)}")
+        if cells[0].startswith("root sum"):
+            continue
+        try:
+            sigma = float(cells[column])
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number} gives {BUDGET_COLUMN} as "
+                                 f"{cells[column]!r}") from None
+        if not math.isfinite(sigma) or sigma < 0 or cells[0] in groups:
+            raise DatasheetError(f"{path}: line {number} holds a bad {BUDGET_COLUMN} or a "
+                                 f"group given twice")
+        groups[cells[0]] = sigma
+    if not groups:
+        raise DatasheetError(f"{path}: the table has no group")
+
+    total = sum(sigma ** 2 for sigma in groups.values())
+    rows = [(group, f"{sigma:.3f}", f"{100 * sigma ** 2 / total:.0f}" if total else "0")
+            for group, sigma in sorted(groups.items(), key=lambda item: -item[1])]
+    rows.append(("root sum of the groups", f"{math.sqrt(total):.3f}", "100"))
+    moment = re.search(r"Report of (\d{4}-\d\d-\d\d \d\d:\d\d UTC)", "\n".join(lines))
+    return rows, commands[0], moment[1] if moment else None, path
+
+
+def trim_record_lines(rows, absent):
+    lines = ["### Recorded runs", "", RECORDS_TEXT, ""]
+    if rows:
+        header = ("Record", "Corner", "Samples", "Seed", "27 C, mean + 3 sigma (uA)",
+                  "27 C, worst (uA)", "Worse of -40 and 125 C, mean + 3 sigma (uA)",
+                  "Worse of -40 and 125 C, worst (uA)", "Worst THD (%)", "Run, written")
+        lines += [table(header, rows), ""]
+    if len(absent) == 1:
+        lines += [f"The record {absent[0]} is absent, so that run is not given here.", ""]
+    elif absent:
+        listed = ", ".join(absent[:-1]) + " and " + absent[-1]
+        lines += [f"The records {listed} are absent, so those runs are not given here.", ""]
+    if rows:
+        lines += ["Sources: the records named in the table, each written by "
+                  "benches/trim.py --summary from the sample logs of its run.", ""]
+    return lines
+
+
+def trim_budget_lines(budget, temp_sigma, lunmd):
+    rows, command, moment, path = budget
+    lines = ["### Trimmed residual by device group", "", BUDGET_TEXT, ""]
+    if rows is None:
+        return lines + [f"The budget record {shown(path)} is absent, so the groups are not "
+                        "given here.", ""]
+    lines += [
+        table(("Group", "Sigma, worse of -40 and 125 C (uA)", "Share of the variance (%)"), rows),
+        "",
+        f"With every device's mismatch at once, the CI run's samples give a sigma of "
+        f"{temp_sigma:.3f} uA over temperature ({describe(lunmd)}).", "",
+        f"Source: {shown(path)}, made by `{command}`"
+        + (f", report of {moment}." if moment else "."), ""]
+    return lines
 
 
 def datasheet(runs, corner_list, tables, pending, plots, extra):
@@ -1117,8 +1332,7 @@ def datasheet(runs, corner_list, tables, pending, plots, extra):
         + ".", "",
     ]
 
-    iac, line_table, (cycle, absent), powerup, steps, trim_tables_found = extra
-    trim_figures, codes, inside, trim_folder = trim_tables_found
+    iac, line_table, (cycle, absent), powerup, steps, (found, records, budget) = extra
     lines += [
         "## iac pin", "", IAC_TEXT, "",
         table(("Parameter", "Conditions", "Min", "Typ", "Max", "Unit"), iac), "",
@@ -1168,16 +1382,22 @@ def datasheet(runs, corner_list, tables, pending, plots, extra):
         table(("Corner", "Offset step (mV)", "Gain step (%)"), steps), "",
         f"Source: trim_offset.txt and trim_gain.txt of the trim_step testbench, "
         f"{describe(lunmd)}.", "",
+        "### Production trim", "", PROCEDURE_TEXT, "",
+        f"A sample of the CI run took {found.code_sets[0]:.1f} code sets on average and at most "
+        f"{found.code_sets[1]:.0f}.", "",
+        "### Trim in the CI run", "", TRIM_RUN_TEXT, "",
         f"Over {TRIM_SAMPLES} mismatch samples at tt, with the codes at their centre and with "
         f"the codes found for each sample:", "",
         table(("Figure", "Codes", "Mean", "Sigma", "Mean + 3 sigma", "Worst sample"),
-              trim_figures), "",
-        f"{inside} of {TRIM_SAMPLES} samples have every code strictly inside its range. The "
-        "found codes spread as follows.", "",
-        table(("Trim", "Range", "Mean", "Sigma", "Lowest to highest"), codes), "",
-        f"Source: the trim testbench's sample logs in {shown(trim_folder)}, {describe(lunmd)}.",
+              found.figures), "",
+        f"{found.inside} of {TRIM_SAMPLES} samples have every code strictly inside its range. "
+        "The found codes spread as follows.", "",
+        table(("Trim", "Range", "Mean", "Sigma", "Lowest to highest"), found.codes), "",
+        f"Source: the trim testbench's sample logs in {shown(found.folder)}, {describe(lunmd)}.",
         "",
     ]
+    lines += trim_record_lines(*records)
+    lines += trim_budget_lines(budget, found.temp_sigma, lunmd)
     lines += ["## Open items", "",
               "The following items of signoff/pending are not met or not built yet.", "",
               table(("Item", "Reason"), pending), "", "## Plots", ""]
@@ -1228,7 +1448,8 @@ def build(args):
     extra = (iac_rows(drift_levels(lunmd, names), pins, overload_levels(lunmd, names)), line_rows(pins),
              cycle_rows(lunmd, names, pins, args.allow_missing_model),
              powerup_rows(lunmd, configs["lunmd"], paths["lunmd"], names),
-             step_rows(lunmd, names), trim_tables(lunmd))
+             step_rows(lunmd, names),
+             (trim_tables(lunmd), record_rows(args.trim_records), budget_rows(args.trim_records)))
     return datasheet((lunmd, cell_runs, cells_found), corner_list, tables, pending, plots,
                      extra), plots
 
@@ -1245,6 +1466,8 @@ def main(argv=None):
                         help="folder of the cells' GDS files, CELL.gds (default build/layout)")
     parser.add_argument("--out", default=str(ROOT / "doc"),
                         help="folder of datasheet.md and plots/ (default doc)")
+    parser.add_argument("--trim-records", default=str(ROOT / "doc" / "trim"),
+                        help="folder of the make trim records and budget.md (default doc/trim)")
     parser.add_argument("--allow-missing-model", action="store_true",
                         help="state a missing model or cycle run folder instead of failing")
     args = parser.parse_args(argv)

@@ -22,6 +22,16 @@ PIN_ZERO = {"tt": 0.518, "ss": 0.636, "ff": 0.341, "ss_hot": 0.431}
 PIN_RISE = (0.08, 0.145)
 DRIFT_LEVEL = {"tt": (0.585, -1.0e-3), "ss": (0.66, -0.9e-3), "ff": (0.5, -1.2e-3),
                "ss_hot": (0.66, -0.9e-3)}
+# sample k of the trim run holds base + TRIM_STEP * rank, rank = 7k mod 40 + 1 running over 1 to
+# 40, so every figure has mean base + 41 steps, sigma sqrt(40 · 41 / 12) steps and its highest
+# value at sample 17
+TRIM_STEP = 0.002
+TRIM_BASE = {"t21_code": 50, "t32_code": 40, "gain_code": 100,
+             "transfer_error_untrimmed_ua": 1.0, "transfer_error_trimmed_ua": 0.1,
+             "transfer_error_untrimmed_cold_ua": 1.2, "transfer_error_trimmed_cold_ua": 0.2,
+             "transfer_error_untrimmed_hot_ua": 1.3, "transfer_error_trimmed_hot_ua": 0.3,
+             "transfer_error_untrimmed_temp_ua": 1.3, "transfer_error_trimmed_temp_ua": 0.3,
+             "thd_untrimmed_pct": 2.0, "thd_trimmed_pct": 0.05}
 
 
 def row(minimum=None, maximum=None, stretch=False, name="row", unit="uA", bench="bench"):
@@ -326,10 +336,13 @@ def write_bench_records(spec):
         write_columns(spec / "trim_step" / corner / "trim_gain.txt",
                       (code, (256 - code) * 10e-6 / 1024, np.full(code.size, 11.25e-6)))
     for sample in range(1, 41):
+        rank = 7 * sample % 40 + 1
+        figures = {name: base + (rank if name.endswith("_code") else TRIM_STEP * rank)
+                   for name, base in TRIM_BASE.items()}
+        figures.update(in_range=1, search_code_sets=12 + sample % 3)
         folder = spec / "trim" / f"tt_sample_{sample}"
         folder.mkdir(parents=True)
-        lines = [f"{name} = {1 if name == 'in_range' else 0.1 + 0.001 * sample}"
-                 for name in datasheet.trim.SUMMARY_FIGURES]
+        lines = [f"{name} = {figures[name]:.6g}" for name in datasheet.trim.SUMMARY_FIGURES]
         (folder / "command.log").write_text("\n".join(lines) + "\n")
 
 
@@ -398,10 +411,14 @@ def make_run(base, with_model=True, figures=None, dead_zone=True):
     return run, cells, layouts
 
 
+def arguments(base, run, cells, layouts):
+    return ["--run", str(run), "--cells", str(cells), "--layouts", str(layouts),
+            "--out", str(base / "doc"), "--trim-records", str(base / "trim")]
+
+
 def run_main(capsys, base, *extra, with_model=True, figures=None, dead_zone=True):
     run, cells, layouts = make_run(base, with_model, figures, dead_zone)
-    code = datasheet.main(["--run", str(run), "--cells", str(cells), "--layouts", str(layouts),
-                           "--out", str(base / "doc"), *extra])
+    code = datasheet.main(arguments(base, run, cells, layouts) + list(extra))
     out, err = capsys.readouterr()
     return code, out, err
 
@@ -484,8 +501,7 @@ def test_missing_model_allowed(tmp_path, capsys):
 def test_garbled_model_fails_even_when_allowed(tmp_path, capsys):
     run, cells, layouts = make_run(tmp_path)
     (run / "spec" / "model" / "tt" / "grid_model" / "dc_grid.txt").write_text("1 2 3\n")
-    code = datasheet.main(["--run", str(run), "--cells", str(cells), "--layouts", str(layouts),
-                           "--out", str(tmp_path / "doc"), "--allow-missing-model"])
+    code = datasheet.main(arguments(tmp_path, run, cells, layouts) + ["--allow-missing-model"])
     err = capsys.readouterr().err
     assert code == 1
     assert "grid_model/dc_grid.txt: line 1 has 3 columns" in err
@@ -505,8 +521,7 @@ def test_garbled_model_fails_even_when_allowed(tmp_path, capsys):
 def test_missing_input_fails(tmp_path, capsys, victim, message):
     run, cells, layouts = make_run(tmp_path)
     (tmp_path / victim).unlink()
-    code = datasheet.main(["--run", str(run), "--cells", str(cells), "--layouts", str(layouts),
-                           "--out", str(tmp_path / "doc"), "--allow-missing-model"])
+    code = datasheet.main(arguments(tmp_path, run, cells, layouts) + ["--allow-missing-model"])
     out, err = capsys.readouterr()
     assert code == 1
     assert message in err
@@ -529,8 +544,7 @@ def test_missing_input_fails(tmp_path, capsys, victim, message):
 def test_garbled_input_fails(tmp_path, capsys, victim, text, message):
     run, cells, layouts = make_run(tmp_path)
     (tmp_path / victim).write_text(text)
-    code = datasheet.main(["--run", str(run), "--cells", str(cells), "--layouts", str(layouts),
-                           "--out", str(tmp_path / "doc")])
+    code = datasheet.main(arguments(tmp_path, run, cells, layouts))
     err = capsys.readouterr().err
     assert code == 1
     assert message in err
@@ -565,13 +579,245 @@ def test_missing_dead_zone_is_stated(tmp_path, capsys):
 def test_missing_cycle_log_fails_by_default(tmp_path, capsys):
     run, cells, layouts = make_run(tmp_path)
     (run / "spec" / "cycle" / "ss_iff_40u" / "command.log").unlink()
-    arguments = ["--run", str(run), "--cells", str(cells), "--layouts", str(layouts),
-                 "--out", str(tmp_path / "doc")]
-    assert datasheet.main(arguments) == 1
+    given = arguments(tmp_path, run, cells, layouts)
+    assert datasheet.main(given) == 1
     assert "ss_iff_40u/command.log: file not found" in capsys.readouterr().err
 
-    assert datasheet.main(arguments + ["--allow-missing-model"]) == 0
+    assert datasheet.main(given + ["--allow-missing-model"]) == 0
     assert "ss_iff_40u/command.log not found" in capsys.readouterr().err
     text = (tmp_path / "doc" / "datasheet.md").read_text()
     assert "| ss | 40 | not run | not run | not run | not run |" in text
     assert "| ss | 10 | 85 | 0.500 | 27.0 | 33.7 |" in text
+
+
+# trim section
+
+def test_trim_error_by_temperature(tmp_path, capsys):
+    code, out, err = run_main(capsys, tmp_path)
+    assert code == 0, err
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "| grid error at 27 C (uA) | centre | 1.04 | 0.0234 | 1.11 | 1.08 (sample 17) |" in text
+    assert "| grid error at 27 C (uA) | found | 0.141 | 0.0234 | 0.211 | 0.18 (sample 17) |" in text
+    assert ("| grid error at -40 C (uA) | found | 0.241 | 0.0234 | 0.311 "
+            "| 0.28 (sample 17) |") in text
+    assert "| grid error at 125 C (uA) | centre | 1.34 | 0.0234 | 1.41 | 1.38 (sample 17) |" in text
+    assert ("| grid error, worse of -40 and 125 C (uA) | found | 0.341 | 0.0234 | 0.411 "
+            "| 0.38 (sample 17) |") in text
+    assert ("| THD of the thd row's input (%) | found | 0.091 | 0.0234 | 0.161 "
+            "| 0.13 (sample 17) |") in text
+    assert "| t21 | 0 to 127 | 70.5 | 11.7 | 51 to 90 |" in text
+    assert "| gain | 0 to 255 | 120.5 | 11.7 | 101 to 140 |" in text
+    assert "took 13.0 code sets on average and at most 14." in text
+    assert "at 27 C and at its own supply, from twelve static points" in text
+    assert "held over temperature" in text
+
+
+RECORD_RUN = ("signoff sim signoff/lunmd.toml trim --corner {corner} --samples {samples}{seed} "
+              "-j 8 --out build/trim/{name}")
+
+
+def record_text(corner="ss", seed="none", samples=40, figures=None, header=None):
+    name = corner + ("" if seed == "none" else f"_seed{seed}")
+    run = RECORD_RUN.format(corner=corner, samples=samples, name=name,
+                            seed="" if seed == "none" else f" --seed {seed}")
+    lines = header or [datasheet.trim.RECORD_TITLE, f"run: {run}",
+                       f"folder: build/trim/{name}/spec/trim", f"corner: {corner}",
+                       f"seed: {seed}", f"samples: {samples}", "written: 2026-12-26 09:30 UTC"]
+    lines += ["", "figure mean sigma mean+3sigma min max worst sample"]
+    lines += figures or ["t21_code 63.2 14.1 105.5 30 101 30 8",
+                         "transfer_error_trimmed_ua 0.12 0.05 0.27 0.03 0.29 0.29 12",
+                         "transfer_error_trimmed_temp_ua 0.16 0.07 0.37 0.05 0.41 0.41 3",
+                         "thd_trimmed_pct 0.14 0.07 0.35 0.02 0.31 0.31 25"]
+    return "\n".join(lines) + "\n"
+
+
+def test_record_rows(tmp_path):
+    folder = tmp_path / "trim"
+    folder.mkdir()
+    (folder / "ss.txt").write_text(record_text())
+    (folder / "tt_seed2.txt").write_text(record_text("tt", "2", 100, [
+        "transfer_error_trimmed_ua 0.11 0.06 0.29 0.02 0.31 0.31 77",
+        "transfer_error_trimmed_temp_ua 0.15 0.08 0.39 0.04 0.44 0.44 41",
+        "thd_trimmed_pct 0.13 0.07 0.34 0.02 0.36 0.36 5"]))
+    (folder / "tt.txt").write_text(record_text("tt"))
+    rows, absent = datasheet.record_rows(folder)
+    assert rows == [
+        (str(folder / "tt_seed2.txt"), "tt", "100", "2", "0.29", "0.31 (sample 77)", "0.39",
+         "0.44 (sample 41)", "0.36 (sample 5)",
+         "`signoff sim signoff/lunmd.toml trim --corner tt --samples 100 --seed 2 -j 8 "
+         "--out build/trim/tt_seed2`, 2026-12-26 09:30 UTC"),
+        (str(folder / "ss.txt"), "ss", "40", "none", "0.27", "0.29 (sample 12)", "0.37",
+         "0.41 (sample 3)", "0.31 (sample 25)",
+         "`signoff sim signoff/lunmd.toml trim --corner ss --samples 40 -j 8 "
+         "--out build/trim/ss`, 2026-12-26 09:30 UTC"),
+        (str(folder / "tt.txt"), "tt", "40", "none", "0.27", "0.29 (sample 12)", "0.37",
+         "0.41 (sample 3)", "0.31 (sample 25)",
+         "`signoff sim signoff/lunmd.toml trim --corner tt --samples 40 -j 8 "
+         "--out build/trim/tt`, 2026-12-26 09:30 UTC"),
+    ]
+    assert absent == [str(folder / "ff.txt"), str(folder / "ss_hot.txt")]
+
+
+def test_record_written_by_the_summary_is_read_back(tmp_path):
+    run = tmp_path / "build" / "trim" / "ff_seed3"
+    for sample in (1, 2, 3):
+        folder = run / "spec" / "trim" / f"ff_sample_{sample}"
+        folder.mkdir(parents=True)
+        figures = {name: 1.0 for name in datasheet.trim.SUMMARY_FIGURES}
+        figures.update(transfer_error_trimmed_ua=0.1 * sample,
+                       transfer_error_trimmed_temp_ua=0.5 - 0.1 * sample,
+                       thd_trimmed_pct=[0.2, 0.4, 0.3][sample - 1])
+        (folder / "command.log").write_text("".join(f"{name} = {value}\n"
+                                                    for name, value in figures.items()))
+    line = f"signoff sim signoff/lunmd.toml trim --corner ff --samples 3 --seed 3 --out {run}"
+    folder = tmp_path / "records"
+    folder.mkdir()
+    (folder / "ff_seed3.txt").write_text(datasheet.trim.record(run / "spec" / "trim", 3, line))
+    rows, absent = datasheet.record_rows(folder)
+    assert rows[0][1:9] == ("ff", "3", "3", "0.5", "0.3 (sample 3)", "0.6", "0.4 (sample 1)",
+                            "0.4 (sample 2)")
+    assert rows[0][9].startswith(f"`{line}`, ")
+    assert len(absent) == 4
+
+
+def test_absent_records_are_stated(tmp_path, capsys):
+    code, out, err = run_main(capsys, tmp_path)
+    assert code == 0, err
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    folder = tmp_path / "trim"
+    assert (f"The records {folder}/tt_seed2.txt, {folder}/ss.txt, {folder}/ff.txt and "
+            f"{folder}/ss_hot.txt are absent, so those runs are not given here.") in text
+    assert "| Record | Corner |" not in text
+    assert f"The budget record {folder}/budget.md is absent" in text
+
+
+def test_records_in_the_datasheet(tmp_path, capsys):
+    folder = tmp_path / "trim"
+    folder.mkdir()
+    for corner in ("ss", "ff", "ss_hot"):
+        (folder / f"{corner}.txt").write_text(record_text(corner))
+    code, out, err = run_main(capsys, tmp_path)
+    assert code == 0, err
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert (f"| {folder}/ff.txt | ff | 40 | none | 0.27 | 0.29 (sample 12) | 0.37 "
+            "| 0.41 (sample 3) | 0.31 (sample 25) | `signoff sim signoff/lunmd.toml trim "
+            "--corner ff --samples 40 -j 8 --out build/trim/ff`, 2026-12-26 09:30 UTC |") in text
+    assert text.count("| none | 0.27 |") == 3
+    assert (f"The record {folder}/tt_seed2.txt is absent, so that run is not given here."
+            in text)
+
+
+GOOD_FIGURES = ["transfer_error_trimmed_ua 0.12 0.05 0.27 0.03 0.29 0.29 12",
+                "transfer_error_trimmed_temp_ua 0.16 0.07 0.37 0.05 0.41 0.41 3",
+                "thd_trimmed_pct 0.14 0.07 0.35 0.02 0.31 0.31 25"]
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("ss", record_text(header=["generated by hand"]), "line 1 is not the title"),
+    ("ss", record_text(samples="forty"), "samples is 'forty'"),
+    ("ss", record_text(seed="two"), "seed is 'two'"),
+    ("ss", record_text("ff"), "record of corner ff and seed none, which make trim names ff.txt"),
+    ("tt_seed2", record_text("tt"),
+     "record of corner tt and seed none, which make trim names tt.txt"),
+    ("ss", record_text().replace("written: 2026-12-26 09:30 UTC\n", ""), "no written line"),
+    ("ss", record_text().replace("corner: ss\n", "corner ss\n"), "line 4 is not a header line"),
+    ("ss", record_text().replace("figure mean", "name mean"), "no figure table"),
+    ("ss", record_text(figures=GOOD_FIGURES[:1] + ["transfer_error_trimmed_temp_ua 0.16 x 0.37 "
+                                                    "0.05 0.41 0.41 3"] + GOOD_FIGURES[2:]),
+     "line 11 holds a non-number"),
+    ("ss", record_text(figures=GOOD_FIGURES[:2] + ["thd_trimmed_pct 0.14 0.07 0.35 0.02 0.31 25"]),
+     "line 12 has 7 fields, expected 8"),
+    ("ss", record_text(figures=GOOD_FIGURES[:2]
+                       + ["thd_trimmed_pct 0.14 nan 0.35 0.02 0.31 0.31 25"]),
+     "line 12 holds nan or inf"),
+    ("ss", record_text(figures=GOOD_FIGURES[:2]), "no line of thd_trimmed_pct"),
+])
+def test_garbled_record_fails(tmp_path, name, text, message):
+    path = tmp_path / f"{name}.txt"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError) as caught:
+        datasheet.record_rows(tmp_path)
+    assert str(caught.value).startswith(f"{path}: {message}")
+
+
+BUDGET_TABLE = [
+    "| Group | 27 C mean | 27 C sigma | 27 C mean + 3 sigma | temp mean | temp sigma "
+    "| temp mean + 3 sigma | gain code sigma | worst THD (%) | codes in range | run (min) |",
+    "|---|---|---|---|---|---|---|---|---|---|---|",
+    "| input mirror copies | 0.050 | 0.020 | 0.110 | 0.070 | 0.030 | 0.160 | 1.2 | 0.100 "
+    "| 40 of 40 | 30.1 |",
+    "| npn and MOS of the three otas | 0.079 | 0.050 | 0.229 | 0.115 | 0.060 | 0.295 | 2.8 "
+    "| 0.245 | 40 of 40 | 31.0 |",
+    "| trim resistors | 0.090 | 0.070 | 0.300 | 0.120 | 0.080 | 0.360 | 0.4 | 0.200 "
+    "| 40 of 40 | 29.5 |",
+    "| root sum of the groups | | 0.088 | | | 0.104 | | 3.1 | | | 90.6 |",
+]
+
+
+def budget_text(table=BUDGET_TABLE, command=True):
+    lines = ["# Trimmed residual by device group", "",
+             "Runs in build/budget, 40 mismatch samples a group at tt. Errors are in uA. Report "
+             "of 2026-12-26 08:00 UTC, made by:", ""]
+    if command:
+        lines += ["    python3 scripts/budget.py trim --samples 40 --jobs 2", ""]
+    return "\n".join(lines + table + ["", "A device at mm_ok = 0 draws no random number."]) + "\n"
+
+
+def test_budget_rows(tmp_path):
+    (tmp_path / "budget.md").write_text(budget_text())
+    rows, command, moment, path = datasheet.budget_rows(tmp_path)
+    assert rows == [("trim resistors", "0.080", "59"),
+                    ("npn and MOS of the three otas", "0.060", "33"),
+                    ("input mirror copies", "0.030", "8"),
+                    ("root sum of the groups", "0.104", "100")]
+    assert command == "python3 scripts/budget.py trim --samples 40 --jobs 2"
+    assert moment == "2026-12-26 08:00 UTC"
+
+
+def test_budget_in_the_datasheet(tmp_path, capsys):
+    (tmp_path / "trim").mkdir()
+    (tmp_path / "trim" / "budget.md").write_text(budget_text())
+    code, out, err = run_main(capsys, tmp_path)
+    assert code == 0, err
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert ("| Group | Sigma, worse of -40 and 125 C (uA) | Share of the variance (%) |\n"
+            "|---|---|---|\n| trim resistors | 0.080 | 59 |\n") in text
+    assert "| root sum of the groups | 0.104 | 100 |" in text
+    assert "the CI run's samples give a sigma of 0.023 uA over temperature" in text
+    assert (f"Source: {tmp_path}/trim/budget.md, made by `python3 scripts/budget.py trim "
+            "--samples 40 --jobs 2`, report of 2026-12-26 08:00 UTC.") in text
+    assert "budget.md is absent" not in text
+
+
+@pytest.mark.parametrize("text, message", [
+    (budget_text(command=False), "names no run"),
+    (budget_text([line.replace("temp sigma", "temp spread") for line in BUDGET_TABLE]),
+     "no table with the columns Group and temp sigma"),
+    (budget_text(BUDGET_TABLE[:3] + [BUDGET_TABLE[3].replace("| 0.060 |", "| n/a |")]),
+     "line 10 gives temp sigma as 'n/a'"),
+    (budget_text(BUDGET_TABLE[:3] + ["| trim resistors | 0.090 | 0.070 |"]),
+     "line 10 has 3 columns, expected 11"),
+    (budget_text(BUDGET_TABLE[:2] + BUDGET_TABLE[5:]), "the table has no group"),
+])
+def test_garbled_budget_fails(tmp_path, text, message):
+    (tmp_path / "budget.md").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message) as caught:
+        datasheet.budget_rows(tmp_path)
+    assert str(caught.value).startswith(f"{tmp_path}/budget.md: ")
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("ff.txt", record_text("ff", figures=GOOD_FIGURES[1:]),
+     "ff.txt: no line of transfer_error_trimmed_ua"),
+    ("budget.md", budget_text(command=False), "budget.md: names no run"),
+])
+def test_garbled_record_stops_the_datasheet(tmp_path, capsys, name, text, message):
+    run, cells, layouts = make_run(tmp_path)
+    (tmp_path / "trim").mkdir()
+    (tmp_path / "trim" / name).write_text(text)
+    code = datasheet.main(arguments(tmp_path, run, cells, layouts))
+    out, err = capsys.readouterr()
+    assert code == 1
+    assert f"{tmp_path}/trim/{message}" in err
+    assert out == ""
+    assert not (tmp_path / "doc").exists()
