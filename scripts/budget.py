@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
 import argparse
+import datetime
+import json
 import re
+import shlex
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -36,6 +40,20 @@ SUMMED = ["ota1_npn", "ota23_npn", "ota_mos", "input_mirror", "output_mirror", "
           "rest", "trim"]
 GAIN_GROUPS = ["input_mirror", "output_mirror", "every"]
 COPY_GROUPS = ["input_mirror", "every"]
+
+# the trimmed residual, run through the trim bench
+TRIM_GROUPS = {
+    "line_input": GROUPS["line_input"],
+    "input_mirror": GROUPS["input_mirror"],
+    "output_mirror": GROUPS["output_mirror"],
+    "ota_npn": ("npn of the three otas", ["ota1_npn", "ota23_npn"]),
+    "ota_mos": GROUPS["ota_mos"],
+    "trim_resistors": ("trim resistors", ["trim_resistors"]),
+    "trim_cells": ("offset DACs, gain DAC and trim bias", ["offset_dac", "gain_dac", "trim_bias"]),
+    "rest": GROUPS["rest"],
+}
+TRIM_FIGURES = ("transfer_error_trimmed_ua", "transfer_error_trimmed_temp_ua", "gain_code",
+                "thd_trimmed_pct", "in_range")
 
 # name: (I_FF, i_AC, i_COMP), in the order of the sweep
 # the output cannot go below zero, so A clips in about half the samples and F shows the
@@ -238,7 +256,7 @@ def toml_value(value):
     return repr(value)
 
 
-def budget_config(folder):
+def budget_config(folder, bench):
     config = read_toml(CONFIG)
     limits = read_toml(LIMITS)
     typical = [corner for corner in limits["corner"] if corner["name"] == "tt"]
@@ -257,7 +275,7 @@ def budget_config(folder):
         "[library]",
         f"cells = {toml_value(['ota', *LEAF_CELLS])}",
         f"netlist = {toml_value(f'{where}/{{cell}}.spice')}",
-        'bench = "points"',
+        f"bench = {toml_value(bench['name'])}",
         'reason = "it has no logic"',
         "",
         "[spice]",
@@ -265,14 +283,12 @@ def budget_config(folder):
         f"init = {toml_value(spice.get('init', []))}",
         "",
         "[[bench]]",
-        'name = "points"',
-        f"deck = {toml_value(f'{where}/points.sp')}",
     ]
+    lines += [f"{key} = {toml_value(value)}" for key, value in bench.items()]
     return "\n".join(lines) + "\n"
 
 
-def write_group(root, group):
-    _, parts = GROUPS[group]
+def write_copies(root, group, parts):
     folder = root / group
     folder.mkdir(parents=True, exist_ok=True)
     header = f"* written by {GENERATOR}, group {group}\n"
@@ -280,8 +296,34 @@ def write_group(root, group):
         (folder / f"{cell}.spice").write_text(header + leaf_copy(cell, parts))
     (folder / "ota.spice").write_text(header + ota_copy())
     (folder / "lunmd.spice").write_text(top_copy(parts))
+    return folder
+
+
+def write_group(root, group):
+    folder = write_copies(root, group, GROUPS[group][1])
     (folder / "points.sp").write_text(points_deck(f"{folder.relative_to(ROOT)}/lunmd.spice"))
-    (folder / "budget.toml").write_text(budget_config(folder))
+    bench = {"name": "points", "deck": f"{folder.relative_to(ROOT)}/points.sp"}
+    (folder / "budget.toml").write_text(budget_config(folder, bench))
+    return folder
+
+
+def trim_bench_cells():
+    for bench in read_toml(CONFIG).get("bench", []):
+        if bench["name"] == "trim" and "cell" in bench:
+            return bench["cell"]
+    raise BudgetError(f"{CONFIG}: no trim bench with its cells")
+
+
+# ngspice runs in each sample's own folder, so the top level is given by its whole path
+def trim_bench(folder):
+    command = shlex.join(["python3", "benches/trim.py", "--trimmed-only",
+                          "--top", str(folder.resolve() / "lunmd.spice")])
+    return {"name": "trim", "command": command, "cell": trim_bench_cells()}
+
+
+def write_trim_group(root, group):
+    folder = write_copies(root, group, TRIM_GROUPS[group][1])
+    (folder / "trim.toml").write_text(budget_config(folder, trim_bench(folder)))
     return folder
 
 
@@ -297,6 +339,24 @@ def run_group(root, group, samples, jobs):
     if result.returncode != 0:
         raise BudgetError(f"{group}: signoff sim exited with {result.returncode}, "
                           f"see {folder.relative_to(ROOT)}/run")
+
+
+def run_trim_group(root, group, samples, jobs):
+    folder = write_trim_group(root, group)
+    command = ["signoff", "sim", str((folder / "trim.toml").relative_to(ROOT)), "trim",
+               "--corner", "tt", "--samples", str(samples), "-j", str(jobs),
+               "--out", str((folder / "trim").relative_to(ROOT))]
+    print(" ".join(command), flush=True)
+    (folder / "trim.json").unlink(missing_ok=True)
+    start = time.monotonic()
+    with open(folder / "trim.log", "w") as log:
+        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - start
+    status = {"command": command, "exit": result.returncode, "seconds": round(seconds),
+              "samples": samples, "jobs": jobs}
+    (folder / "trim.json").write_text(json.dumps(status) + "\n")
+    print(f"{group}: signoff sim exited with {result.returncode} after {seconds / 60:.1f} min",
+          flush=True)
 
 
 def read_sample(log):
@@ -339,6 +399,76 @@ def read_group(root, group, samples):
                                   "error": rows[:, 0] - iac * icomp / iff,
                                   "iff_copy": rows[:, 1] / iff,
                                   "icomp_copy": rows[:, 2] / (COMP_COPY_SHARE * icomp)}
+    return data
+
+
+# imported here, so that scripts/extracted.py, which takes joined_lines from this file, loads
+# no bench code
+def trim_module():
+    benches = str(ROOT / "benches")
+    if benches not in sys.path:
+        sys.path.insert(0, benches)
+    import trim
+    return trim
+
+
+def last_line(path):
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    return lines[-1] if lines else "empty log"
+
+
+def sample_figures(trim, log):
+    if not log.is_file():
+        return None, "no command.log"
+    try:
+        figures = trim.read_figures(log)
+    except trim.measure.MeasureError as error:
+        return None, str(error)
+    missing = [name for name in TRIM_FIGURES if name not in figures]
+    if missing:
+        return None, f"no {missing[0]}, last line: {last_line(log)}"
+    if not all(np.isfinite(figures[name]) for name in TRIM_FIGURES):
+        return None, "a figure is not finite"
+    return figures, None
+
+
+# every sample must have run, so a failed one stops the report rather than thinning it
+def read_trim_group(root, group, samples):
+    folder = root / group
+    if not (folder / "trim.json").is_file():
+        raise BudgetError(f"{group}: no finished trim run in {folder.relative_to(ROOT)}")
+    status = json.loads((folder / "trim.json").read_text())
+    runs = folder / "trim" / "spec" / "trim"
+    if status["samples"] != samples:
+        raise BudgetError(f"{group}: the trim run has {status['samples']} samples, "
+                          f"expected {samples}")
+    if not runs.is_dir():
+        raise BudgetError(f"{group}: no sample runs, signoff sim exited with {status['exit']}, "
+                          f"see {(folder / 'trim.log').relative_to(ROOT)}")
+    trim = trim_module()
+    found = {}
+    for path in runs.iterdir():
+        match = SAMPLE.match(path.name)
+        if match:
+            found[int(match.group(1))] = sample_figures(trim, path / "command.log")
+    missing = sorted(set(range(1, samples + 1)) - set(found))
+    failed = [f"sample {index}: no run folder" for index in missing]
+    failed += [f"sample {index}: {cause}" for index, (_, cause) in sorted(found.items()) if cause]
+    if failed:
+        raise BudgetError(f"{group}: the trim run failed on " + "; ".join(failed)
+                          + f" (see {runs.relative_to(ROOT)})")
+    if len(found) != samples:
+        raise BudgetError(f"{runs.relative_to(ROOT)}: {len(found)} samples, expected {samples}")
+    # signoff also voids a run whose output holds an error line, so its own word is quoted
+    if status["exit"] != 0:
+        log = folder / "trim.log"
+        said = [line for line in log.read_text(errors="replace").splitlines() if "failed" in line]
+        raise BudgetError(f"{group}: signoff sim exited with {status['exit']} although every sample "
+                          f"printed its figures: {said[0] if said else 'no failed run named'}, "
+                          f"see {log.relative_to(ROOT)}")
+    data = {name: np.array([found[index][0][name] for index in sorted(found)])
+            for name in TRIM_FIGURES}
+    data["seconds"] = status["seconds"]
     return data
 
 
@@ -424,14 +554,73 @@ def report(root, groups, samples):
     return text
 
 
+def spread(values):
+    mean, deviation = float(np.mean(values)), sigma(values)
+    return [f"{mean:.3f}", f"{deviation:.4f}", f"{mean + 3 * deviation:.3f}"]
+
+
+def trim_table(data):
+    out = ["| Group | 27 C mean | 27 C sigma | 27 C mean + 3 sigma | temp mean | temp sigma "
+           "| temp mean + 3 sigma | gain code sigma | worst THD (%) | codes in range | run (min) |",
+           "|---" * 11 + "|"]
+    for group, series in data.items():
+        cells = [TRIM_GROUPS[group][0], *spread(series["transfer_error_trimmed_ua"]),
+                 *spread(series["transfer_error_trimmed_temp_ua"]),
+                 f"{sigma(series['gain_code']):.1f}", f"{np.max(series['thd_trimmed_pct']):.3f}",
+                 f"{int(np.sum(series['in_range']))} of {len(series['in_range'])}",
+                 f"{series['seconds'] / 60:.1f}"]
+        out.append("| " + " | ".join(cells) + " |")
+
+    def root_sum(name):
+        return np.sqrt(sum(sigma(series[name]) ** 2 for series in data.values()))
+
+    total = sum(series["seconds"] for series in data.values())
+    out.append(f"| root sum of the groups | | {root_sum('transfer_error_trimmed_ua'):.4f} | | "
+               f"| {root_sum('transfer_error_trimmed_temp_ua'):.4f} | | "
+               f"{root_sum('gain_code'):.1f} | | | {total / 60:.1f} |")
+    return out
+
+
+def trim_report(root, groups, samples, line):
+    data = {group: read_trim_group(root, group, samples) for group in groups}
+    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    uncertainty = 1 / np.sqrt(2 * (samples - 1))
+    out = [
+        "# Trimmed residual by device group",
+        "",
+        f"Runs in {root.relative_to(ROOT)}, {samples} mismatch samples a group at tt, each group's "
+        f"devices with mismatch and every other device at mm_ok = 0. The trim bench "
+        f"(benches/trim.py --trimmed-only) finds the codes at 27 C and holds them at -40 and "
+        f"125 C, and the temp columns give the worse end. Errors are in uA. Report of {when}, "
+        f"made by:",
+        "",
+        f"    {line}",
+        "",
+    ]
+    out += trim_table(data)
+    out += [
+        "",
+        "A device at mm_ok = 0 draws no random number, so the groups do not share samples and only "
+        "their variances add up. The sigma of one group is known to about "
+        f"{uncertainty * 100:.0f} % (1/sqrt(2(N - 1)) for N = {samples}). Outside its own group, "
+        "each rppd (bias string and trim resistors) sits at a fixed one-sigma shift, which moves "
+        "the means and adds no spread.",
+        "",
+    ]
+    text = "\n".join(out)
+    (root / "trim_report.md").write_text(text)
+    return text
+
+
 def build_parser():
     parser = argparse.ArgumentParser(description="mismatch budget of lunmd by device group")
-    parser.add_argument("action", choices=["cells", "run", "report"],
-                        help="write the group copies, run and report, or report the last runs")
+    parser.add_argument("action", choices=["cells", "run", "report", "trim", "trim-report"],
+                        help="write the group copies, run and report, or report the last runs; "
+                             "trim and trim-report do the same with the trim bench")
     parser.add_argument("--root", default="build/budget",
                         help="folder under build/budget for the copies and runs")
-    parser.add_argument("--group", action="append", choices=list(GROUPS),
-                        help="one group, repeatable; every group by default")
+    parser.add_argument("--group", action="append", choices=list({**GROUPS, **TRIM_GROUPS}),
+                        help="one group, repeatable; every group of the action by default")
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--jobs", type=int, default=2)
     return parser
@@ -447,8 +636,20 @@ def main(argv=None):
     if args.samples < 2 or args.jobs < 1:
         print("budget.py: at least 2 samples and 1 job", file=sys.stderr)
         return 1
-    groups = args.group or list(GROUPS)
+    table = TRIM_GROUPS if args.action.startswith("trim") else GROUPS
+    groups = args.group or list(table)
+    unknown = [group for group in groups if group not in table]
+    if unknown:
+        print(f"budget.py: no group {unknown[0]} for {args.action}", file=sys.stderr)
+        return 1
+    line = shlex.join(["python3", GENERATOR, *(sys.argv[1:] if argv is None else argv)])
     try:
+        if args.action == "trim":
+            for group in groups:
+                run_trim_group(root, group, args.samples, args.jobs)
+        if args.action.startswith("trim"):
+            print(trim_report(root, groups, args.samples, line))
+            return 0
         if args.action == "cells":
             for group in groups:
                 print(write_group(root, group).relative_to(ROOT))
