@@ -26,7 +26,7 @@ ciacr iacr 0 0.5p
 exo xor 0 xdut.xo 0 1
 ecasm rcasm 0 xdut.vcasm 0 1
 ecasp rcasp 0 xdut.vcasp 0 1
-ept rpt 0 xdut.vpt 0 1
+ept rpt 0 iptat 0 1
 
 .control
 * reference from the normal state at 0.5 I_FF

@@ -3,7 +3,7 @@
 * pmos copy pushes it into xo. A 4 uA standing current, proportional to absolute temperature,
 * holds the diode's gm up at a low i_ac, which the bandwidth row needs at i_ac = 1 uA and 125 C.
 
-.subckt line_input iac xo vcasm vcasp vpt vdd vss
+.subckt line_input iac xo vcasm vcasp iptat vdd vss
 
 * pin diode and its copy
 * w/l 226 holds the pin at or below 0.75 V at 62 uA, ss and -40 C
@@ -36,14 +36,20 @@ xpoc xo vcasp po vdd sg13_hv_pmos w=120u l=0.5u ng=6 as=30p ad=30p ps=150u pd=15
 * standing current, 4 uA through xnd into the pin, which goes round the mirrors with i_ac and
 * is taken back off at xo by a copy of a matched source, so every mirror carries i_ac + 4 uA
 * and both cascodes of each mirror carry the same current
-* the sources are 64 ptat units on vpt, so the part of the standing current that the mirrors'
-* copy errors leave at xo, I_s delta V_T/(n V_T), holds over temperature and the offset code
+* proportional to absolute temperature, from iptat: the part of it that the mirrors' copy
+* errors leave at xo, I_s delta V_T/(n V_T), then holds over temperature, and the offset code
 * found at 27 C cancels it at -40 and 125 C as well
-* 512 um2 each for a small delta V_T, cascoded on vcasp
-xps1 ps1 vpt vdd vdd sg13_hv_pmos w=64u l=8u ng=8 as=16p ad=16p ps=72u pd=72u
-xps1c gc vcasp ps1 vdd sg13_hv_pmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
-xps2 ps2 vpt vdd vdd sg13_hv_pmos w=64u l=8u ng=8 as=16p ad=16p ps=72u pd=72u
-xps2c nr vcasp ps2 vdd sg13_hv_pmos w=16u l=1u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+* the sources have no cascode, so the pin's cascode gate is up as soon as iptat is, before
+* vcasp; with cascodes on vcasp the pin floated to 2.1 V until the bias came and the
+* recovery transient stopped there. At l = 8 um the few hundred mV between gc and nr leave
+* about 3 nA between the two at 27 C
+* 512 um2 each for a small delta V_T
+xps1 gc vpl vdd vdd sg13_hv_pmos w=64u l=8u ng=8 as=16p ad=16p ps=72u pd=72u
+xps2 nr vpl vdd vdd sg13_hv_pmos w=64u l=8u ng=8 as=16p ad=16p ps=72u pd=72u
+* their gate from a local diode at 2 uA, twice the trim bias diode's nmos, so it comes up in
+* about 1.5 us whatever loads vpt
+xnt vpl iptat vss vss sg13_hv_nmos w=4u l=8u ng=2 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xpl vpl vpl vdd vdd sg13_hv_pmos w=32u l=8u ng=4 as=8p ad=8p ps=36u pd=36u
 * 1:1 nmos mirror of the second source into xo, cascoded on vcasm like the input mirrors
 * w/l 0.5 for a low gm/I, so its delta V_T moves the standing current little
 xnr nrb nr vss vss sg13_hv_nmos w=16u l=32u ng=2 as=4p ad=4p ps=18u pd=18u

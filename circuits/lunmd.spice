@@ -11,7 +11,7 @@ xin iff ib icomp tail1 tail2 tail3 vcasm vss input_mirror
 xgain icomp tail2 gain_0 gain_1 gain_2 gain_3 gain_4 gain_5 gain_6 gain_7 vcasm vdd vss gain_dac
 
 * i_ac from the low-voltage pin into ota1's output xo
-xline iac xo vcasm vcasp vpt vdd vss line_input
+xline iac xo vcasm vcasp iptat vdd vss line_input
 
 * ota1 and the follower form the grounded resistor that absorbs i_ac
 xota1 ref1 xb xo tail1 vcasn vcasp vdd vss ota

@@ -34,7 +34,7 @@ proc quad {cascode device names xs y half length rail} {
 # a drain strip down to its bus: one net of each pair on metal1, the other on metal2
 proc drain_to_bus {net x ybot} {
     global bus
-    if {$net in {ni pi ps1}} {
+    if {$net in {ni pi gc}} {
         vwire metal1 $x [expr {$ybot + 0.1}] $bus($net) 0.26
     } else {
         via 1 $x [expr {$ybot + 0.25}]
@@ -42,18 +42,22 @@ proc drain_to_bus {net x ybot} {
     }
 }
 
-# row of nf fingers on shared diffusion without dummies, strip k at x0 + k pitch: the even
-# strips go up to the rail, the odd strips down to their buses in the order of pattern
+# row of nf fingers on shared diffusion without dummies, strip k at x0 + k pitch: the odd
+# strips go up to the rail, the even strips between the ends down to their buses in the order
+# of pattern, and both end strips, the diode's drains, up to the gate strap
 proc source_row {cell name x0 pitch y half nf rail pattern} {
     place $cell $name [expr {$x0 + $nf * $pitch / 2.0}] $y
     set ytop [expr {$y + $half}]
-    for {set k 0} {$k <= $nf} {incr k 2} {
+    for {set k 1} {$k < $nf} {incr k 2} {
         set x [expr {$x0 + $k * $pitch}]
         via 1 $x [expr {$ytop - 0.4}]
         vwire metal2 $x [expr {$ytop - 0.4}] $rail 0.3
         via 1 $x $rail
     }
-    set k 1
+    foreach k [list 0 $nf] {
+        vwire metal1 [expr {$x0 + $k * $pitch}] [expr {$ytop - 0.3}] [expr {$ytop + 0.205}] 0.26
+    }
+    set k 2
     foreach net $pattern {
         drain_to_bus $net [expr {$x0 + $k * $pitch}] [expr {$y - $half - 0.025}]
         incr k 2
@@ -78,8 +82,8 @@ set ncas [magic::gencell_makecell sg13g2::sg13_hv_nmos w 20 l 2 nf 2 viagate 0 b
 set ndiode [magic::gencell_makecell sg13g2::sg13_hv_nmos w 25 l 1 nf 8 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
 set mrow [magic::gencell_makecell sg13g2::sg13_hv_pmos w 20 l 1.5 nf 26 viagate 0 botc 0 conn_gates 0 viasrc 0 viadrn 0]
 set pcas [magic::gencell_makecell sg13g2::sg13_hv_pmos w 20 l 0.5 nf 6 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
-set srow [magic::gencell_makecell sg13g2::sg13_hv_pmos w 8 l 8 nf 8 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
-set psrcc [magic::gencell_makecell sg13g2::sg13_hv_pmos w 16 l 1 nf 1 viagate 0 botc 0 viasrc 0 viadrn 0]
+set srow [magic::gencell_makecell sg13g2::sg13_hv_pmos w 8 l 8 nf 10 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
+set ntail [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 8 nf 2 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
 set nmir [magic::gencell_makecell sg13g2::sg13_hv_nmos w 8 l 32 nf 1 viagate 0 botc 0 viasrc 0 viadrn 0]
 set nmirc [magic::gencell_makecell sg13g2::sg13_hv_nmos w 8 l 1 nf 1 viagate 0 botc 0 viasrc 0 viadrn 0]
 
@@ -89,7 +93,8 @@ load line_input
 # bottom: the pin pair in two rows, with xnd beside the lower row and xnic, xnoc beside the
 # upper one; above it, in its own nwell, the pmos mirror row with xpoc and xpic at its ends;
 # then the nmos standing current mirror in two rows, right above xpoc for a short xo; top, in a
-# second nwell, the standing current sources in two rows between their cascodes
+# second nwell, the standing current sources in two rows with the xpl fingers at their ends,
+# and xnt below that nwell on the mirror's top vss rail
 set y1 0.0
 set y2 25.6
 set xedge 88.9
@@ -296,84 +301,83 @@ via 1 $xvm $sv(1)
 via 1 $xvm $sv(2)
 vwire metal2 $xvm $sv(1) $sv(2) 0.3
 
-# standing current sources: two rows of 8 fingers at 8.38 um between xps1c and xps2c, drain
-# strips B A A B and A B B A (A = ps1, B = ps2)
-set vbot [expr {$rail(s2) + 1.9}]
-set yq [expr {$vbot + 9.4}]
-set rail(mid) [expr {$yq + 3.8}]
-set rail(top) [expr {$rail(mid) + 11.6}]
-set vtop [expr {$rail(top) + 0.9}]
-set xgc $xnd
-set xps1c [expr {$xgc + 0.69}]
-set xvpt [expr {$xps1c + 1.64}]
-set xs0 [expr {$xvpt + 1.2}]
-set spitch 8.38
-set xs8 [expr {$xs0 + 8 * $spitch}]
-set xps2c [expr {$xs8 + 2.16}]
-set yb [expr {$rail(mid) - 5.6}]
+# standing current sources: two rows of 10 fingers at 8.38 um, drain strips C B A A B C and
+# C A B B A C (A = gc, B = nr, C = vpl), so xps1 and xps2 are common centroid over both rows
+# and xpl's four fingers close the row ends
+set yb [expr {$rail(s2) + 8.3}]
+set rail(mid) [expr {$yb + 5.6}]
 set ya [expr {$rail(mid) + 6.0}]
-set bus(ps1) [expr {$yb - 4.6}]
-set bus(ps2) [expr {$yb - 5.3}]
-source_row $srow xsb $xs0 $spitch $yb 4.0 8 $rail(mid) {ps2 ps1 ps1 ps2}
-hwire metal1 [expr {$xps1c + 0.69}] [expr {$xs0 + 5 * $spitch}] $bus(ps1) 0.3
-hwire metal2 [expr {$xs0 + $spitch - 0.15}] [expr {$xps2c - 0.54}] $bus(ps2) 0.3
-via 1 [expr {$xps2c - 0.69}] $bus(ps2)
-set bus(ps1) [expr {$ya - 4.6}]
-set bus(ps2) [expr {$ya - 5.3}]
-source_row $srow xsa $xs0 $spitch $ya 4.0 8 $rail(top) {ps1 ps2 ps2 ps1}
-hwire metal1 [expr {$xps1c + 0.69}] [expr {$xs0 + 7 * $spitch}] $bus(ps1) 0.3
-hwire metal2 [expr {$xs0 + 3 * $spitch - 0.15}] [expr {$xps2c - 0.54}] $bus(ps2) 0.3
-via 1 [expr {$xps2c - 0.69}] $bus(ps2)
-place $psrcc xps1c $xps1c $yq
-place $psrcc xps2c $xps2c $yq
+set rail(top) [expr {$ya + 5.6}]
+set vbot [expr {$yb - 4.8}]
+set vtop [expr {$rail(top) + 0.9}]
+set xs0 1.4
+set spitch 8.38
+set xs10 [expr {$xs0 + 10 * $spitch}]
+set xgc $xnd
+set bus(gc) [expr {$yb - 4.6}]
+set bus(nr) [expr {$yb - 5.3}]
+source_row $srow xsb $xs0 $spitch $yb 4.0 10 $rail(mid) {nr gc gc nr}
+hwire metal1 $xgc [expr {$xs0 + 6 * $spitch}] $bus(gc) 0.3
+hwire metal2 [expr {$xs0 + 2 * $spitch - 0.15}] [expr {$xnr + 0.15}] $bus(nr) 0.3
+set bus1(gc) $bus(gc)
+set bus1(nr) $bus(nr)
+set bus(gc) [expr {$ya - 4.6}]
+set bus(nr) [expr {$ya - 5.3}]
+source_row $srow xsa $xs0 $spitch $ya 4.0 10 $rail(top) {gc nr nr gc}
+hwire metal1 $xgc [expr {$xs0 + 8 * $spitch}] $bus(gc) 0.3
+hwire metal2 [expr {$xs0 + 4 * $spitch - 0.15}] [expr {$xnr + 0.15}] $bus(nr) 0.3
 
-# vpt: both gate straps to a metal2 riser left of the rows
-foreach y [list $yb $ya] {
-    rect metal1 [expr {$xvpt - 0.15}] [expr {$y + 4.045}] [expr {$xs0 + 0.5}] [expr {$y + 4.345}]
-    via 1 $xvpt [expr {$y + 4.195}]
+# xnt between the top vss rail and the nwell, sources down to the rail, drain in the middle
+set ynt [expr {$rail(s2) + 1.9}]
+set xnt 12.0
+place $ntail xnt $xnt $ynt
+foreach x [list [expr {$xnt - $spitch}] [expr {$xnt + $spitch}]] {
+    vwire metal1 $x $rail(s2) [expr {$ynt - 0.8}] 0.26
 }
-vwire metal2 $xvpt [expr {$yb + 4.195}] [expr {$ya + 4.195}] 0.3
+rect metal1 [expr {$xnt - $spitch}] [expr {$ynt + 1.045}] [expr {$xnt + $spitch}] [expr {$ynt + 1.345}]
 
-# vdd: the end strips of the upper row down to the middle rail on metal3
-foreach x [list $xs0 $xs8] {
+# vpl: xnt's drain and both gate straps on a metal2 riser over the left end strips
+via 1 $xnt $ynt
+hwire metal2 [expr {$xs0 - 0.15}] $xnt $ynt 0.3
+via 1 $xs0 [expr {$yb + 4.195}]
+via 1 $xs0 [expr {$ya + 4.195}]
+vwire metal2 $xs0 $ynt [expr {$ya + 4.195}] 0.3
+
+# vdd: the upper row's outer source strips down to the middle rail on metal3
+foreach x [list [expr {$xs0 + $spitch}] [expr {$xs10 - $spitch}]] {
     stack $x [expr {$ya - 3.775}] 2
     vwire metal3 $x [expr {$ya - 3.775}] $rail(mid) 0.3
     stack $x $rail(mid) 2
 }
 
-# nr: the xps2c drain down to the upper row's xnrc drain
-set ynr [expr {$rail(s2) + 0.8}]
-set xnrq [expr {$xps2c + 0.69}]
-via 1 $xnrq [expr {$yq - 7.775}]
-vwire metal2 $xnrq [expr {$yq - 7.775}] $ynr 0.3
-hwire metal2 [expr {$xnr - 0.15}] [expr {$xnrq + 0.15}] $ynr 0.3
-vwire metal2 $xnr [expr {$stop(2) - 0.4}] $ynr 0.3
-
-# gc: the xps1c drain down to the cascode gates and the diode's centre strip on metal3
-stack $xgc [expr {$yq - 7.775}] 2
-vwire metal3 $xgc [expr {$yq - 7.775}] [expr {$ptop1 - 0.4}] 0.3
+# gc: both rows' buses down to the cascode gates and the diode's centre strip on metal3
+stack $xgc $bus(gc) 2
+stack $xgc $bus1(gc) 2
+vwire metal3 $xgc $bus(gc) [expr {$ptop1 - 0.4}] 0.3
 stack $xgc [expr {$ctop + 0.3}] 2
 stack $xgc [expr {$ptop1 - 0.4}] 2
 
-# vcasp: the mirror cascodes' straps up to both source cascode gates on metal3
-set yvcasp [expr {$yq + 8.6}]
-foreach x [list $xps1c $xps2c] {
-    vwire metal1 $x [expr {$yq + 8.1}] $yvcasp 0.3
-    stack $x $yvcasp 2
-}
+# nr: both rows' buses on metal3, the lower one down to the upper xnrc drain
+via 2 $xnr $bus(nr)
+via 2 $xnr $bus1(nr)
+vwire metal3 $xnr $bus(nr) $bus1(nr) 0.3
+vwire metal2 $xnr [expr {$stop(2) - 0.4}] $bus1(nr) 0.3
+
+# vcasp: the mirror cascodes' straps joined on metal4 above the nwell, clear of the pd strap
 set xvl [expr {$xpoc + 0.88}]
 set xvr [expr {$xpic + 0.88}]
-hwire metal3 $xvl $xps2c $yvcasp 0.3
+set yvcasp [expr {$wtop + 0.7}]
 foreach x [list $xvl $xvr] {
-    stack $x [expr {$mtop + 0.25}] 2
-    vwire metal3 $x [expr {$mtop + 0.25}] $yvcasp 0.3
+    stack $x [expr {$mtop + 0.25}] 3
+    vwire metal4 $x [expr {$mtop + 0.25}] $yvcasp 0.3
 }
+hwire metal4 $xvl $xvr $yvcasp 0.3
 
 # second nwell, tied under both vdd rails, its middle rail down to the mirror's on metal3
-set vright [expr {$xps2c + 2.3}]
+set vright [expr {$xs10 + 1.4}]
 rect nwell 0.0 $vbot $vright $vtop
-vdd_rail [expr {$xs0 - 0.6}] [expr {$xs8 + 0.6}] $rail(mid)
-vdd_rail [expr {$xs0 - 0.6}] [expr {$xs8 + 0.6}] $rail(top)
+vdd_rail [expr {$xs0 - 0.6}] [expr {$xs10 + 0.6}] $rail(mid)
+vdd_rail [expr {$xs0 - 0.6}] [expr {$xs10 + 0.6}] $rail(top)
 set xvdd 66.0
 stack $xvdd $rail(m) 2
 vwire metal3 $xvdd $rail(m) $rail(mid) 0.3
@@ -387,7 +391,7 @@ pin iac metal2 18.6 [expr {$yiac1 - 0.15}] 19.0 [expr {$yiac1 + 0.15}]
 pin xo metal2 [expr {$xpoc + 0.4}] [expr {$yjoin - 0.15}] [expr {$xpoc + 0.8}] [expr {$yjoin + 0.15}]
 pin vcasm metal1 39.8 [expr {$sv(1) - 0.15}] 40.2 [expr {$sv(1) + 0.15}]
 pin vcasp metal1 [expr {$xpoc - 2.4}] [expr {$mtop + 0.045}] [expr {$xpoc - 2.0}] [expr {$mtop + 0.345}]
-pin vpt metal1 40.0 [expr {$ya + 4.045}] 40.4 [expr {$ya + 4.205}]
+pin iptat metal1 [expr {$xnt - 0.2}] [expr {$ynt + 1.045}] [expr {$xnt + 0.2}] [expr {$ynt + 1.345}]
 pin vdd metal1 19.8 [expr {$rail(m) - 0.35}] 20.2 [expr {$rail(m) + 0.35}]
 pin vss metal1 39.8 [expr {$rail(p1) - 0.35}] 40.2 [expr {$rail(p1) + 0.35}]
 

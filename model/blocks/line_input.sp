@@ -3,7 +3,7 @@ line input: pin voltage, xo current and supply current against i_ac, and the pin
 .param xov=2
 
 vdd vdd 0 {vdd}
-xdut iac xo vcasm vcasp vpt vdd 0 line_input
+xdut iac xo vcasm vcasp iptat vdd 0 line_input
 xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
 xtrim iptat vref vpt lift1 lift2 vdd 0 trim_bias
 iibias 0 ibias 10u
