@@ -52,9 +52,12 @@ xnt vpl iptat vss vss sg13_hv_nmos w=4u l=8u ng=2 as=1.6p ad=1.6p ps=8.8u pd=8.8
 xpl vpl vpl vdd vdd sg13_hv_pmos w=32u l=8u ng=4 as=8p ad=8p ps=36u pd=36u
 * 1:1 nmos mirror of the second source into xo, cascoded on vcasm like the input mirrors
 * w/l 0.5 for a low gm/I, so its delta V_T moves the standing current little
+* cascodes at l = 3 um: at l = 1 um the cell's output conductance at xo was 21 nA/V at
+* ss_hot, with 5.3 uA through the sink, and at xo = 1.8 V it took 7 nA more off xo than the
+* standing current put in, so transfer_error_wide read 0.19 uA at ss_hot
 xnr nrb nr vss vss sg13_hv_nmos w=16u l=32u ng=2 as=4p ad=4p ps=18u pd=18u
-xnrc nr vcasm nrb vss sg13_hv_nmos w=16u l=1u ng=2 as=4p ad=4p ps=18u pd=18u
+xnrc nr vcasm nrb vss sg13_hv_nmos w=48u l=3u ng=6 as=12p ad=12p ps=54u pd=54u
 xns nsb nr vss vss sg13_hv_nmos w=16u l=32u ng=2 as=4p ad=4p ps=18u pd=18u
-xnsc xo vcasm nsb vss sg13_hv_nmos w=16u l=1u ng=2 as=4p ad=4p ps=18u pd=18u
+xnsc xo vcasm nsb vss sg13_hv_nmos w=48u l=3u ng=6 as=12p ad=12p ps=54u pd=54u
 
 .ends line_input

@@ -14,8 +14,24 @@ proc quad {cascode device names xs y half length rail} {
     set bottom [expr {$y - $half - 0.025}]
     set reach [expr {$length / 2.0}]
 
-    rect metal1 [expr {$x1c + 0.56}] [expr {$bottom - 0.3}] [expr {$x1 - $reach - 0.06}] [expr {$bottom + 0.1}]
-    rect metal1 [expr {$x2 + $reach + 0.06}] [expr {$bottom - 0.3}] [expr {$x2c - 0.56}] [expr {$bottom + 0.1}]
+    rect metal1 [expr {$x1c + 4.94}] [expr {$bottom - 0.3}] [expr {$x1 - $reach - 0.06}] [expr {$bottom + 0.1}]
+    rect metal1 [expr {$x2 + $reach + 0.06}] [expr {$bottom - 0.3}] [expr {$x2c - 4.94}] [expr {$bottom + 0.1}]
+
+    # cascode fingers: outer and third strips joined below, second and inner strips above
+    foreach xc [list $x1c $x2c] side {-1 1} {
+        set outer [expr {$xc + $side * 5.07}]
+        set third [expr {$xc - $side * 1.69}]
+        set second [expr {$xc + $side * 1.69}]
+        set inner [expr {$xc - $side * 5.07}]
+        foreach x [list $outer $third] {
+            via 1 $x [expr {$bottom + 0.25}]
+        }
+        hwire metal2 $outer $third [expr {$bottom + 0.25}] 0.3
+        foreach x [list $second $inner] {
+            via 1 $x [expr {$top - 0.4}]
+        }
+        hwire metal2 $second $inner [expr {$top - 0.4}] 0.3
+    }
     foreach x [list [expr {$x1 + $reach + 0.19}] [expr {$x2 - $reach - 0.19}]] {
         via 1 $x [expr {$top - 0.4}]
         vwire metal2 $x [expr {$top - 0.4}] $rail 0.3
@@ -85,7 +101,7 @@ set pcas [magic::gencell_makecell sg13g2::sg13_hv_pmos w 20 l 0.5 nf 6 viagate 0
 set srow [magic::gencell_makecell sg13g2::sg13_hv_pmos w 8 l 8 nf 10 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
 set ntail [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 8 nf 2 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
 set nmir [magic::gencell_makecell sg13g2::sg13_hv_nmos w 8 l 32 nf 1 viagate 0 botc 0 viasrc 0 viadrn 0]
-set nmirc [magic::gencell_makecell sg13g2::sg13_hv_nmos w 8 l 1 nf 1 viagate 0 botc 0 viasrc 0 viadrn 0]
+set nmirc [magic::gencell_makecell sg13g2::sg13_hv_nmos w 8 l 3 nf 3 viagate 0 botc 0 conn_gates 1 viasrc 0 viadrn 0]
 
 load line_input
 
@@ -250,16 +266,16 @@ vdd_rail 0.5 67.0 $rail(m)
 welltie 0.87 66.63 [expr {$wbot + 0.9}]
 rect metal1 0.8 [expr {$wbot + 0.7}] 66.7 [expr {$wbot + 1.1}]
 
-# nmos standing current mirror: two rows of xnsc xns xnr xnrc, strips xo nsb | nsb vss |
-# vss nrb | nrb nr, both rows' nodes joined at the row ends
+# nmos standing current mirror: two rows of xnsc xns xnr xnrc, strips xo nsb xo nsb |
+# nsb vss | vss nrb | nrb nr nrb nr, both rows' nodes joined at the row ends
 set ys1 [expr {$wtop + 5.5}]
 set ys2 [expr {$ys1 + 11.5}]
 set rail(s1) [expr {$ys1 + 6.2}]
 set rail(s2) [expr {$ys2 + 6.2}]
-set xsc 4.69
-set xs 22.79
-set xr 56.39
-set xrc 74.49
+set xsc 5.51
+set xs 27.32
+set xr 60.92
+set xrc 82.73
 foreach y [list $ys1 $ys2] yrail [list $rail(s1) $rail(s2)] index {1 2} {
     lassign [quad $nmirc $nmir [list xnsc$index xns$index xnr$index xnrc$index] \
         [list $xsc $xs $xr $xrc] $y 4.0 32 $yrail] stop($index) sbot($index) sg($index) sv($index)
@@ -268,14 +284,15 @@ vss_rail 3.0 $xedge $rail(s1)
 vss_rail 3.0 $xedge $rail(s2)
 
 # xo: the xpoc drains straight up to the xnsc drains of both rows
-set xxo [expr {$xsc - 0.69}]
+set xxo [expr {$xsc + 1.69}]
+hwire metal2 [expr {$xpoc + 1.91}] $xxo $yjoin 0.3
 via 2 $xxo $yjoin
 vwire metal3 $xxo $yjoin [expr {$sbot(2) + 0.25}] 0.3
 stack $xxo [expr {$sbot(1) + 0.25}] 2
 stack $xxo [expr {$sbot(2) + 0.25}] 2
 
 # nr: each xnrc drain to its row's gates
-set xnr [expr {$xrc + 0.69}]
+set xnr [expr {$xrc + 5.07}]
 foreach index {1 2} {
     via 1 $xnr [expr {$stop($index) - 0.4}]
     vwire metal2 $xnr [expr {$stop($index) - 0.4}] [expr {$sg($index) + 0.15}] 0.3
