@@ -129,8 +129,10 @@ make model      # fit model/lunmd.va at each corner from block runs and compare 
 make cycle LINE=85 FF=10u   # the model over a rectified 50 Hz line, THD of the unfolded output
 make datasheet  # doc/datasheet.md and doc/plots from the last sign-off runs
 make trim CORNER=ss   # trim search on 40 mismatch samples at one corner (tt by default) into
-                      # build/trim/CORNER, then their mean, sigma and range
+                      # build/trim/CORNER, their summary kept as doc/trim/CORNER.txt
+make trim SAMPLES=100 SEED=2   # another draw of samples, into build/trim/tt_seed2
 make budget     # grid and gain error by device group over 40 samples, outside CI
+python3 scripts/budget.py trim --samples 20 --jobs 8   # trimmed residual by device group
 ```
 
 `make layout` redraws every cell into build/layout, and `make extracted` writes the extracted
@@ -157,7 +159,7 @@ and its own configuration signoff/CELL.toml with a testbench benches/cell_CELL.s
 | clamp | npn pair with a 25 uA tail that takes the i_ac in excess of I_FF out of xo once xb passes vclamp |
 | input_mirror | low-voltage nmos cascode mirrors of iff, ib and icomp into the tails, cascodes on vcasm; the iff and icomp copies at nine times the area of a 40 by 1 um pair for matching |
 | output_mirror | 1:1 wide-swing pmos cascode mirror from s to out, 80 by 2 um, with a 1 uA standing current that holds s off vdd at a low output |
-| line_input | the iac pin: a 300 by 1.35 um nmos diode and its cascoded copy, both cascodes one V_GS of a wide nmos above the pin, a 120 by 1 um pmos cascode mirror into xo, and a 2 uA standing current that a matched source and a 1:1 nmos mirror take back off at xo |
+| line_input | the iac pin: a 528 by 2.34 um nmos diode and its cascoded copy, both cascodes one V_GS of a wide nmos above the pin, a 240 by 1.5 um pmos cascode mirror into xo, and a 4 uA standing current proportional to absolute temperature, from iptat through a local diode, that a matched source and a 1:1 nmos mirror take back off at xo |
 | bias | vref from a 50 uA, 10 kOhm string, the follower clamp's replica vcasf with its tap vclamp, and vcasn, vcasp, vcasm, vbn and vbp from the 10 uA ibias |
 | trim_bias | the ptat unit gate from iptat, the lift of ref1 and ref2, and the sink that takes the trim current back off vref |
 | offset_dac | 7-bit current DAC of ptat units steered between two trim resistors; one cell for t21 and t32 |

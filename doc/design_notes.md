@@ -598,3 +598,144 @@ the same deck with 200 newton steps a point converged directly, and the last poi
 grid then read 18 nA off the fallback run. The project's ngspice runner (model/run.py, used by
 the trim, model and cycle benches) now counts a fallback note in the log as a failed run, so
 the trim bench repeats the run with 200 newton steps, as it did for a run that stopped.
+
+## Trim search zeroed three figures
+
+The trim search set three figures to zero at 27 C: the slope with i_comp and the intercept at
+X = 0.4 and I_FF = 20 uA, and the mean of the full-scale errors at two I_FF. The nominal part's
+own error moves with I_FF, because the follower's base current and the bench's leakage at the
+pin act at xo and reach the output as i_comp/I_FF (-67 nA at full scale and I_FF = 10 uA,
++31 nA at 40 uA, grid at 27 C on nominal devices). Zeroing it at one I_FF moved it at the
+others, and the trim raised the nominal part's grid error from 0.068 to 0.078 uA at 27 C and
+from 0.078 to 0.090 uA at -40 C. The search now reads twelve points, X = 0.4 and 0.8 at
+i_comp = 10 and 20 uA and I_FF = 10, 20 and 40 uA, all with outputs of 4 uA or more so that an
+untrimmed offset cannot clip them, and keeps the codes whose worst error of the twelve is
+smallest: a least-squares step on the slopes that one probe a code reads, rounded to the
+integer codes whose predicted worst error is smallest, then rounds of +-1 on each code. On the
+nominal part the trimmed grid reads 0.052 uA at 27 C and 0.062 uA over temperature (trim
+bench with nominal models, 2026-12-25). The search took 11 to 27 code sets a part (mean 15) in
+attempt 1 below.
+
+## Trimmed residual over temperature
+
+With the codes held from 27 C, the grid error at -40 and 125 C was 0.382 uA (mean + 3σ of 40
+samples at tt, σ 0.075 uA), against 0.32 uA. A split with mismatch on one side only gave the
+line input 0.279 uA (σ 0.055 uA, gain code σ 16.8 codes) and every other device 0.247 uA (σ
+0.041 uA). The line input runs in weak to moderate inversion, where a copy's error is
+ΔV_T/(nV_T): it goes as 1/T, so a code found at 27 C leaves about a quarter of it at the ends
+of the range, and it falls from 8 to 32 uA of i_ac, so no single gain code holds it at both
+ends of the divisor range. Its 2 uA standing current leaves I_s(ε_n + ε_p) at xo, 42 nA σ at
+27 C, which also goes as 1/T.
+
+The budget by group, trim bench over 20 samples a group with mismatch on that group alone
+(python3 scripts/budget.py trim, 2026-12-25 13:32 to 14:14 UTC and 14:25 to 14:42 UTC, the
+design before this work with the gain code balanced between I_FF = 10 and 40 uA), σ of the
+grid error over temperature in uA: line input 0.055 (the 40-sample split above), MOS of the
+otas 0.052, npn of the otas 0.013, input mirror 0.021, trim DACs and trim bias 0.010, output
+mirror 0.008, trim resistors 0.008, follower, clamp and bias 0.0003. The otas' npn and MOS were
+run as two groups after the first run gave them together 0.037, and their 20-sample σ is known
+to about 16 %.
+
+Three attempts were run through the trim bench over the 40 samples at tt:
+
+| Attempt | Change | Trimmed at 27 C | Over temperature | σ over temperature | Gain code σ | Worst THD |
+|---|---|---|---|---|---|---|
+| landed design | | 0.288 uA | 0.382 uA | 0.075 uA | 26.4 | 0.289 % |
+| 1 | search over twelve points, worst error smallest | 0.207 uA | 0.374 uA | 0.074 uA | 23.9 | 0.305 % |
+| 2 | and the line input at three times the area with a 4 uA ptat standing current on vpt | 0.175 uA | 0.260 uA | 0.044 uA | 13.7 | 0.279 % |
+| 3 | and the standing current from a local diode on iptat, sources without cascodes | 0.174 uA | 0.238 uA | 0.040 uA | 13.2 | 0.348 % |
+
+Runs: signoff sim signoff/lunmd.toml trim --corner tt --samples 40 in clones of commits 93aaf47
+(attempt 1), 8b4c13e (attempt 2) and e1ef156 (attempt 3), 2026-12-25 13:52 to 15:00 UTC.
+Attempt 2 gave figures for 38 samples, which its row gives: samples 5 and 37 lost their -40 C
+operating point ("Transient op failed") even with 200 newton steps. Attempt 3 ran all 40.
+
+The line input was sized with a small bench of the cell alone (its xo current from 0 to
+40 uA at -40, 27 and 125 C over 60 mismatch samples, and the trim modelled on it), then
+checked on the whole circuit's ac, iac_pin and overload benches. Four times the gate area of
+both mirrors at the 2 uA standing current halved the line input's trimmed residual but cut
+the bandwidth at i_ac = 0.1 I_FF to 1.34 MHz at ff, because the pin's pole is gm at
+i_ac + I_s over the bench's 0.5 pF and the pin pair's gates. Growing the standing current with
+the area holds the pole but grows I_s(ε_n + ε_p) with the square root of the area, and took
+the gain back. A standing current proportional to absolute temperature makes I_s ΔV_T/(nV_T)
+independent of temperature, so the offset code found at 27 C holds it, and it raises the pole
+at 125 C, where the bandwidth is lowest. Three times the area with 4 uA at 27 C kept the
+bandwidth (2.81 MHz at ff, extracted, from 2.94 MHz) and, on the cell bench, took the modelled
+residual from 0.35 to 0.20 uA.
+
+## Line input waiting for vpt and vcasp
+
+With the standing current sources on vpt and cascoded on vcasp, the recovery transient stopped
+on "timestep too small" at tt and ff, 5.5 us into the power-up. iptat is on from the start in
+that bench and ibias ramps in from 5 to 7 us, so the sources were biased while their cascodes
+were still off. gc then had no current, the pin's cascode was off, and i_ac charged the pin to
+2.1 V, so the pin pair's copy pulled pd to ground and the pmos copy's cascode turned on into
+xo at full gate drive when the bias arrived. Ramping iptat in with ibias instead ran through,
+but the output then waited for vpt: 1 uA (0.78 uA at -40 C) pulls vpt against the gates of
+every ptat unit, and recovery read 10.4 us at ss against 10 us. The sources now drain straight
+into gc and nr, and their gate comes from a local pmos diode that an nmos on the iptat diode
+pulls at 2 uA, so the line input's bias is up about 1.5 us after iptat, whatever loads vpt or
+vcasp. The recovery bench is unchanged: recovery reads 0.17 to 1.76 us over the corners, and
+the power-up peak fell from 8.4 to 12.5 uA to 5.2 to 5.5 uA (signoff sim recovery, extracted
+cells, 2026-12-25). Without the cascodes, the few hundred mV between gc and nr leave about
+3 nA between the two sources at 27 C (line input bench).
+
+## Standing current sink at xo
+
+With the 4 uA ptat standing current, transfer_error_wide read 0.190 uA at ss_hot against
+0.16 uA, and transfer_error 0.110 uA (0.139 and 0.083 uA before). The line input alone, with
+xo held at 1.8 V, took 6.9 nA more off xo than the standing current put in at ss_hot, where
+the design before it put in 3.1 nA more: the removal sink's cascodes (16 by 1 um) carried
+5.3 uA there, and the cell's output conductance at xo was 21 nA/V. At I_FF = 5 uA and
+i_comp = 20 uA a current at xo reaches the output four times. The sink's cascodes are now
+48 by 3 um, the same W/L, and the cell puts in 3.9 nA more at ss_hot. The dc_grid bench then
+reads transfer_error_wide 0.138 uA at ss_hot and 0.148 uA at ss (schematic line input,
+extracted other cells).
+
+## Trim run reading a changed top level
+
+A 40-sample trim run was started in the working tree while the top level was being edited.
+The trim bench includes circuits/lunmd.spice at each sample's simulation, so the samples that
+ran after the edit simulated the new top with the old extracted line input, whose port order
+no longer matched. The run was stopped and repeated in a clone of the commit, and the long
+runs after it were made in clones.
+
+## More npn instances a side
+
+The budget above gives the npn of the three otas 0.013 uA σ of the grid error over
+temperature, against 0.074 uA for every device in the same design (attempt 1). In root sum
+they add 0.0012 uA to that σ, 0.004 uA to its mean + 3σ of 0.374 uA, about 1 % of the trimmed
+residual. Their offsets are proportional to absolute temperature, as the offset trims are, so
+the trim holds them over temperature, and a second instance a side would halve a term that is
+already a tenth of the residual or less. The ota keeps one instance a side.
+
+## Next term over temperature
+
+After the line input, the largest term is the MOS of the otas, 0.052 uA σ over temperature in
+the budget above. The pmos load mirrors (40 by 1 um) run in moderate inversion, so their
+mismatch adds to each ota an input offset of about ΔV_T/n that does not scale with absolute
+temperature, and the ptat offset trims leave about a quarter of it at the ends of the range.
+Four times the load area (80 by 2 um) halves that term but takes OTA1's phase margin from
+66.9 to 56.9 degrees at ss (schematic ota, loop bench, 2026-12-25), against 55 degrees, so the
+loads keep their size. The 0.2 uA goal over temperature is not reached, and it stays in the
+pending list with the best figure.
+
+## Line input drawing
+
+- In the first floorplan of the larger cell the standing current sources sat in the pmos
+  mirror's nwell, and the pSD of their cascodes reached the N+ of the well tie under the vdd
+  rail, which the kit's deck reads as an abutted tie (pSD.e). The cascodes moved up 0.5 um, and
+  have since gone with the local diode.
+- That floorplan also ran xo about 60 um, because the nmos sink must sit outside the nwell and
+  the source rows lay between it and the pmos copy (15.9 fF extracted). The nwell is split in
+  two, the pmos copy's cascode sits at the left end of its row and the sink's cascode directly
+  above it, and xo is about 20 um.
+- Moving xnt 0.25 um towards the vss rail to save height put its ThickGateOx, which the
+  generator draws 0.27 um beyond the device's Activ, too close to the rail's tie Activ (TGO.b).
+  xnt sits 1.9 um above the rail centre.
+- With three fingers a row, the sink cascodes' strips alternate drain and source, and the first
+  finger joins of the script tied the outer strip to the second, a drain to source short. It
+  was read in the script before the first build and swapped.
+- A 0.35 um gap between the cascodes' and the long devices' diffusion put the ThickGateOx edge
+  0.21 um outside the cell, and signoff read 11,558 um2. A 0.25 um gap (Act.b is 0.21 um) keeps
+  the cell at 11,530 um2.
