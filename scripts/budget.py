@@ -329,11 +329,15 @@ def write_trim_group(root, group):
 
 # runs
 
+def sim_command(folder, config, bench, out, samples, jobs):
+    return ["signoff", "sim", str((folder / config).relative_to(ROOT)), bench,
+            "--corner", "tt", "--samples", str(samples), "-j", str(jobs),
+            "--out", str((folder / out).relative_to(ROOT))]
+
+
 def run_group(root, group, samples, jobs):
     folder = write_group(root, group)
-    command = ["signoff", "sim", str((folder / "budget.toml").relative_to(ROOT)), "points",
-               "--corner", "tt", "--samples", str(samples), "-j", str(jobs),
-               "--out", str((folder / "run").relative_to(ROOT))]
+    command = sim_command(folder, "budget.toml", "points", "run", samples, jobs)
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL)
     if result.returncode != 0:
@@ -343,9 +347,7 @@ def run_group(root, group, samples, jobs):
 
 def run_trim_group(root, group, samples, jobs):
     folder = write_trim_group(root, group)
-    command = ["signoff", "sim", str((folder / "trim.toml").relative_to(ROOT)), "trim",
-               "--corner", "tt", "--samples", str(samples), "-j", str(jobs),
-               "--out", str((folder / "trim").relative_to(ROOT))]
+    command = sim_command(folder, "trim.toml", "trim", "trim", samples, jobs)
     print(" ".join(command), flush=True)
     (folder / "trim.json").unlink(missing_ok=True)
     start = time.monotonic()
