@@ -492,6 +492,9 @@ class SampleRun:
         return column[index], self.numbers[index]
 
 
+DRAW_NUMBERING = 10000
+
+
 def collect(folder, samples):
     folder = Path(folder)
     if samples < 2:
@@ -511,9 +514,11 @@ def collect(folder, samples):
         lacking = [str(path) for number, (_, path) in sorted(found.items()) if number not in logs]
         raise measure.MeasureError(f"{folder}: {len(logs)} sample logs, expected {samples}"
                                    + (f", no {lacking[0]}" if lacking else ""))
-    if list(logs) != list(range(1, samples + 1)):
+    # signoff numbers another draw's samples from its seed on, 20001 to 20100 for --seed 2
+    first = min(logs)
+    if first % DRAW_NUMBERING != 1 or list(logs) != list(range(first, first + samples)):
         raise measure.MeasureError(f"{folder}: samples {min(logs)} to {max(logs)}, "
-                                   f"expected 1 to {samples}")
+                                   f"expected {samples} in a row from a draw's first")
     corners = sorted({corner for corner, _ in logs.values()})
     if len(corners) != 1:
         raise measure.MeasureError(f"{folder}: samples of the corners {', '.join(corners)}")

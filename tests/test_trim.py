@@ -280,7 +280,7 @@ SUMMARY_SAMPLES = {"t21_code": (58, 72, 62), "in_range": (1, 1, 0),
                    "thd_trimmed_pct": (0.25, 0.05, 0.15)}
 
 
-def write_samples(folder, corner="tt", change=None):
+def write_samples(folder, corner="tt", change=None, first=1):
     for sample in (1, 2, 3):
         lines = [f"{name} = {SUMMARY_SAMPLES.get(name, (1.0,) * 3)[sample - 1]}"
                  for name in trim.SUMMARY_FIGURES]
@@ -288,7 +288,7 @@ def write_samples(folder, corner="tt", change=None):
             lines.insert(5, "benches/trim.py: cold run again with itl2=200 after: run.log: Error")
             if change:
                 lines = change(lines)
-        path = folder / f"{corner}_sample_{sample}" / "command.log"
+        path = folder / f"{corner}_sample_{first + sample - 1}" / "command.log"
         path.parent.mkdir(parents=True)
         path.write_text("\n".join(lines) + "\n")
     return folder
@@ -338,6 +338,26 @@ def test_summary_refuses_a_missing_sample_log(tmp_path):
     (tmp_path / "tt_sample_2" / "command.log").unlink()
     with pytest.raises(measure.MeasureError,
                        match="2 sample logs, expected 3, no .*tt_sample_2/command.log"):
+        trim.summarise(tmp_path, 3)
+
+
+def test_summary_reads_another_draw_and_names_its_worst_sample(tmp_path):
+    lines = trim.summarise(write_samples(tmp_path, first=20001), 3).splitlines()
+    rows = {line.split()[0]: line.split()[1:] for line in lines[1:]}
+    assert rows["transfer_error_trimmed_ua"][-1] == "20002"
+
+
+@pytest.mark.parametrize("first", [2, 20002])
+def test_summary_refuses_a_draw_without_its_first_sample(tmp_path, first):
+    write_samples(tmp_path, first=first)
+    with pytest.raises(measure.MeasureError, match="expected 3 in a row from a draw's first"):
+        trim.summarise(tmp_path, 3)
+
+
+def test_summary_refuses_a_gap_in_the_draw(tmp_path):
+    write_samples(tmp_path, first=20001)
+    (tmp_path / "tt_sample_20003").rename(tmp_path / "tt_sample_20004")
+    with pytest.raises(measure.MeasureError, match="samples 20001 to 20004"):
         trim.summarise(tmp_path, 3)
 
 
