@@ -62,6 +62,9 @@ MATCH_TOLERANCE = 1e-8
 RAMP_STEP = 2e-6
 
 
+RETRY_OPTIONS = "itl2=500 gmin=1e-11"
+
+
 class SearchError(Exception):
     pass
 
@@ -376,11 +379,13 @@ class Bench:
             spice.ngspice(folder, spice.deck(title, includes, "\n".join([options] + body)))
         except spice.RunError as error:
             # a sweep point at -40 C may need more than the default 50 newton steps, as in
-            # dc_grid; 200 on every run doubled the bench's time, so only a failed run repeats,
-            # and the runner counts a point found by the transient fallback as a failure
-            print(f"benches/trim.py: {label} run again with itl2=200 after: {error}",
+            # dc_grid; more on every run doubled the bench's time, so only a failed run
+            # repeats, and the runner counts a point found by the transient fallback as a
+            # failure. At ss three of 40 samples lost the end of the -40 C grid even with
+            # 200 steps, and all three ran with 500 and gmin at 1e-11
+            print(f"benches/trim.py: {label} run again with {RETRY_OPTIONS} after: {error}",
                   file=sys.stderr)
-            options += " itl2=200"
+            options += f" {RETRY_OPTIONS}"
             spice.ngspice(folder, spice.deck(title, includes, "\n".join([options] + body)))
         return folder
 

@@ -329,13 +329,19 @@ run of a bench at the corner named, is given.
        samples read 0.288 uA, 0.382 uA and 0.289 %. Balancing the gain code between
        I_FF = 10 and 40 uA takes sample 3 over temperature only from 0.42 to 0.40 uA.
      - serious
-     - Open. The trimmed rows must be met with margin, not at the limit. The gain code is
-       found as the balance of the full-scale errors at I_FF = 10 and 40 uA, and the copy
-       error of the line input, which moves with its current and temperature, is cut at its
-       source. The lunmd architecture, section The real part over temperature, sets the goal
-       at 0.2 uA over temperature and 0.4 % THD.
+     - The codes now make the worst error of twelve points smallest (X = 0.4 and 0.8 at
+       i_comp = 10 and 20 uA and I_FF = 10, 20 and 40 uA), which balances full scale at both
+       ends of the divisor range. The line input has three times the gate area in both
+       mirrors and a 4 uA standing current proportional to absolute temperature, so the
+       offset that the mirrors' copy errors leave at xo holds over temperature. Over the 40
+       samples at tt the trimmed grid error is 0.174 uA at 27 C and 0.238 uA over temperature
+       (design runs before the last change of the line input's sink, 2026-12-25). The second
+       draw of 100 samples reads 0.219 and 0.311 uA and a worst THD of 0.54 % on one sample
+       (make trim SAMPLES=100 SEED=2, 2026-12-25). The 0.2 uA goal over temperature that the lunmd architecture,
+       section The real part over temperature, sets is not reached; the largest term left is
+       the otas' pmos loads, whose area OTA1's phase margin bounds, and the goal stays open.
      - transfer_error_trimmed, transfer_error_trimmed_temp and thd_trimmed over 40 samples
-       at tt, and a second draw of 100 samples (signoff sim with --seed) recorded with its run
+       at tt, and the recorded second draw of 100 samples (signoff sim with --seed)
    * - R30
      - circuits/lunmd.spice includes neither its leaf cells nor the kit's models, so a
        netlist whose symbol definition is ``.include circuits/lunmd.spice`` stops ngspice

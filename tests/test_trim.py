@@ -285,7 +285,7 @@ def write_samples(folder, corner="tt", change=None, first=1):
         lines = [f"{name} = {SUMMARY_SAMPLES.get(name, (1.0,) * 3)[sample - 1]}"
                  for name in trim.SUMMARY_FIGURES]
         if sample == 2:
-            lines.insert(5, "benches/trim.py: cold run again with itl2=200 after: run.log: Error")
+            lines.insert(5, "benches/trim.py: cold run again with itl2=500 gmin=1e-11 after: run.log: Error")
             if change:
                 lines = change(lines)
         path = folder / f"{corner}_sample_{first + sample - 1}" / "command.log"
