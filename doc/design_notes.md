@@ -739,3 +739,18 @@ pending list with the best figure.
 - A 0.35 um gap between the cascodes' and the long devices' diffusion put the ThickGateOx edge
   0.21 um outside the cell, and signoff read 11,558 um2. A 0.25 um gap (Act.b is 0.21 um) keeps
   the cell at 11,530 um2.
+
+## Trimmed residual by group, after the line input
+
+The budget was run again for the line input alone on the landed design (python3
+scripts/budget.py trim --group line_input --samples 20, 2026-12-25 15:00 to 15:14 UTC), and
+doc/trim/budget.md reports it beside the other groups of the runs above, whose cells did not
+change (trim-report over both, 16:18 UTC). The line input alone now reads 0.047 uA σ over
+temperature and 0.034 uA at 27 C, with a gain code σ of 12.8 codes, against 0.055 uA and 16.8
+codes before, and the MOS of the otas, 0.052 uA, is now the largest term. The other groups
+were run with the search that zeroed three figures, and each σ of 20 samples is known to about
+16 %. Their root sum, 0.075 uA over temperature, is above the σ of the whole part, 0.040 uA
+over the 40 samples and 0.056 uA over the second draw of 100: a part with every device
+mismatched is trimmed on the sum of its errors, and the group runs do not add up to it as
+closely as the untrimmed budget does. The budget ranks the terms; the whole part's runs give
+the figures.
