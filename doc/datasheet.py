@@ -787,14 +787,15 @@ schematic."""
 
 
 IAC_TEXT = """\
-i_AC enters the iac pin through an nmos diode (300 by 1.35 um). A cascoded nmos copy of the
-diode draws i_AC from a pmos mirror, and the mirror's cascoded copy pushes it into xo. Both
-nmos cascodes are biased one V_GS of a wide nmos above the pin, so the diode and its copy sit
-at the same V_DS. A 2 uA standing current from a pmos source enters the pin through the wide
-nmos and flows round both mirrors with i_AC. It holds the diode's gm up at a low i_AC, where
-the bandwidth row is judged, and a matched source with a 1:1 nmos mirror takes it back off at
-xo. The pin voltage V_iac is the V_GS of the diode at i_AC + 2 uA, and it falls as the
-temperature rises.
+i_AC enters the iac pin through an nmos diode (528 by 2.34 um). A cascoded nmos copy of the
+diode draws i_AC from a pmos mirror (240 by 1.5 um), and the mirror's cascoded copy pushes it
+into xo. Both nmos cascodes are biased one V_GS of a wide nmos above the pin, so the diode and
+its copy sit at the same V_DS. A standing current of 4 uA at 27 C, proportional to absolute
+temperature and taken from iptat, enters the pin through the wide nmos and flows round both
+mirrors with i_AC. It holds the diode's gm up at a low i_AC, where the bandwidth row is
+judged, and a matched source with a 1:1 nmos mirror takes it back off at xo. The line input
+therefore needs iptat as well as ibias. The pin voltage V_iac is the V_GS of the diode at
+i_AC plus the standing current, and it falls as the temperature rises.
 
 The testbenches drive iac through the fixture's 50 MOhm and 0.5 pF to ground, and the cycle
 testbench through its line resistor alone. In the table, Typ is the tt corner at 27 C, and Min

@@ -334,12 +334,13 @@ run of a bench at the corner named, is given.
        ends of the divisor range. The line input has three times the gate area in both
        mirrors and a 4 uA standing current proportional to absolute temperature, so the
        offset that the mirrors' copy errors leave at xo holds over temperature. Over the 40
-       samples at tt the trimmed grid error is 0.174 uA at 27 C and 0.238 uA over temperature
-       (design runs before the last change of the line input's sink, 2026-12-25). The second
+       samples at tt the trimmed grid error is 0.193 uA at 27 C and 0.280 uA over temperature,
+       with a worst THD of 0.275 % (CI run, lunmd report of 2026-12-25 16:57 UTC). The second
        draw of 100 samples reads 0.219 and 0.311 uA and a worst THD of 0.54 % on one sample
-       (make trim SAMPLES=100 SEED=2, 2026-12-25). The 0.2 uA goal over temperature that the lunmd architecture,
-       section The real part over temperature, sets is not reached; the largest term left is
-       the otas' pmos loads, whose area OTA1's phase margin bounds, and the goal stays open.
+       (make trim SAMPLES=100 SEED=2, 2026-12-25). The 0.2 uA goal over temperature that the
+       lunmd architecture, section The real part over temperature, sets is not reached; the
+       largest term left is the otas' pmos loads, whose area OTA1's phase margin bounds, and
+       the goal stays open.
      - transfer_error_trimmed, transfer_error_trimmed_temp and thd_trimmed over 40 samples
        at tt, and the recorded second draw of 100 samples (signoff sim with --seed)
    * - R30

@@ -649,6 +649,11 @@ Runs: signoff sim signoff/lunmd.toml trim --corner tt --samples 40 in clones of 
 (attempt 1), 8b4c13e (attempt 2) and e1ef156 (attempt 3), 2026-12-25 13:52 to 15:00 UTC.
 Attempt 2 gave figures for 38 samples, which its row gives: samples 5 and 37 lost their -40 C
 operating point ("Transient op failed") even with 200 newton steps. Attempt 3 ran all 40.
+The landed design adds the longer sink cascodes of the note below, which redraws the line
+input, and its extraction then draws other parts from the same seeds: the CI run of the
+landing (lunmd report of 2026-12-25 16:57 UTC) reads 0.193 uA at 27 C and 0.280 uA over
+temperature (mean 0.124 uA, σ 0.052 uA, worst sample 5 at 0.246 uA), a gain code σ of 16.8
+codes and a worst THD of 0.275 %. The over-temperature row is met, and its 0.2 uA goal is not.
 
 The line input was sized with a small bench of the cell alone (its xo current from 0 to
 40 uA at -40, 27 and 125 C over 60 mismatch samples, and the trim modelled on it), then
@@ -754,3 +759,23 @@ over the 40 samples and 0.056 uA over the second draw of 100: a part with every 
 mismatched is trimmed on the sum of its errors, and the group runs do not add up to it as
 closely as the untrimmed budget does. The budget ranks the terms; the whole part's runs give
 the figures.
+
+## Second draw and the other corners
+
+The trim bench was run on a second draw of 100 samples at tt (make trim CORNER=tt SAMPLES=100
+SEED=2, 2026-12-25, record doc/trim/tt_seed2.txt) on the landed design. It reads 0.219 uA at
+27 C and 0.311 uA over temperature (mean 0.142 uA, σ 0.056 uA, worst sample 20062 at
+0.345 uA), a gain code σ of 18.5 codes, and a worst quasi-static THD of 0.54 % on one sample
+(20059, t32 code 96, 8.5 % untrimmed), the next worst being 0.43 %. The 40 samples of the rows
+are a milder draw than these 100, so the over-temperature row is met on both but without the
+margin that the 0.2 uA goal asks for.
+
+make trim CORNER=ss lost the end of the -40 C grid on three of 40 samples with the 200-step
+retry (samples 7, 28 and 29), and on one (sample 37) with the 500-step and gmin retry, so the
+summary wrote no record. Over the 39 samples that ran, the trimmed grid error at ss is 0.206 uA
+at 27 C and 0.284 uA over temperature (mean + 3σ), and the worst THD is 0.38 %. The trim bench
+sets its own temperatures, 27 C for the search and -40 and 125 C for the grids, so at ss_hot it
+runs the same simulations as at ss: its first run lost the same three samples and read the
+same figures. The ff run lost two samples with the 200-step retry; its repeat was stopped
+after 4 samples for want of time in this session, so ff has no figures. Both stay in the
+pending list.
