@@ -110,7 +110,6 @@ class TrimSearch:
         self.simulate = simulate
         self.outputs = {}
         self.slopes = None
-        self.estimate = None
 
     def simulate_fresh(self, code_sets):
         fresh = [codes for codes in dict.fromkeys(code_sets) if codes not in self.outputs]
@@ -169,7 +168,6 @@ class TrimSearch:
 
     def run(self):
         errors = self.read_slopes()
-        self.estimate = np.asarray(CENTRE) + np.linalg.lstsq(self.slopes, -errors, rcond=None)[0]
         codes = minimax_codes(errors, self.slopes, CENTRE)
 
         # the dac and the pairs are not linear over the whole range
