@@ -779,3 +779,16 @@ runs the same simulations as at ss: its first run lost the same three samples an
 same figures. The ff run lost two samples with the 200-step retry; its repeat was stopped
 after 4 samples for want of time in this session, so ff has no figures. Both stay in the
 pending list.
+
+## Rows after the line input
+
+Set against the CI run of the landing before this work (lunmd report of 2026-12-25 11:01 UTC),
+the CI run of this landing (16:57 UTC) moves two locked rows by more than a tenth of their
+margin. The bandwidth at ff falls from 2.94 to 2.81 MHz (and at tt from 4.08 to 3.29 MHz),
+because the pin pair's gates at three times the area load the pin, which the standing current
+of 5.3 uA at 125 C only partly offsets; it stays 0.81 MHz above its 2 MHz. The supply current
+at tt rises from 232.7 to 242.9 uA, from the doubled standing current, its removal path and
+the local diode, against 320 uA. Every other locked row moves by less than a tenth of its
+margin (transfer_error 0.098 to 0.103 uA, phase margin 67.8 to 67.6 deg, recovery 1.71 to
+1.74 us). The power-up output peak falls from 8.4 to 12.5 uA to 5.3 to 6.8 uA, because the
+line input's bias no longer waits for ibias.
