@@ -1,7 +1,7 @@
 bias cell reference voltage at 10 uA into ibias
 
 vdd vdd 0 {vdd}
-xdut ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xdut ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 
 * bias current through 50 MOhm and 0.5 pF
 iibias 0 ibias 10u

@@ -4,8 +4,8 @@ clamp threshold, xb above vclamp where the clamp takes 20 uA out of xo
 .include circuits/bias.spice
 
 vdd vdd 0 {vdd}
-xdut xo xb vclamp vcasn vcasf vbn vbp vdd 0 clamp
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xdut xo xb vclamp vcasn vbn vbp vdd 0 clamp
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 
 * bias current through 50 MOhm and 0.5 pF
 iibias 0 ibias 10u

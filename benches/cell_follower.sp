@@ -4,8 +4,8 @@ follower level shift from xo down to xb at the sink's 5 uA
 .include circuits/bias.spice
 
 vdd vdd 0 {vdd}
-xdut xo xb vbn vbp vcasm vcasf vdd 0 follower
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xdut xo xb vbn vbp vcasm vdd 0 follower
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 
 * bias current through 50 MOhm and 0.5 pF
 iibias 0 ibias 10u

@@ -19,7 +19,7 @@ ribias ibias 0 50meg
 cibias ibias 0 0.5p
 
 * iff and ib left undriven, so tail2 carries the i_comp copy alone, held near its own level
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 xin iff ib icomp tail tail2 tail vcasm 0 input_mirror
 vtail tail 0 0.65
 vcopy tail tail2 0

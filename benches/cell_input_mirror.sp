@@ -5,7 +5,7 @@ input mirror copies into the three tails, tails held at 0.65 V
 
 vdd vdd 0 {vdd}
 xdut iff ib icomp tail1 tail2 tail3 vcasm 0 input_mirror
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 
 iibias 0 ibias 10u
 iiff 0 iff {iffv}

@@ -5,7 +5,7 @@ line input pin voltage from no input to 60 uA, xo held at 2 V
 
 vdd vdd 0 {vdd}
 xdut iac xo vcasm vcasp iptat vdd 0 line_input
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 xtrim iptat vref vpt lift1 lift2 vdd 0 trim_bias
 
 iibias 0 ibias 10u

@@ -4,7 +4,7 @@ output mirror copy of the current drawn from in, out held at 1.5 V
 
 vdd vdd 0 {vdd}
 xdut in out vcasp vbn vcasm vdd 0 output_mirror
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 
 iibias 0 ibias 10u
 vin in inm 0

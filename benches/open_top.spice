@@ -3,13 +3,13 @@
 * and icompm, and the ota tails are tail1o to tail3o, so a bench closes each cut with a
 * source that drives or reads it
 
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 xin iffm ibm icompm tail1 tail2 tail3 vcasm 0 input_mirror
 xgain icompm tail2 gain_0 gain_1 gain_2 gain_3 gain_4 gain_5 gain_6 gain_7 vcasm vdd 0 gain_dac
 xline iac xo vcasm vcasp iptat vdd 0 line_input
 xota1 ref1 xbi xo tail1o vcasn vcasp vdd 0 ota
-xfol xo xb vbn vbp vcasm vcasf vdd 0 follower
-xclamp xo xbi vclamp vcasn vcasf vbn vbp vdd 0 clamp
+xfol xo xb vbn vbp vcasm vdd 0 follower
+xclamp xo xbi vclamp vcasn vbn vbp vdd 0 clamp
 xota2 ref2 xbi s tail2o vcasn vcasp vdd 0 ota
 xota3 xbi ref3 s tail3o vcasn vcasp vdd 0 ota
 xout s out vcasp vbn vcasm vdd 0 output_mirror

@@ -6,7 +6,7 @@ ota output current against the ideal tanh law at a 20 uA tail
 
 vdd vdd 0 {vdd}
 xdut inp inn out tail vcasn vcasp vdd 0 ota
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 
 * bench currents, each through 50 MOhm and 0.5 pF
 iibias 0 ibias 10u

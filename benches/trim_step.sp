@@ -23,7 +23,7 @@ vb b hold 0
 
 * gain dac beside the input mirror's i_comp diode, with its tail held near the tail2 level
 * iff and ib are left undriven, so tail2 carries the i_comp copy alone
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 xin iff ib icomp tail tail2 tail vcasm 0 input_mirror
 xgain icomp gtail g0 g1 g2 g3 g4 g5 g6 g7 vcasm vdd 0 gain_dac
 vtail tail 0 {tailv}

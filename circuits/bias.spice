@@ -1,6 +1,6 @@
 * bias: vref and the cascode gates, from the 10 uA bench current ibias
 
-.subckt bias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd vss
+.subckt bias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd vss
 
 * ibias diode
 xn0 ibias ibias vss vss sg13_hv_nmos w=20u l=2u as=8p ad=8p ps=40.8u pd=40.8u
@@ -23,17 +23,11 @@ xr1a vref r1mid vss rppd w=2.5u l=53u
 xr1b r1mid nq vss rppd w=2.5u l=53u
 xnr nq nq vss vss sg13_hv_nmos w=50u l=1u as=20p ad=20p ps=100.8u pd=100.8u
 
-* vcasf, one pmos v_sg below vref + 0.55 V
-* the follower's collector clamp copies this branch, so its collector sits 0.57 to 0.67 V
-* above vref over the corners
-* 10 uA in, 5 uA through the replica and 5 uA through rf into vref, which the string absorbs
-* vclamp is a tap on rf, 0.39 to 0.46 V above vref over the corners
-xp2 nf vbp vdd vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
-xrf nf vclamp vss rppd w=0.5u l=72u
+* vclamp, 5 uA through rc into vref, which the string absorbs
+* 0.41 to 0.48 V above vref over the corners
+xp2 vclamp vbp vdd vdd sg13_hv_pmos w=5u l=2u as=2p ad=2p ps=10.8u pd=10.8u
 xrca vclamp rcmid vss rppd w=0.5u l=80u
 xrcb rcmid vref vss rppd w=0.5u l=80u
-xpr vcasf vcasf nf nf sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
-xnr5 vcasf vbn vss vss sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
 
 * vcasm, low-voltage cascode gate of the nmos mirrors
 * w/l 1, so the input mirrors' bottom devices keep V_DS,sat + 77 mV or more at 40 uA

@@ -1,14 +1,15 @@
 * follower: level shift from xo down to xb, and compensation at xo
 
-.subckt follower xo xb vbn vbp vcasm vcasf vdd vss
+.subckt follower xo xb vbn vbp vcasm vdd vss
 
 xqf cf xo xb vss npn13G2 Nx=1 selft=0
 
-* collector clamped about 0.6 V above vref by a copy of the vcasf replica
-* 10 uA in, about 5 uA to the npn and 5 uA to the clamp; in an overload the npn saturates
-* and its excess base current leaves through the clamp
+* collector clamped one pmos v_sg above the emitter
+* the clamp's gate is on xb itself rather than on a level from vref, because xb sits near
+* 0 V for up to a microsecond while the bias comes up
+* 10 uA in, about 5 uA to the npn and 5 uA to the clamp
 xpf cf vbp vdd vdd sg13_hv_pmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u
-xpc vss vcasf cf cf sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
+xpc vss xb cf cf sg13_hv_pmos w=10u l=1u as=4p ad=4p ps=20.8u pd=20.8u
 
 * 5 uA sink, half of the bias diode
 xns sn vbn vss vss sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=20.8u pd=20.8u

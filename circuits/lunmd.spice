@@ -6,7 +6,7 @@
 + t32_0 t32_1 t32_2 t32_3 t32_4 t32_5 t32_6
 + gain_0 gain_1 gain_2 gain_3 gain_4 gain_5 gain_6 gain_7
 
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd vss bias
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd vss bias
 xin iff ib icomp tail1 tail2 tail3 vcasm vss input_mirror
 xgain icomp tail2 gain_0 gain_1 gain_2 gain_3 gain_4 gain_5 gain_6 gain_7 vcasm vdd vss gain_dac
 
@@ -15,8 +15,8 @@ xline iac xo vcasm vcasp iptat vdd vss line_input
 
 * ota1 and the follower form the grounded resistor that absorbs i_ac
 xota1 ref1 xb xo tail1 vcasn vcasp vdd vss ota
-xfol xo xb vbn vbp vcasm vcasf vdd vss follower
-xclamp xo xb vclamp vcasn vcasf vbn vbp vdd vss clamp
+xfol xo xb vbn vbp vcasm vdd vss follower
+xclamp xo xb vclamp vcasn vbn vbp vdd vss clamp
 
 * ota2 sinks (I_B + i_comp) x, ota3 sources I_B x
 xota2 ref2 xb s tail2 vcasn vcasp vdd vss ota

@@ -7,8 +7,8 @@ with a failing case. A second review of the plan later added the cases R8 and R9
 review of the first transistor-level cut added R10 to R15. R16 onward come from the review of
 the signed-off design (R16 to R21), of the trim and line input plan (R22 to R26) and of the
 plan beyond the specification (R27 to R31), whose failing cases were run on a copy of the
-signed-off design with every cell extracted. The table
-keeps each case, its severity, the fix, and the test or run that covers it. The line input cell
+signed-off design with every cell extracted. R32 comes from the powerup testbench run on the
+signed-off design. The table keeps each case, its severity, the fix, and the test or run that covers it. The line input cell
 has since been built, and the rows on it give the cell as built, with figures from the CI run of
 its landing (make signoff, schematic cells and the extracted ota) unless a design run, a single
 run of a bench at the corner named, is given.
@@ -144,9 +144,9 @@ run of a bench at the corner named, is given.
        about 2.9 V at ss, so its pmos source went into triode at 3.0 V and the follower's V_CE
        was 0.27 V at ss and 0.31 V at ss_hot.
      - minor
-     - The collector is fed from a pmos source and clamped by a pmos source follower whose gate
-       comes from a replica branch, so it sits 0.57 to 0.67 V above vref. The follower's V_CE is 0.50 to 0.67 V,
-       and every npn lies between 0.49 and 0.95 V over the corners.
+     - The collector is fed from a pmos source and clamped by a pmos source follower. With
+       its gate on a replica of vref the follower's V_CE was 0.50 to 0.67 V, and every npn lay
+       between 0.49 and 0.95 V over the corners. R32 moved the gate to xb.
      - npn_vce project row at every corner
    * - R16
      - With the kit's mismatch at tt one sample read 15.2 % on the thd bench, its output at
@@ -365,3 +365,9 @@ run of a bench at the corner named, is given.
        design runs of the fit bench, about 17 s a corner, ib_mismatch_pct read -0.151 % at
        tt and -0.156 % at ss, and 99.52 % and 99.49 % with the fault.
      - ib_cancel row at every corner and the planted fault ota3_tail_high
+   * - R32
+     - With the bias after the supply, the follower npn reached 2.85 V V_CE and the clamp's
+       qr 2.62 V, clamped from vref while xb sat near 0 V.
+     - serious
+     - Each clamp's gate is on its npn's emitter.
+     - npn_vce_powerup

@@ -48,6 +48,12 @@ foreach x $tail_ek {
     via 1 $x 0
 }
 
+# clamp gates up to ek on metal3, beside qr's emitter
+via 2 3.0 0
+vwire metal3 3.0 0 5.125 0.3
+hwire metal3 3.0 $xpq 5.125 0.3
+stack $xpq 5.125 2
+
 # ck from qk's collector to the cascode source
 hwire metal1 [expr {$xnk + 0.44}] [expr {$xqk + 0.9}] 1.13 0.24
 
@@ -99,7 +105,6 @@ pin xo metal1 [expr {$xnk - 0.57}] -2.0 [expr {$xnk - 0.31}] -1.6
 pin xb metal1 [expr {$xqk - 0.2}] -1.26 [expr {$xqk + 0.2}] -1.02
 pin vclamp metal1 [expr {$xqr - 0.2}] -1.26 [expr {$xqr + 0.2}] -1.02
 pin vcasn metal1 [expr {$xnk - 0.2}] 5.045 [expr {$xnk + 0.2}] 5.205
-pin vcasf metal1 [expr {$xpq - 0.2}] 5.045 [expr {$xpq + 0.2}] 5.205
 pin vbn metal1 [expr {$xnt - 0.2}] 5.045 [expr {$xnt + 0.2}] 5.205
 pin vbp metal1 [expr {$xpk - 0.2}] 5.045 [expr {$xpk + 0.2}] 5.205
 pin vdd metal1 [expr {$xpk - 0.2}] 6.2 [expr {$xpk + 0.2}] 6.6

@@ -56,6 +56,12 @@ via 1 [expr {$xpc - 0.69}] 2.5
 via 1 [expr {$xpf - 1.19}] 2.5
 hwire metal2 [expr {$xpc - 0.69}] [expr {$xpf - 1.19}] 2.5 0.3
 
+# clamp gate up to xb on metal3, from the emitter strap
+via 2 -1.0 0
+vwire metal3 -1.0 0 $gate 0.3
+hwire metal3 -1.0 $xpc $gate 0.3
+stack $xpc $gate 2
+
 # clamp drain down to the rail
 vwire metal1 [expr {$xpc + 0.69}] $rail -5.0 0.3
 
@@ -99,7 +105,6 @@ pin xb metal2 -2.0 -0.15 -1.6 0.15
 pin vbn metal1 [expr {$xns - 0.3}] 5.045 [expr {$xns + 0.3}] 5.205
 pin vbp metal1 [expr {$xpf - 0.3}] 5.045 [expr {$xpf + 0.3}] 5.205
 pin vcasm metal1 [expr {$xnsc - 0.3}] 5.045 [expr {$xnsc + 0.3}] 5.205
-pin vcasf metal1 [expr {$xpc - 0.3}] 5.045 [expr {$xpc + 0.3}] 5.205
 pin vdd metal1 [expr {$xpf - 0.2}] 6.2 [expr {$xpf + 0.2}] 6.6
 pin vss metal1 -6.0 [expr {$rail - 0.3}] -5.6 [expr {$rail + 0.3}]
 

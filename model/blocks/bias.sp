@@ -3,7 +3,7 @@ bias: vref, vclamp, the ibias port and the supply current against ibias
 .param ibiasv=10u
 
 vdd vdd 0 {vdd}
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 iibias 0 ibias {ibiasv}
 
 .control

@@ -3,9 +3,9 @@ follower and clamp: xo current, xb level and xo capacitance against the xo volta
 .param xov=2 xbv=1.3
 
 vdd vdd 0 {vdd}
-xfol xo xb vbn vbp vcasm vcasf vdd 0 follower
-xclamp xo xb vclamp vcasn vcasf vbn vbp vdd 0 clamp
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xfol xo xb vbn vbp vcasm vdd 0 follower
+xclamp xo xb vclamp vcasn vbn vbp vdd 0 clamp
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 iibias 0 ibias 10u
 vxo xo 0 dc {xov} ac 1
 

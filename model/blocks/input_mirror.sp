@@ -7,7 +7,7 @@ xdut iff ib icomp tail1 tail2 tail3 vcasm 0 input_mirror
 
 * gain dac at its centre code, 128, which belongs to the i_comp copy
 xgain icomp tail2 0 0 0 0 0 0 0 vdd vcasm vdd 0 gain_dac
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 iibias 0 ibias 10u
 
 * inputs read through 0 V sources

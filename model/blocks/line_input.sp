@@ -4,7 +4,7 @@ line input: pin voltage, xo current and supply current against i_ac, and the pin
 
 vdd vdd 0 {vdd}
 xdut iac xo vcasm vcasp iptat vdd 0 line_input
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 xtrim iptat vref vpt lift1 lift2 vdd 0 trim_bias
 iibias 0 ibias 10u
 bptat 0 iptat i = 1u*(temper + 273.15)/300.15

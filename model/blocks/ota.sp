@@ -5,7 +5,7 @@ ota output and base currents against input, tail current and output voltage
 vdd vdd 0 {vdd}
 vddo vddo 0 {vdd}
 xdut inp inn out tail vcasn vcasp vddo 0 ota
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 iibias 0 ibias 10u
 itail tail 0 {tailv}
 

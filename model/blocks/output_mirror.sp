@@ -4,7 +4,7 @@ output mirror: output current and s level against the current drawn from s
 
 vdd vdd 0 {vdd}
 xdut s out vcasp vbn vcasm vdd 0 output_mirror
-xbias ibias vref vcasn vcasp vcasm vcasf vclamp vbn vbp vdd 0 bias
+xbias ibias vref vcasn vcasp vcasm vclamp vbn vbp vdd 0 bias
 iibias 0 ibias 10u
 iin s 0 {inv}
 vout out 0 {outv}

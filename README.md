@@ -160,12 +160,12 @@ and its own configuration signoff/CELL.toml with a testbench benches/cell_CELL.s
 | Cell | Contents |
 |---|---|
 | ota | npn13G2 quad pair, sg13_hv nmos collector cascodes, wide-swing pmos cascode load |
-| follower | npn13G2 follower xo to xb, 5 uA cascode sink, pmos-clamped collector about 0.6 V above vref, 2.1 pF cap_cmim at xo |
-| clamp | npn pair with a 25 uA tail that takes the i_ac in excess of I_FF out of xo once xb passes vclamp |
+| follower | npn13G2 follower xo to xb, 5 uA cascode sink, collector clamped one pmos V_SG above xb, 2.1 pF cap_cmim at xo |
+| clamp | npn pair with a 25 uA tail that takes the i_ac in excess of I_FF out of xo once xb passes vclamp, the reference side's collector clamped one pmos V_SG above the tail |
 | input_mirror | low-voltage nmos cascode mirrors of iff, ib and icomp into the tails, cascodes on vcasm; the iff and icomp copies at nine times the area of a 40 by 1 um pair for matching |
 | output_mirror | 1:1 wide-swing pmos cascode mirror from s to out, 80 by 2 um, with a 1 uA standing current that holds s off vdd at a low output |
 | line_input | the iac pin: a 528 by 2.34 um nmos diode and its cascoded copy, both cascodes one V_GS of a wide nmos above the pin, a 240 by 1.5 um pmos cascode mirror into xo, and a 4 uA standing current proportional to absolute temperature, from iptat through a local diode, that a matched source and a 1:1 nmos mirror take back off at xo |
-| bias | vref from a 50 uA, 10 kOhm string, the follower clamp's replica vcasf with its tap vclamp, and vcasn, vcasp, vcasm, vbn and vbp from the 10 uA ibias |
+| bias | vref from a 50 uA, 10 kOhm string, vclamp 0.41 to 0.48 V above it from 5 uA in an rppd pair, and vcasn, vcasp, vcasm, vbn and vbp from the 10 uA ibias |
 | trim_bias | the ptat unit gate from iptat, the lift of ref1 and ref2, and the sink that takes the trim current back off vref |
 | offset_dac | 7-bit current DAC of ptat units steered between two trim resistors; one cell for t21 and t32 |
 | trim_resistors | the offset DACs' rppd resistors from vref, 2 kOhm for t21 and 4 kOhm for t32 |

@@ -90,13 +90,12 @@ xb + 0.5 V + V_GS. With the body effect that V_GS is about 1.1 V at ss, so vcasf
 2.9 V and its pmos source fell into triode at 3.0 V. V_CE was 0.27 V at ss and 0.31 V at
 ss_hot. Lengthening the vcasf resistor moved it by only 0.02 V.
 
-The collector is now fed 10 uA by a pmos source and clamped by a pmos source follower (bulk on
-its source) whose gate vcasf comes from a replica branch in the bias block: 10 uA into a node
-that drops 0.55 V on an rppd resistor into vref, with 5 uA through a matched pmos down to
-vcasf. The collector sits 0.57 to 0.67 V above vref, and the follower's V_CE is 0.50 to 0.67 V
-over the corners. The clamp can also take the follower's excess base current in an overload,
-which the nmos source follower could not. Every npn's V_CE lies between 0.49 and 0.93 V,
-printed by dc_point for the npn_vce row.
+The collector was then fed 10 uA by a pmos source and clamped by a pmos source follower (bulk on
+its source) whose gate vcasf came from a replica branch in the bias block: 10 uA into a node
+that dropped 0.55 V on an rppd resistor into vref, with 5 uA through a matched pmos down to
+vcasf. The collector sat 0.57 to 0.67 V above vref, and the follower's V_CE was 0.50 to 0.67 V
+over the corners. Every npn's V_CE lay between 0.49 and 0.93 V, printed by dc_point for the
+npn_vce row. The clamp's gate has since moved to xb (see Follower and clamp V_CE at power-up).
 
 The clamp does not hold xb far below the pairs' saturation edge in an overload, because the
 npn13G2 base-collector junction needs about 0.85 V to carry the excess base current. At tt in
@@ -140,9 +139,9 @@ xb (75 mV above vref at x = 0.8 and 125 C) and the level where it carries the ex
 leakage enters the i_ac sum. With vclamp 0.33 V above vref the ff grid error grew by 21 nA, at
 x = 0.8 and I_FF = 10 uA. At 0.39 to 0.46 V it grows by 3 nA. The reference side first had
 its collector cascoded on vcasn like the ota, but its emitter sits about 0.4 V above the ota
-tails, and its V_CE fell to 0.24 V at ss_hot. Its collector is now fed 30 uA by a pmos and
-clamped by a pmos on vcasf, like the follower's, and every npn lies between 0.49 and 0.95 V
-again. The output now holds 9.96 to 9.99 uA during the overload and settles within 0.04 us
+tails, and its V_CE fell to 0.24 V at ss_hot. Its collector was then fed 30 uA by a pmos and
+clamped by a pmos on vcasf, like the follower's (on ek since, see Follower and clamp V_CE at
+power-up), and every npn lay between 0.49 and 0.95 V again. The output now holds 9.96 to 9.99 uA during the overload and settles within 0.04 us
 after it, for about 30 uA of supply.
 
 ## Phase margin read high
@@ -792,3 +791,41 @@ the local diode, against 320 uA. Every other locked row moves by less than a ten
 margin (transfer_error 0.098 to 0.103 uA, phase margin 67.8 to 67.6 deg, recovery 1.71 to
 1.74 us). The power-up output peak falls from 8.4 to 12.5 uA to 5.3 to 6.8 uA, because the
 line input's bias no longer waits for ibias.
+
+## Follower and clamp V_CE at power-up
+
+The powerup testbench brings the bias currents in after the supply, once ramped over 2 us with
+iptat among them and once stepped on in 0.1 us with i_ac. On the signed-off design the
+follower's npn reached 2.85 V V_CE at tt, 2.73 V at ss, 2.27 V at ff and 2.51 V at ss_hot in
+the step, and the clamp's reference npn qr 2.62 V at ss (signoff sim powerup, extracted cells,
+2026-12-26). Both collectors were clamped by a pmos source follower on vcasf, a replica level
+about 0.6 V above vref that only xnr5 on vbn pulled down. When ibias arrived, vbp turned the
+pmos sources on before vbn came up, so at ss vcasf overshot to 2.38 V with xb at 0.36 V and cf
+went to the supply. vcasf had settled by 5.21 us, but xb then sat at 0 to 0.1 V for another
+0.15 us while OTA1 and i_ac charged the 2.1 pF at xo, and V_CE stayed at 2.2 V. A faster
+vcasf, for instance xnr5 on the ibias diode, would have removed only the first part, so it was
+not tried: any clamp level taken from vref leaves V_CE at that level less xb while xb is still
+below vref.
+
+Each clamp's gate now sits on its own npn's emitter, xpc on xb and xpq on ek, so V_CE is one
+pmos V_SG at about 5 uA whatever the bias nets do. In the same testbench the follower peaks at
+0.90 V at tt and 1.00 V at ss, and qr at 0.90 and 1.00 V. The replica branch had no other load
+and is gone. xp2 is halved to 5 by 2 um and drives vclamp through rc, which puts vclamp 0.41 to
+0.48 V above vref over the corners on the extracted bias cell, 14 to 19 mV above the old tap,
+and saves 5 uA of supply. The follower's collector now moves with xb, so its base-collector
+capacitance no longer loads xo. At I_FF = 40 uA and tt the loop bench reads a unity gain
+frequency of 49.3 MHz and a phase margin of 66.1 degrees, against 48.3 MHz and 68.2 degrees
+before (design runs at tt). The overload bench at ss_hot reads the same clip and recovery as
+before, 9.946 uA and 0.070 us, since the follower no longer saturates in an overload and the
+clamp cell takes the excess as it did.
+
+The highest V_CE at power-up is now on the xb side of OTA2 and OTA3, 1.45 V at ss and 1.35 V
+at tt in the step, while xb climbs from 0 V to vref. With xb below vref that side is off, and
+its collector floats up to vcasn less the subthreshold V_GS of its cascode (1.21 V V_CE with xb
+held at 0 V and I_FF absent for 100 us at ss) and rides further up on the base-collector
+capacitance as xb rises. At ss with a 3.6 V supply it reads 1.48 V. A lower vcasn would lower
+it, but it would also take the base-collector bias of every pair towards zero at DC, so vcasn
+stays as it is. On a copy with the new clamp gates and the former bias cell, three more
+sequences, vdd and every current together in 1 us, vdd off for 20 us and back with the
+currents driven, and every current with i_ac ramped over 2 us from 5 us, read at most 1.29 V
+at ss and 1.19 V at tt (design runs, 2026-12-26).
