@@ -63,6 +63,9 @@ RAMP_STEP = 2e-6
 
 
 RETRY_OPTIONS = "itl2=500 gmin=1e-11"
+# a repeated run steps the path at half the pitch, and the measured rows are its whole steps
+RETRY_PATH_STEP = 0.5
+PATH_TOLERANCE = 1e-6
 
 
 class SearchError(Exception):
@@ -293,15 +296,36 @@ class Route:
         return iac[measured], iff[measured], icomp[measured], iout[measured]
 
 
+def control(options, jobs):
+    body = [options, ".control", "set wr_singlescale"]
+    for job in jobs:
+        body += job
+    return "\n".join(body + [".endc", ".end"])
+
+
+def finer(jobs):
+    lines = []
+    for job in jobs:
+        for line in job:
+            if line.startswith("dc vtrim_path "):
+                line = " ".join(line.split()[:-1] + [f"{RETRY_PATH_STEP:g}"])
+            lines.append(line)
+    return [lines]
+
+
 def read_run(path, plan):
-    data = measure.read_columns(path, 5)[:, 1:]
+    columns = measure.read_columns(path, 5)
+    whole = np.abs(columns[:, 0] - np.round(columns[:, 0])) < PATH_TOLERANCE
+    numbers = np.flatnonzero(whole) + 1
+    data = columns[whole, 1:]
     if len(data) != len(plan):
-        raise measure.MeasureError(f"{path}: {len(data)} lines, expected {len(plan)}")
+        raise measure.MeasureError(f"{path}: {len(data)} lines at whole path steps, "
+                                   f"expected {len(plan)}")
     wrong = np.any(np.abs(data[:, :3] - plan) > MATCH_TOLERANCE * np.max(np.abs(plan)), axis=1)
     if wrong.any():
         line = int(np.argmax(wrong))
         raise measure.MeasureError(
-            f"{path}: line {line + 1} is at i_ac {data[line, 0] * MICRO:.6g}, I_FF "
+            f"{path}: line {numbers[line]} is at i_ac {data[line, 0] * MICRO:.6g}, I_FF "
             f"{data[line, 1] * MICRO:.6g}, i_comp {data[line, 2] * MICRO:.6g} uA, expected "
             f"{plan[line, 0] * MICRO:.6g}, {plan[line, 1] * MICRO:.6g}, {plan[line, 2] * MICRO:.6g}")
     return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
@@ -368,23 +392,18 @@ class Bench:
         # a 1 TOhm shunt on every node, 3 pA at most, lets the operating point converge at
         # -40 C with i_comp at zero, where many devices are off, on some samples
         options = ".option rshunt=1e12"
-        body = [".control", "set wr_singlescale"]
-        for job in jobs:
-            body += job
-        body += [".endc", ".end"]
         title = f"lunmd trim search, {label} at {temperature:g} C"
         try:
-            spice.ngspice(folder, spice.deck(title, includes, "\n".join([options] + body)))
+            spice.ngspice(folder, spice.deck(title, includes, control(options, jobs)))
         except spice.RunError as error:
-            # a sweep point at -40 C may need more than the default 50 newton steps, as in
-            # dc_grid; more on every run doubled the bench's time, so only a failed run
-            # repeats, and the runner counts a point found by the transient fallback as a
-            # failure. At ss three of 40 samples lost the end of the -40 C grid even with
-            # 200 steps, and all three ran with 500 and gmin at 1e-11
-            print(f"benches/trim.py: {label} run again with {RETRY_OPTIONS} after: {error}",
-                  file=sys.stderr)
-            options += f" {RETRY_OPTIONS}"
-            spice.ngspice(folder, spice.deck(title, includes, "\n".join([options] + body)))
+            # a sweep point at -40 C may need more than the default 50 newton steps or a path
+            # step of half the size, as in dc_grid. More steps on every run doubled the
+            # bench's time, so only a failed run repeats with both, and the runner counts a
+            # point found by the transient fallback as a failure
+            print(f"benches/trim.py: {label} run again with {RETRY_OPTIONS} and a path step of "
+                  f"{RETRY_PATH_STEP:g} after: {error}", file=sys.stderr)
+            spice.ngspice(folder, spice.deck(title, includes,
+                                             control(f"{options} {RETRY_OPTIONS}", finer(jobs))))
         return folder
 
     def search_outputs(self, code_sets):

@@ -162,6 +162,45 @@ def test_run_file_is_read_back(tmp_path):
     assert np.allclose(iout, outputs)
 
 
+def write_half_steps(path, plan, outputs, moved=None):
+    # rows between the whole steps carry other values, as a repeated run's half steps do
+    lines = []
+    for index, ((iac, iff, icomp), iout) in enumerate(zip(plan, outputs)):
+        if index:
+            lines.append(" ".join(f"{value:.10e}" for value in [index - 0.5, 9, 9, 9, 9]))
+        iac = iac * 1.5 if index == moved else iac
+        lines.append(" ".join(f"{value:.10e}" for value in [index, iac, iff, icomp, iout]))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_half_step_run_file_is_read_at_whole_steps(tmp_path):
+    plan = np.array(trim.SEARCH_POINTS)
+    outputs = trim.ideal_outputs()
+    path = write_half_steps(tmp_path / "points.txt", plan, outputs)
+    iac, iff, icomp, iout = trim.read_run(path, plan)
+    assert np.allclose(iout, outputs) and np.allclose(iac, plan[:, 0])
+
+
+def test_half_step_run_file_names_the_file_line(tmp_path):
+    plan = np.array(trim.SEARCH_POINTS)
+    path = write_half_steps(tmp_path / "points.txt", plan, trim.ideal_outputs(), moved=2)
+    with pytest.raises(measure.MeasureError, match="points.txt: line 5 "):
+        trim.read_run(path, plan)
+
+
+def test_retry_steps_every_sweep_at_half_the_pitch():
+    jobs = [["alterparam t21code = 64", "dc vtrim_path 0 40 1", "wrdata a.txt"],
+            ["reset", "dc vtrim_path 41 97 1", "wrdata b.txt"]]
+    assert trim.finer(jobs) == [["alterparam t21code = 64", "dc vtrim_path 0 40 0.5",
+                                 "wrdata a.txt", "reset", "dc vtrim_path 41 97 0.5",
+                                 "wrdata b.txt"]]
+    text = trim.control(".option rshunt=1e12", jobs)
+    assert text.splitlines()[:3] == [".option rshunt=1e12", ".control", "set wr_singlescale"]
+    assert text.splitlines()[-2:] == [".endc", ".end"]
+    assert "dc vtrim_path 41 97 1" in text
+
+
 def test_missing_run_file_names_the_file(tmp_path):
     path = tmp_path / "grid_trimmed.txt"
     with pytest.raises(measure.MeasureError, match="grid_trimmed.txt: file not found"):
@@ -178,7 +217,7 @@ def test_garbled_run_file_names_the_file(tmp_path):
 def test_short_run_file_names_the_file(tmp_path):
     plan = np.array(trim.SEARCH_POINTS)
     path = write_run(tmp_path / "points_1.txt", plan[:3], trim.ideal_outputs()[:3])
-    with pytest.raises(measure.MeasureError, match=f"points_1.txt: 3 lines, expected {len(plan)}"):
+    with pytest.raises(measure.MeasureError, match=f"points_1.txt: 3 lines at whole path steps, expected {len(plan)}"):
         trim.read_run(path, plan)
 
 

@@ -829,3 +829,16 @@ stays as it is. On a copy with the new clamp gates and the former bias cell, thr
 sequences, vdd and every current together in 1 us, vdd off for 20 us and back with the
 currents driven, and every current with i_ac ramped over 2 us from 5 us, read at most 1.29 V
 at ss and 1.19 V at tt (design runs, 2026-12-26).
+
+## Trim grid lost at -40 C after the bias change
+
+The bias cell lost three devices with the replica branch, so every device after it in the
+netlist draws other numbers from the same seeds, and the trim bench's 40 samples are another
+draw. In the first CI run of the change (2026-12-26), samples 32 and 40 stopped in the -40 C
+grid at I_FF = 10 uA and i_comp = 0, between i_ac = 4.8 and 5.6 uA, where gmin stepping, source
+stepping and the transient operating point all failed, even with 500 newton steps and gmin at
+1e-11. So the four trimmed rows had no figure and the datasheet stopped. The same decks with a
+path step of 0.5 in place of 1 ran to their ends, and on sample 32 the whole steps that both
+runs solved read the same output to within 1e-18 A. More newton steps alone (itl2 = 1000) still
+stopped at the same point. A failed trim run now repeats with the path at half its step as well
+as with the larger newton and gmin settings, and the bench reads the whole steps.
