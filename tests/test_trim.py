@@ -144,9 +144,12 @@ def test_sweep_short_of_the_sine_fails():
 
 # simulator output
 
-def write_run(path, plan, outputs, garble=None):
+def write_run(path, plan, outputs, garble=None, half=False):
     lines = []
     for index, ((iac, iff, icomp), iout) in enumerate(zip(plan, outputs)):
+        # a repeated run's half steps carry other values between the whole steps
+        if half and index:
+            lines.append(" ".join(f"{value:.10e}" for value in [index - 0.5, 9, 9, 9, 9]))
         values = [index, iac, iff, icomp, iout]
         line = " ".join(f"{value:.10e}" for value in values)
         lines.append("x1e-6 " + line[line.index(" ") + 1:] if index == garble else line)
@@ -162,29 +165,19 @@ def test_run_file_is_read_back(tmp_path):
     assert np.allclose(iout, outputs)
 
 
-def write_half_steps(path, plan, outputs, moved=None):
-    # rows between the whole steps carry other values, as a repeated run's half steps do
-    lines = []
-    for index, ((iac, iff, icomp), iout) in enumerate(zip(plan, outputs)):
-        if index:
-            lines.append(" ".join(f"{value:.10e}" for value in [index - 0.5, 9, 9, 9, 9]))
-        iac = iac * 1.5 if index == moved else iac
-        lines.append(" ".join(f"{value:.10e}" for value in [index, iac, iff, icomp, iout]))
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def test_half_step_run_file_is_read_at_whole_steps(tmp_path):
     plan = np.array(trim.SEARCH_POINTS)
     outputs = trim.ideal_outputs()
-    path = write_half_steps(tmp_path / "points.txt", plan, outputs)
+    path = write_run(tmp_path / "points.txt", plan, outputs, half=True)
     iac, iff, icomp, iout = trim.read_run(path, plan)
     assert np.allclose(iout, outputs) and np.allclose(iac, plan[:, 0])
 
 
 def test_half_step_run_file_names_the_file_line(tmp_path):
     plan = np.array(trim.SEARCH_POINTS)
-    path = write_half_steps(tmp_path / "points.txt", plan, trim.ideal_outputs(), moved=2)
+    moved = plan.copy()
+    moved[2, 0] *= 1.5
+    path = write_run(tmp_path / "points.txt", moved, trim.ideal_outputs(), half=True)
     with pytest.raises(measure.MeasureError, match="points.txt: line 5 "):
         trim.read_run(path, plan)
 

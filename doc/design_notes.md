@@ -842,3 +842,20 @@ path step of 0.5 in place of 1 ran to their ends, and on sample 32 the whole ste
 runs solved read the same output to within 1e-18 A. More newton steps alone (itl2 = 1000) still
 stopped at the same point. A failed trim run now repeats with the path at half its step as well
 as with the larger newton and gmin settings, and the bench reads the whole steps.
+
+## Rows after the clamp change
+
+Set against the CI run of the landing before it (lunmd report of 2026-12-25 16:57 UTC), the
+CI run of the clamp change (commit 9d7538b, 2026-12-26 03:31 UTC) moves the phase margin at
+I_FF = 40 uA by about 2 degrees at every corner (lowest 65.6 degrees at ss, against 67.6), the
+supply current from 242.9 to 237.6 uA, and the lowest npn V_CE at DC from 0.47 to 0.54 V at ff.
+The recovery testbench's power-up peak falls from 5.25 to 6.80 uA to 5.25 to 5.48 uA. The
+offset row reads 0.516 uA against 0.559 uA on another draw of its 40 parts, and every other
+locked row moves by less than a tenth of its margin. The trimmed rows run on another
+draw of parts (see Trim grid lost at -40 C after the bias change) and read 0.229 uA at 27 C
+and 0.318 uA over temperature, against 0.193 and 0.280 uA on the former draw. The second draw
+of 100 samples, run again on this design (make trim SAMPLES=100 SEED=2, 2026-12-26 04:02 UTC),
+reads 0.205 and 0.271 uA and a worst THD of 0.38 %, against 0.219 and 0.311 uA and 0.54 % on
+the former design. Its parts are not the former ones either, so the two designs are compared
+by their spread and not sample by sample, and the 40 samples of the CI run are the harsher
+draw of the two on this design.
