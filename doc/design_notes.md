@@ -830,6 +830,11 @@ sequences, vdd and every current together in 1 us, vdd off for 20 us and back wi
 currents driven, and every current with i_ac ramped over 2 us from 5 us, read at most 1.29 V
 at ss and 1.19 V at tt (design runs, 2026-12-26).
 
+In the first redraw, each new clamp gate came down from metal3 through a via2 and a via1 with
+0.3 um pads, and the kit's DRC failed both cells on M2.d, a lone metal2 pad of 0.09 um2 against
+the 0.144 um2 minimum, at the gate of xpc and of xpq. The gates now come down through the
+0.4 um pad stack of layout/procs.tcl, and both cells pass DRC and LVS alone.
+
 ## Trim grid lost at -40 C after the bias change
 
 The bias cell lost three devices with the replica branch, so every device after it in the
