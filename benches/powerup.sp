@@ -31,6 +31,8 @@ save v(xdut.xb) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3)
 save v(xdut.xfol.cf) v(xdut.xclamp.ck) v(xdut.xclamp.cr) v(xdut.xclamp.ek)
 save v(xdut.xota1.ca) v(xdut.xota1.cb) v(xdut.xota2.ca) v(xdut.xota2.cb)
 save v(xdut.xota3.ca) v(xdut.xota3.cb)
+save i(vout)
+set wr_singlescale
 
 * sequence 1 is the ramp, 2 the enable
 foreach sequence 1 2
@@ -42,7 +44,12 @@ foreach sequence 1 2
   end
 
   * uic, so the run starts from every node at zero and not from the dc operating point
-  tran 10n 15u 0 10n uic
+  tran 10n 30u 0 10n uic
+  if $sequence = 1
+    * output of the ramp, for the datasheet's power-up table
+    let iout = i(vout)
+    wrdata powerup_ramp.txt iout
+  end
 
   * highest V_CE of each collector net, the nine nets of dc_point
   let vce_follower = vecmax(v(xdut.xfol.cf) - v(xdut.xb))

@@ -3,7 +3,8 @@ lunmd recovery after power-up and after an i_ac overload, I_FF = 10 uA, i_comp =
 .include circuits/lunmd.spice
 
 * dc values give the normal state, the pwl waveforms the power-up and the overload
-* i_ac arrives before the supply settles, I_FF and the bias ramp in from 5 to 7 us
+* i_ac arrives before the supply settles, I_FF and the bias ramp in from 5 to 7 us, and iptat
+* (source_impedance.spice) is on from t = 0
 vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 xdut iac icomp iff ib ibias iptat out vdd 0
 + t21_0 t21_1 t21_2 t21_3 t21_4 t21_5 t21_6

@@ -1038,6 +1038,23 @@ their variances add up. The table orders the groups by the sigma of the trimmed 
 temperature (the worse of -40 and 125 C) and gives each group's share of the summed variance."""
 
 
+POWERUP_TEXT = """\
+At power-up the output rises above its final value for a short time before it settles. Two
+testbenches start from every node at zero, ramp vdd in 2 us, bring i_AC in over the first
+microsecond, and bring I_FF, i_COMP, I_B and ibias in from 5 to 7 us, at I_FF = i_COMP = 10 uA
+and i_AC = 5 uA. They differ in iptat, which feeds the line input's standing current and the
+trim currents. The recovery testbench has iptat on from t = 0, before the supply ramp. The
+ramp sequence of the powerup testbench brings iptat in with ibias from 5 to 7 us, and the
+output then overshoots to {low:.1f} to {high:.1f} times its settled value. The table gives the settled value
+(the output at the DC operating point) and, for each run, the highest output up to the end of
+its settling window and the time after 7 us at which the output last leaves the 0.32 uA band
+round the settled value."""
+
+
+# the ramp sequence of the powerup testbench ends its bias ramp at 7 us and its record at 30 us
+POWERUP_WINDOW = (7e-6, 29.9e-6)
+
+
 def powerup_rows(run, config, config_path, names):
     args = bench_arguments(config, config_path, "recovery")
     rows = []
@@ -1050,10 +1067,15 @@ def powerup_rows(run, config, config_path, names):
             raise DatasheetError(str(error)) from None
         path = folder / "recovery.txt"
         time, iout = read_columns(path, 2).T
-        figures = measured(path, measure.settling_times, time, iout, reference, args.tol,
-                           args.window)
-        rows.append((name, f"{figures['powerup_peak_ua']:.2f}", f"{reference * MICRO:.2f}",
-                     f"{figures['settle_1_us']:.2f}"))
+        early = measured(path, measure.settling_times, time, iout, reference, args.tol,
+                         args.window)
+        path = run.folder / "spec" / "powerup" / name / "powerup_ramp.txt"
+        time, iout = read_columns(path, 2).T
+        late = measured(path, measure.settling_times, time, iout, reference, args.tol,
+                        [POWERUP_WINDOW])
+        rows.append((name, f"{reference * MICRO:.2f}", f"{early['powerup_peak_ua']:.2f}",
+                     f"{early['settle_1_us']:.2f}", f"{late['powerup_peak_ua']:.2f}",
+                     f"{late['settle_1_us']:.2f}"))
     return rows
 
 
@@ -1334,6 +1356,7 @@ def datasheet(runs, corner_list, tables, pending, plots, extra):
     ]
 
     iac, line_table, (cycle, absent), powerup, steps, (found, records, budget) = extra
+    overshoot = [float(row[4]) / float(row[1]) for row in powerup]
     lines += [
         "## iac pin", "", IAC_TEXT, "",
         table(("Parameter", "Conditions", "Min", "Typ", "Max", "Unit"), iac), "",
@@ -1361,13 +1384,11 @@ def datasheet(runs, corner_list, tables, pending, plots, extra):
                   f"corner, on the model, {describe(lunmd)}.", ""]
     lines += [
         "## Power-up", "",
-        "At power-up the output rises above its final value for a short time before it "
-        "settles. The recovery testbench ramps vdd in 2 us with i_AC present from 1 us, and I_FF, "
-        "i_COMP and the bias in from 5 to 7 us, at I_FF = i_COMP = 10 uA and i_AC = 5 uA. The "
-        "table gives the highest output before the first settling window ends, the settled "
-        "value and the settling time after the ramp.", "",
-        table(("Corner", "Peak (uA)", "Settled (uA)", "Settling (us)"), powerup), "",
-        f"Source: recovery.txt of the recovery testbench, {describe(lunmd)}.", "",
+        POWERUP_TEXT.format(low=min(overshoot), high=max(overshoot)), "",
+        table(("Corner", "Settled (uA)", "Peak, iptat on before the supply (uA)",
+               "Settling (us)", "Peak, iptat in with ibias (uA)", "Settling (us)"), powerup), "",
+        "Source: recovery.txt of the recovery testbench and powerup_ramp.txt of the powerup "
+        f"testbench, {describe(lunmd)}.", "",
         "## Trim", "", TRIM_TEXT, "",
         table(("Trim", "Codes", "Acts on", "Step at 27 C", "Range at 27 C"), [
             ("t21", "0 to 127, centre 64", "OTA2's reference input against OTA1's",

@@ -319,6 +319,8 @@ def write_bench_records(spec):
     temperature = np.linspace(-40, 125, 34)
     time = np.arange(0, 2201) * 1e-7
     iout = np.where(time < 7e-6, 0.0, np.where(time < 7.5e-6, 5.4 * UA, 5 * UA))
+    ramp_time = np.arange(0, 301) * 1e-7
+    ramp_iout = np.where(ramp_time < 7e-6, 0.0, np.where(ramp_time < 9e-6, 11 * UA, 5 * UA))
     code = np.arange(256)
     for corner in CORNERS:
         level, slope = DRIFT_LEVEL[corner]
@@ -329,6 +331,7 @@ def write_bench_records(spec):
         write_overload_log(spec / "overload" / corner / "run.log", 2.5 + PIN_ZERO[corner], 99.8)
         write_columns(spec / "recovery" / corner / "recovery.txt", (time, iout))
         write_columns(spec / "recovery" / corner / "recovery_ref.txt", ([5 * UA], [5 * UA]))
+        write_columns(spec / "powerup" / corner / "powerup_ramp.txt", (ramp_time, ramp_iout))
         offset = code[:128]
         write_columns(spec / "trim_step" / corner / "trim_offset.txt",
                       (offset, offset * 62.5e-9, (128 - offset) * 62.5e-9,
@@ -468,7 +471,8 @@ def test_smoke(tmp_path, capsys):
     assert "| tt | 10 | 85 | 0.500 | 27.0 | 27.4 |" in text
     assert "| ss | 40 | 85 | 0.500 | 27.0 | 33.7 |" in text
     assert "that figure is missing" not in text
-    assert "| ss_hot | 5.40 | 5.00 |" in text
+    assert "| ss_hot | 5.00 | 5.40 | 0.52 | 11.00 | 1.99 |" in text
+    assert "overshoots to 2.2 to 2.2 times its settled value" in text
     assert "| ff | 0.2500 | 0.0977 |" in text
     assert "40 of 40 samples have every code" in text
     assert text.count("![") == 6 + len(CELLS)
@@ -517,6 +521,7 @@ def test_garbled_model_fails_even_when_allowed(tmp_path, capsys):
     ("layouts/bias.gds", "bias.gds: file not found"),
     ("lunmd/spec/iac_pin/ss/run.log", "iac_pin/ss/run.log: file not found"),
     ("lunmd/spec/drift/ff/drift.txt", "drift/ff/drift.txt: file not found"),
+    ("lunmd/spec/powerup/ss/powerup_ramp.txt", "ss/powerup_ramp.txt: file not found"),
 ])
 def test_missing_input_fails(tmp_path, capsys, victim, message):
     run, cells, layouts = make_run(tmp_path)

@@ -85,8 +85,10 @@ smallest (see the datasheet, section Trim). A second draw of 100 samples at tt, 
 The 0.2 uA goal over temperature is not reached (signoff/pending). The iac pin sits at 0.34 to
 0.61 V with no input and at most 0.73 V up to 1.5 I_FF over the corners, and falls by about
 1.06 mV/K. The datasheet gives its table, the line resistor and the dead zone it leaves at
-each zero crossing of the line, and the power-up output peak (5.25 to 5.48 uA against a
-settled 4.96 to 5.03 uA at I_FF = i_COMP = 10 uA and i_AC = 5 uA).
+each zero crossing of the line, and the power-up output peak at I_FF = i_COMP = 10 uA and
+i_AC = 5 uA against a settled 4.96 to 5.03 uA: 5.25 to 5.48 uA with iptat on before the
+supply ramp (recovery testbench), and 10.74 to 11.20 uA, settling in up to 4.85 us, when
+iptat comes in with ibias (powerup testbench).
 
 The rows npn_vce, npn_vce_powerup, copy_error, iac_pin_v, line_push, overload_clip, overload_recovery, ib_cancel, trim_step_offset,
 trim_step_gain and the trimmed rows are the project's own, beside the specification's. The
