@@ -1045,10 +1045,10 @@ microsecond, and bring I_FF, i_COMP, I_B and ibias in from 5 to 7 us, at I_FF = 
 and i_AC = 5 uA. They differ in iptat, which feeds the line input's standing current and the
 trim currents. The recovery testbench has iptat on from t = 0, before the supply ramp. The
 ramp sequence of the powerup testbench brings iptat in with ibias from 5 to 7 us, and the
-output then overshoots to {low:.1f} to {high:.1f} times its settled value. The table gives the settled value
-(the output at the DC operating point) and, for each run, the highest output up to the end of
-its settling window and the time after 7 us at which the output last leaves the 0.32 uA band
-round the settled value."""
+output then overshoots to {low:.1f} to {high:.1f} times its settled value. The table gives
+the settled value (the output at the DC operating point) and, for each run, the highest output
+up to the end of its settling window and the time after 7 us at which the output last leaves
+the 0.32 uA band round the settled value."""
 
 
 # the ramp sequence of the powerup testbench ends its bias ramp at 7 us and its record at 30 us
@@ -1057,7 +1057,7 @@ POWERUP_WINDOW = (7e-6, 29.9e-6)
 
 def powerup_rows(run, config, config_path, names):
     args = bench_arguments(config, config_path, "recovery")
-    rows = []
+    rows, overshoot = [], []
     for name in names:
         folder = run.folder / "spec" / "recovery" / name
         reference_path = folder / "recovery_ref.txt"
@@ -1076,7 +1076,8 @@ def powerup_rows(run, config, config_path, names):
         rows.append((name, f"{reference * MICRO:.2f}", f"{early['powerup_peak_ua']:.2f}",
                      f"{early['settle_1_us']:.2f}", f"{late['powerup_peak_ua']:.2f}",
                      f"{late['settle_1_us']:.2f}"))
-    return rows
+        overshoot.append(late["powerup_peak_ua"] / (reference * MICRO))
+    return rows, overshoot
 
 
 def step_rows(run, names):
@@ -1355,8 +1356,8 @@ def datasheet(runs, corner_list, tables, pending, plots, extra):
         + ".", "",
     ]
 
-    iac, line_table, (cycle, absent), powerup, steps, (found, records, budget) = extra
-    overshoot = [float(row[4]) / float(row[1]) for row in powerup]
+    (iac, line_table, (cycle, absent), (powerup, overshoot), steps,
+     (found, records, budget)) = extra
     lines += [
         "## iac pin", "", IAC_TEXT, "",
         table(("Parameter", "Conditions", "Min", "Typ", "Max", "Unit"), iac), "",
