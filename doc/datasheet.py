@@ -1051,10 +1051,6 @@ up to the end of its settling window and the time after 7 us at which the output
 the 0.32 uA band round the settled value."""
 
 
-# the ramp sequence of the powerup testbench ends its bias ramp at 7 us and its record at 30 us
-POWERUP_WINDOW = (7e-6, 29.9e-6)
-
-
 def powerup_rows(run, config, config_path, names):
     args = bench_arguments(config, config_path, "recovery")
     rows, overshoot = [], []
@@ -1071,8 +1067,10 @@ def powerup_rows(run, config, config_path, names):
                          args.window)
         path = run.folder / "spec" / "powerup" / name / "powerup_ramp.txt"
         time, iout = read_columns(path, 2).T
+        # both testbenches end the bias ramp where the recovery's first window starts, and the
+        # ramp record is settled at its end
         late = measured(path, measure.settling_times, time, iout, reference, args.tol,
-                        [POWERUP_WINDOW])
+                        [(args.window[0][0], time[-1])])
         rows.append((name, f"{reference * MICRO:.2f}", f"{early['powerup_peak_ua']:.2f}",
                      f"{early['settle_1_us']:.2f}", f"{late['powerup_peak_ua']:.2f}",
                      f"{late['settle_1_us']:.2f}"))
